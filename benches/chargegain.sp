@@ -114,6 +114,19 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 + wr1_0 wr1_1 rd1_0 rd1_1 rs1_0 rs1_1 wr2_0 wr2_1 wr2_2 rd2_0 rd2_1 rd2_2 rs2_0 rs2_1 rs2_2
 + vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp vdd 0 welcs_chargeamp
 
+* ------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------
+* Conversions 0 to 3 get residues 0, 0, +step and -step. In P0 to P4
+* the node is held at vcm while the pairs written one and two
+* conversions before are read, so the ammeters count the charge they
+* return (rdN); in P4 to P8 they count the residue put on the node
+* (qrN). With G the charge gain, o the offset and c the carry-over,
+* rd3 - rd2 = G (qr2 - qr1) and rd4 + 2 rd3 - rd2 = c (rd3 - rd2).
+* The headroom figure is the least |Vds| - |Vdsat| of the conveyor's
+* signal devices over P9 to P11 of conversions 2 and 3; it reads the
+* schematic's device names.
+
 .control
 set num_threads=1
 let gains = vector(8)
