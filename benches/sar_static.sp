@@ -1,4 +1,4 @@
-* sar_static.sp   SAR bit loop over four static inputs
+* sar_static.sp   SAR bit loop over static inputs and trim mode
 
 * ------------------------------------------------------------------
 * Kit and cells
@@ -19,6 +19,8 @@
 .param x1    = -7.6
 .param x2    = 0.4
 .param x3    = 63.2
+.param x4    = 0.3
+.param x5    = -0.3
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -39,10 +41,14 @@ rcm    vcm0   vcm   20
 .param s1 = {tbeg + 4*tclk}
 .param s2 = {tbeg + tconv + 4*tclk}
 .param s3 = {tbeg + 2*tconv + 4*tclk}
+.param s4 = {tbeg + 3*tconv + 4*tclk}
+.param s5 = {tbeg + 4*tconv + 4*tclk}
 vinp inp0 0 PWL(0 {0.9+x0*lsb/2} {s1} {0.9+x0*lsb/2} {s1+1n} {0.9+x1*lsb/2}
-+ {s2} {0.9+x1*lsb/2} {s2+1n} {0.9+x2*lsb/2} {s3} {0.9+x2*lsb/2} {s3+1n} {0.9+x3*lsb/2})
++ {s2} {0.9+x1*lsb/2} {s2+1n} {0.9+x2*lsb/2} {s3} {0.9+x2*lsb/2} {s3+1n} {0.9+x3*lsb/2}
++ {s4} {0.9+x3*lsb/2} {s4+1n} {0.9+x4*lsb/2} {s5} {0.9+x4*lsb/2} {s5+1n} {0.9+x5*lsb/2})
 vinn inn0 0 PWL(0 {0.9-x0*lsb/2} {s1} {0.9-x0*lsb/2} {s1+1n} {0.9-x1*lsb/2}
-+ {s2} {0.9-x1*lsb/2} {s2+1n} {0.9-x2*lsb/2} {s3} {0.9-x2*lsb/2} {s3+1n} {0.9-x3*lsb/2})
++ {s2} {0.9-x1*lsb/2} {s2+1n} {0.9-x2*lsb/2} {s3} {0.9-x2*lsb/2} {s3+1n} {0.9-x3*lsb/2}
++ {s4} {0.9-x3*lsb/2} {s4+1n} {0.9-x4*lsb/2} {s5} {0.9-x4*lsb/2} {s5+1n} {0.9-x5*lsb/2})
 rinp0 inp0 in_p0 200
 rinn0 inn0 in_n0 200
 rinp1 inp0 in_p1 200
@@ -75,8 +81,14 @@ vwr2   wrc0   0 PULSE(0 {vdd} {tbeg+2*tconv-tclk} {tedge} {tedge} {tclk-tedge} {
 vrd0   rda0   0 PULSE(0 {vdd} {tbeg} {tedge} {tedge} {11*tclk-tedge} {3*tconv})
 vrd1   rdb0   0 PULSE(0 {vdd} {tbeg+tconv} {tedge} {tedge} {11*tclk-tedge} {3*tconv})
 vrd2   rdc0   0 PULSE(0 {vdd} {tbeg+2*tconv} {tedge} {tedge} {11*tclk-tedge} {3*tconv})
-vtmode tmode0 0 0
-vtbit  tbit0  0 0
+
+* Trim mode from the P0 rise of conversion 4 on. The forced bit is the
+* opposite of the honest LSB decision: +0.3 LSB decides bit 0 low (code
+* 128) and -0.3 LSB decides it high (code 127), so tbit is 1 then 0.
+.param t4 = {tbeg + 4*tconv}
+.param t5 = {tbeg + 5*tconv}
+vtmode tmode0 0 PWL(0 0 {t4} 0 {t4+tedge} {vdd})
+vtbit  tbit0  0 PWL(0 0 {t4} 0 {t4+tedge} {vdd} {t5} {vdd} {t5+tedge} 0)
 
 * Logic output impedance
 rclk   clk0   clk   200
@@ -156,7 +168,7 @@ xln0 0 b0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42
 .control
 set num_threads=1
 save v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(node_p) v(node_n) v(dp) v(dn)
-tran 20p 252n
+tran 20p 377n
 
 * Inputs and read instants (P9 rise) repeat the parameters above
 let inputs = vector(4)
@@ -183,5 +195,35 @@ while n < 4
   let n = n + 1
 end
 echo sar_code_error_lsb = $&worst
+
+* Trim-mode conversions
+let tinputs = vector(2)
+let tinputs[0] = 0.3
+let tinputs[1] = -0.3
+let tbits = vector(2)
+let tbits[0] = 1
+let tbits[1] = 0
+let bit0 = v(b0) gt half
+let bitwrong = 0
+let tworst = 0
+let m = 0
+while m < 2
+  let tread = (2 + 12*(m + 4) + 9)*tclk
+  meas tran result find code at=$&tread
+  meas tran forced find bit0 at=$&tread
+  let xin = tinputs[m]
+  let wanted = tbits[m]
+  let error = abs(xin - (result - 127.5))
+  echo input $&xin LSB, tbit $&wanted, b0 $&forced, code $&result, error $&error LSB
+  if forced ne wanted
+    let bitwrong = bitwrong + 1
+  end
+  if error > tworst
+    let tworst = error
+  end
+  let m = m + 1
+end
+echo tmode_bit_error = $&bitwrong
+echo tmode_code_error_lsb = $&tworst
 .endc
 .end

@@ -21,7 +21,7 @@ Welcs start-up: bias and charge-amplifier common mode after power-up
 .include benches/welcs_stimulus.spice
 
 .param vdd=1.8
-.option bypass=1 reltol=2e-3
+.option method=trap bypass=1 reltol=2e-3
 
 * supply ramp from zero
 vvdd vdd 0 pwl(0 0 20n {vdd})

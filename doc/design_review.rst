@@ -95,7 +95,8 @@ not exist yet and its part stands in signoff/pending.
      - In trim mode the last CDAC capacitor follows the comparator while the code carries the LFSR bit.
      - high
      - The last polarity latch takes the LFSR bit in trim mode, and the code is read from the latches.
-     - a short channel case with tmode high (to come).
+     - sar_static bench, two trim-mode conversions whose tbit opposes the comparator's decision, rows tmode_bit
+       and tmode_code at every corner (exist).
    * - C4
      - A trim code picked at one condition is never checked at the temperature and supply extremes.
      - medium
