@@ -33,7 +33,7 @@ setup:
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 
 channel: setup all
-	signoff sim signoff/welcs.toml channel --corner tt
+	signoff sim signoff/welcs.toml channel --corner tt --samples 0
 	@cat $(BUILD)/signoff/welcs.sim.channel/spec/channel/tt/post.log
 
 unit: setup all

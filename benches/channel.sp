@@ -45,8 +45,10 @@ ccode7 code7 0 10f
 cvalid valid 0 10f
 
 * Trapezoidal integration with device bypass at a relative tolerance of
-* 2e-3 keeps the run within CI's time; charge and code figures moved by less
-* than 0.1 LSB against the default tolerances.
+* 2e-3 halves the run time. Against the default tolerances, over the first
+* nine valid codes at tt, the codes differed by up to 2 LSB, because the
+* error-feedback loop carries any change in a residue into later codes, and
+* the rms code error was 0.77 LSB here against 0.64 LSB there.
 .option method=trap bypass=1 reltol=2e-3
 .tran 1n 2.3u
 

@@ -29,8 +29,8 @@ not exist yet and its part stands in signoff/pending.
      - high
      - The comparator's decisions set the CDAC polarity latches directly. The bit pointer is registered a phase
        ahead, and the comparator clock is gated inside the comparator by an enable registered on the falling edge.
-     - channel bench, settle_margin_ns at every corner (exists); sar_static bench (exists); logic_setup with the
-       comparator ports' delays in the SDC (to come).
+     - channel bench, row bit_settling at every corner (exists, met, least 1.36 ns at ss_cold); sar_static bench
+       (exists); logic_setup with the comparator ports' delays in the SDC (to come).
    * - R2
      - Ungated registers at 192 MHz cost 0.3 to 1.2 mW, which breaks the 1.6 mW row.
      - high
@@ -41,13 +41,14 @@ not exist yet and its part stands in signoff/pending.
      - At ss_cold a conveyor follower whose drain sits on a diode-connected mirror has its drain below its source.
      - high
      - Folded conveyor, with each follower's drain on a low-impedance node at least 0.2 V beyond its source.
-     - chargegain bench, vds_margin_mv (exists); gain_corners and startup at ss_cold (exist).
+     - chargegain bench, row conveyor_headroom (exists, open: -138 to -7 mV); gain_corners (met) and startup
+       (open) at every corner.
    * - R4
      - At ss_cold a standard-threshold transmission gate passing 0.9 V is off.
      - high
      - Every switch that passes a level near vcm is an lvt transmission gate with its bodies tied to the rails.
-     - switch_ron bench from 0.45 to 1.35 V at every corner (exists); function_corners and gain_corners at
-       ss_cold (exist).
+     - switch_ron bench from 0.45 to 1.35 V at every corner, rows ron_memcell, ron_cdac and ron_reset (exist);
+       function_corners and gain_corners at ss_cold (exist, met).
    * - R5
      - With zero input the loop idles in tones, and the least-power trim code lies up to 16 % from -1.
      - high
@@ -57,7 +58,7 @@ not exist yet and its part stands in signoff/pending.
      - Charge left on the conveyor output's parasitics carries 20 % of each residue into the next.
      - medium
      - The conveyor outputs are shorted to vcm from P11 until P8 falls.
-     - chargegain bench, carryover_pct (exists); model_agreement (to come).
+     - chargegain bench, row carryover (exists, met at every corner); model_agreement (to come).
    * - R7
      - While the code saturates, the stored residue grows without bound.
      - medium
@@ -69,7 +70,7 @@ not exist yet and its part stands in signoff/pending.
      - medium
      - In reset every memory cell tracks its input, the conveyor is parked and the CMFB is set to its nominal
        charge. valid stays low for HOLDOFF conversions after reset.
-     - startup bench from zero charge at every corner (exists).
+     - startup bench from zero charge at every corner (exists, open: the common mode rings).
    * - R9
      - A fixed bias current moves the settling loss by 2.2 to 3.1 % over 0 to 85 C at a fixed trim code.
      - medium
@@ -79,12 +80,13 @@ not exist yet and its part stands in signoff/pending.
      - The noise budget left out the reset and floating CDAC terms.
      - low
      - The terms are in the budget, and the loop filter aims at 150 uV.
-     - lfnoise at every corner (exists); model SNR (to come).
+     - lfnoise at every corner (exists, open: 196 to 305 uV); model SNR (to come).
    * - C1
      - A residue returned with the wrong sign or in the wrong conversion still passes every code-error row.
      - high
      - The channel bench fits the code error to the residues of the same and the two previous conversions.
-     - channel bench, ntf_z1 and ntf_z2 at every corner (exist).
+     - channel bench, rows shaping_z1 and shaping_z2 at every corner (exist, open: the fit shows the residue
+       returned with the wrong weights on transistors).
    * - C2
      - Break-before-make between two switches on one plate rests on the skew of their controls.
      - high

@@ -89,4 +89,25 @@ The blocks are listed below with the file that holds each.
 
 ## 5 Performance
 
-PERFORMANCE
+Every figure here is from the schematic netlists, run by `signoff run signoff/welcs.toml` or, where named,
+by `signoff sim` at one corner. The rows of the specification and their status at every corner are in the
+README's table of results, and the open ones in signoff/pending.
+
+The typical-corner characteristics are listed below.
+
+| Characteristic | Value | Bench |
+|---|---|---|
+| Code error, 32 conversions at -6 dBFS, four delayed channels | 0.99 LSB rms, 2.07 LSB peak | channel |
+| Least bit-settling margin to the next comparator edge | 2.39 ns | channel |
+| Analog supply power, -6 dBFS input | 0.51 mW | power |
+| Comparator decision time at 1 mV (ss_cold) | 0.68 ns | comparator |
+| Charge gain at trim codes 0 to 7 | -0.857, -0.904, -0.954, -1.007, -1.064, -1.124, -1.186, -1.252 | chargegain |
+| Residue carry-over | below 0.01 % | chargegain |
+| Loop-filter noise, input-referred, 2.0 to 3.33 MHz (.noise estimate) | 242 uV | lfnoise |
+| Common-mode loop unity gain and phase margin | 21.8 MHz, 97.6 deg | cmfb_loop |
+| Static SAR code error over four inputs | 0.7 LSB | sar_static |
+
+The charge gain at the trim codes was taken from the chargegain runs of the same sign-off. Over the four
+corners the best code moves from 2 (ff_hot) to 6 (ss_cold), so the untrimmed gain spreads from about -0.81 to
+-1.07 at a mid code.
+

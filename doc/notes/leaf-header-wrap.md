@@ -15,3 +15,5 @@ the wrap is lost.
 The ports of welcs_conveyor, welcs_resmem and welcs_cmfb were given short names (np, nn, zp, zn, and
 w10 to s22 for the residue controls), so that each header fits on one line. welcs_chargeamp maps them to
 the interface names.
+
+The netlist rule in the Makefile now also un-comments the continuation lines, which the CDAC's header needs.
