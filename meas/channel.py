@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from waveforms import BadInput, read
+
 LSB_V = 6.25e-3
 PERIODS = 12
 LATENCY = 10                   # valid rises ten periods after the sample instant
@@ -26,37 +28,6 @@ IDEALS = [f"v(ideal{channel})" for channel in range(CHANNELS)]
 DELAYS = [(f"v(dsel{channel}_0)", f"v(dsel{channel}_1)") for channel in range(CHANNELS)]
 NEEDED = ["time", *CODES, "v(valid)", "v(clk)", "node", *WRITES, *IDEALS,
           *[name for pair in DELAYS for name in pair], "supply"]
-
-
-class BadInput(Exception):
-    pass
-
-
-# ------------------------------------------------------------------
-# Reading
-# ------------------------------------------------------------------
-
-def read(path):
-    try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise BadInput(f"cannot read {path}: {error}") from None
-    if missing := [name for name in NEEDED if name not in names]:
-        raise BadInput(f"{path} lacks the columns {', '.join(missing)}")
-    if len(rows) < 100 or any(len(row) != len(names) for row in rows):
-        raise BadInput(f"{path} has too few rows or a row of the wrong length")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise BadInput(f"{path} holds a value that is not a number") from None
-    time = table[:, names.index("time")]
-    if not np.all(np.isfinite(table)) or np.any(np.diff(time) < -1e-12):
-        raise BadInput(f"{path} holds a value that is not finite, or time that runs backwards")
-    # Points closer than the printed digits of time collapse onto one.
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return {name: table[keep, names.index(name)] for name in NEEDED}
 
 
 # ------------------------------------------------------------------
@@ -175,7 +146,7 @@ def figures(data):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        values, records, errors = figures(read(os.path.join(folder, "channel.txt")))
+        values, records, errors = figures(read(os.path.join(folder, "channel.txt"), NEEDED))
     except BadInput as error:
         print(f"channel.py: {error}", file=sys.stderr)
         return 2

@@ -14,6 +14,8 @@ import sys
 
 import numpy as np
 
+from waveforms import BadInput, read
+
 BEFORE_EDGE = 50e-12
 FINAL = 3
 TAIL = 6
@@ -25,32 +27,6 @@ OUTPUTS = ["v(xdut.xchargeamp.z_p)", "v(xdut.xchargeamp.z_n)"]
 BIAS = ["v(xdut.xchargeamp.ctln)", "v(xdut.xchargeamp.ctlp)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vcnf)",
         "v(xdut.vcpf)", "v(xdut.vcnm)", "v(xdut.vcpm)", "v(xdut.vcmn)", "v(xdut.vcmp)"]
 NEEDED = ["time", "v(rst_n)", *WRITES, *OUTPUTS, *BIAS]
-
-
-class BadInput(Exception):
-    pass
-
-
-def read(path):
-    try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise BadInput(f"cannot read {path}: {error}") from None
-    if missing := [name for name in NEEDED if name not in names]:
-        raise BadInput(f"{path} lacks the columns {', '.join(missing)}")
-    if len(rows) < 100 or any(len(row) != len(names) for row in rows):
-        raise BadInput(f"{path} has too few rows or a row of the wrong length")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise BadInput(f"{path} holds a value that is not a number") from None
-    time = table[:, names.index("time")]
-    if not np.all(np.isfinite(table)) or np.any(np.diff(time) < -1e-12):
-        raise BadInput(f"{path} holds a value that is not finite, or time that runs backwards")
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return {name: table[keep, names.index(name)] for name in NEEDED}
 
 
 def falling(time, signal, level):
@@ -94,7 +70,7 @@ def settle_us(data):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        value, latest = settle_us(read(os.path.join(folder, "startup.txt")))
+        value, latest = settle_us(read(os.path.join(folder, "startup.txt"), NEEDED))
     except BadInput as error:
         print(f"startup.py: {error}", file=sys.stderr)
         return 2

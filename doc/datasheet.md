@@ -107,6 +107,15 @@ The typical-corner characteristics are listed below.
 | Common-mode loop unity gain and phase margin | 21.8 MHz, 97.6 deg | cmfb_loop |
 | Static SAR code error over four inputs | 0.7 LSB | sar_static |
 
+The figure below shows the 32 codes of the typical-corner channel run against the ideal summed input, and the
+error of each. It was made by doc/plots/plot_channel.py from that run's channel.txt.
+
+![Channel codes at tt](plots/channel_tt.png)
+
+The loop-filter noise is an estimate from .noise on a linear reduction of the write phase, as ngspice has no
+periodic noise analysis. Its operating point converged only through ngspice's transient fallback, so a node of
+that reduction may be unsettled.
+
 The charge gain at the trim codes was taken from the chargegain runs of the same sign-off. Over the four
 corners the best code moves from 2 (ff_hot) to 6 (ss_cold), so the untrimmed gain spreads from about -0.81 to
 -1.07 at a mid code.
