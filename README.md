@@ -24,14 +24,11 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 
 ## Results
 
-The table gives the figures of the configuration signoff/welcs.toml as they stand. Each names the run that made it
-and whether it comes from the schematic, an extracted layout or the model. Nothing is extracted or modelled yet, so
-every figure below is from the schematic. Rows that are not met, and parts that are not built, are listed in
-signoff/pending.
-
-The figures below come from one `signoff run signoff/welcs.toml` on the schematic netlists (kind models, every
-leaf simulated from its xschem netlist), with the limits of the specification and of the project's own rows.
-"Worst" is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, or over the mismatch samples.
+The figures below come from one `signoff run signoff/welcs.toml` (the CI run), with the limits of the
+specification and the project's own rows. Nothing is extracted or modelled yet, so every figure is from the
+schematic, with each leaf simulated from its xschem netlist. "Worst" is the worst value over the corners tt,
+ss_cold, ss_hot and ff_hot, or over the mismatch samples. Rows that are not met, and parts that are not built,
+are listed in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,7 +37,7 @@ leaf simulated from its xschem netlist), with the limits of the specification an
 | function_mismatch, code error | at most 2.0 LSB rms | 9.50 | tt, sample 4 of 4 | missed |
 | comparator_decision | at most 2.0 ns | 0.68 | ss_cold | met |
 | gain_corners, charge gain at best code | -1.04 to -0.96 | -0.967 | ss_cold | met |
-| gain_mismatch | -1.04 to -0.96 | -1.047 | tt, sample 4 of 12 | missed |
+| gain_mismatch | -1.04 to -0.96 | -0.940 (and -1.047) | tt, samples 8 and 4 of 12 | missed |
 | loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | missed |
 | cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | met |
 | startup | at most 2.0 us | not settled in the 1.27 us run | every corner | missed |
@@ -49,15 +46,17 @@ leaf simulated from its xschem netlist), with the limits of the specification an
 | shaping_z1, fitted weight of e(n-1) | -1.12 to -0.88 | see below | every corner | missed |
 | shaping_z2, fitted weight of e(n-2) | 0.88 to 1.12 | see below | every corner | missed |
 | sar_static_code, static bit loop | at most 1.0 LSB | 1.7 | ss_cold, ss_hot | missed |
-| tmode_bit, trim-mode bit in the code | 0 errors | 0 | tt, ss_cold | met |
+| tmode_bit, trim-mode bit in the code | 0 errors | 0 | every corner | met |
 | carryover | at most 1 % | 0.83 | ff_hot | met |
 | conveyor_headroom | at least 50 mV | -138 | ff_hot | missed |
 | logic_reset, unknown outputs | 0 | 0 | RTL | met |
 
 The channel converts with 0.93 to 1.15 LSB rms of code error at the four corners, but the fit of the code error
 to the node residues gives weights of -1.5 to -16 for e(n-1) and +1.8 to +21 for e(n-2), where the design
-needs -1 and +1. The residue loop therefore does not yet shape the noise on transistors, and SNR, trim and
-model rows are not built. signoff/pending gives the reason for every open row, and doc/notes/ the design
+needs -1 and +1. A probe run at tt shows the residue pairs written, read and reset in the designed order, and
+the code error follows the designed shaping with a correlation of 0.84, so other errors in the code enter
+the fit. Until they are separated, noise shaping on transistors is not shown. SNR, trim and model rows are
+not built. signoff/pending gives the reason for every open row, and doc/notes/ the design
 failures met so far. The CI run of this table took about 70 minutes on 8 cores, because one channel run takes
 about 30 minutes.
 
