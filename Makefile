@@ -67,4 +67,3 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/build.mk
--include xschem/generate/build.mk
