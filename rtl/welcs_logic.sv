@@ -15,6 +15,7 @@ module welcs_logic #(
     input  logic [1:0]      dsel3,
     input  logic            tmode,
     input  logic [7:0]      b,
+    input  logic            dp,
     output logic [7:0]      code,
     output logic            valid,
     output logic [11:0]     wr,
@@ -148,18 +149,23 @@ module welcs_logic #(
     // ------------------------------------------------------------------
 
     logic [7:0]             decision;
+    logic                   last;
     logic                   saturated;
     logic [SETTLE_BITS-1:0] settled;
 
     always_ff @(posedge clk_data or negedge run)
         if (!run) begin
             decision <= 8'h00;
+            last     <= 1'b0;
             code     <= 8'h00;
             valid    <= 1'b0;
             settled  <= '0;
         end else begin
             case (phase)
-                4'd8: decision <= b;
+                4'd8: begin
+                    decision <= b;
+                    last     <= dp;
+                end
                 4'd9: begin
                     code  <= decision;
                     valid <= (settled == HOLDOFF);
@@ -170,7 +176,9 @@ module welcs_logic #(
             endcase
         end
 
-    assign saturated = (decision == 8'h00) || (decision == 8'hff);
+    // In trim mode the last CDAC latch holds tbit, so saturation is judged
+    // on the comparator's own last decision, still held by its SR latch.
+    assign saturated = ({decision[7:1], last} == 8'h00) || ({decision[7:1], last} == 8'hff);
 
     // ------------------------------------------------------------------
     // Rising-edge switch controls (P9, P11 and P0 rise)

@@ -19,6 +19,7 @@ module tb_welcs_logic;
     logic [3:0][1:0] dsel = '0;
     logic            tmode = 1'b0;
     logic [7:0]      b = 8'h00;
+    logic            dp = 1'b0;
 
     logic [7:0]  code;
     logic        valid, pre, nrst, en, tbit, cin, zrst, cmfb, park;
@@ -30,7 +31,7 @@ module tb_welcs_logic;
     welcs_logic #(.HOLDOFF(HOLDOFF)) dut (
         .clk, .rst_n,
         .dsel0(dsel[0]), .dsel1(dsel[1]), .dsel2(dsel[2]), .dsel3(dsel[3]),
-        .tmode, .b, .code, .valid, .wr, .rd, .pre, .nrst, .sel, .en, .tbit,
+        .tmode, .b, .dp, .code, .valid, .wr, .rd, .pre, .nrst, .sel, .en, .tbit,
         .cin, .zrst, .cmfb, .park, .wr1, .rd1, .rs1, .wr2, .rd2, .rs2
     );
 
@@ -75,15 +76,17 @@ module tb_welcs_logic;
     // Reference sequence
     // ------------------------------------------------------------------
 
-    // Per conversion of the current run: dsel at its P0 rise, code, tmode
-    // and tbit. Slot s counts half periods from P0 rise (P11 fall is 23).
+    // Per conversion of the current run: dsel at its P0 rise, the CDAC's
+    // code, the comparator's own decisions, tmode and tbit. Slot s counts
+    // half periods from P0 rise (P11 fall is 23).
     logic [3:0][1:0] dsel_at_p0 [MAX_CONV];
     logic [7:0]      code_of    [MAX_CONV];
+    logic [7:0]      own_of     [MAX_CONV];
     logic            tmode_of   [MAX_CONV];
     logic            tbit_of    [MAX_CONV];
 
     function automatic bit saturated(input int m);
-        return code_of[m] == 8'h00 || code_of[m] == 8'hff;
+        return own_of[m] == 8'h00 || own_of[m] == 8'hff;
     endfunction
 
     function automatic int modulo(input int value, input int base);
@@ -166,12 +169,16 @@ module tb_welcs_logic;
     // Stimulus
     // ------------------------------------------------------------------
 
-    // Decisions for conversion n, with saturated codes among them
+    // Decisions for conversion n, with saturated codes among them. Codes one
+    // step inside either end become 0 or 255 when tbit replaces their last
+    // decision in trim mode, and saturated ones leave the ends.
     int seed = 20261219;
 
     function automatic logic [7:0] pick_code(input int n);
         if (n % 7 == 3)              return 8'h00;
         if (n % 11 == 5 || n == 24)  return 8'hff;
+        if (n % 13 == 6)             return 8'h01;
+        if (n % 17 == 8)             return 8'hfe;
         return 8'($random(seed));
     endfunction
 
@@ -190,6 +197,7 @@ module tb_welcs_logic;
         for (int n = -1; n < conversions; n++) begin
             if (n >= 0) begin
                 decisions  = pick_code(n);
+                own_of[n]  = decisions;
                 code_of[n] = decisions;
             end
             for (int k = (n < 0) ? 11 : 0; k < 12; k++) begin
@@ -199,9 +207,11 @@ module tb_welcs_logic;
                 if (k == 0) tbit_of[n] = tbit;
                 check_slot(n, 2 * k);
 
-                // Comparator decisions land in the high half of P1..P8, and
-                // the CDAC puts tbit in place of the last one in trim mode.
+                // Comparator decisions land in the high half of P1..P8 and
+                // stay on dp until the next one. The CDAC puts tbit in place
+                // of the last one in trim mode.
                 if (n >= 0 && k >= 1 && k <= 8) begin
+                    dp = decisions[8 - k];
                     if (k == 8 && tmode) decisions[0] = tbit;
                     b[8 - k] = decisions[8 - k];
                     code_of[n] = decisions;

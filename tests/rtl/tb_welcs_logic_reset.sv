@@ -11,6 +11,7 @@ module tb_welcs_logic_reset;
     logic       clk = 1'b0;
     logic       rst_n;
     logic [7:0] b = 8'h00;
+    logic       dp = 1'b0;
 
     logic [7:0]  code;
     logic        valid, pre, nrst, en, tbit, cin, zrst, cmfb, park;
@@ -24,7 +25,7 @@ module tb_welcs_logic_reset;
     welcs_logic dut (
         .clk, .rst_n,
         .dsel0(2'd0), .dsel1(2'd1), .dsel2(2'd2), .dsel3(2'd3),
-        .tmode(1'b1), .b, .code, .valid, .wr, .rd, .pre, .nrst, .sel, .en, .tbit,
+        .tmode(1'b1), .b, .dp, .code, .valid, .wr, .rd, .pre, .nrst, .sel, .en, .tbit,
         .cin, .zrst, .cmfb, .park, .wr1, .rd1, .rs1, .wr2, .rd2, .rs2
     );
 
@@ -35,6 +36,7 @@ module tb_welcs_logic_reset;
 
     // Decisions follow the bit pointer, as the CDAC latches would
     always @(negedge clk) b <= pre ? 8'h00 : b | (sel & 8'ha5);
+    always @(negedge clk) dp <= |(sel & 8'ha5);
 
     // Reset from power-up for four clocks, then three conversions of
     // samples a quarter period after every clock edge
