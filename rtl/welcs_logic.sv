@@ -184,7 +184,7 @@ module welcs_logic #(
     // Rising-edge switch controls (P9, P11 and P0 rise)
     // ------------------------------------------------------------------
 
-    logic       nrst_rise, cin_rise;
+    logic       nrst_rise;
     logic [1:0] hold1;
     logic [2:0] hold2;
 
@@ -194,7 +194,7 @@ module welcs_logic #(
             rd        <= '0;
             pre       <= 1'b1;
             nrst_rise <= 1'b1;
-            cin_rise  <= 1'b0;
+            cin       <= 1'b0;
             wr1       <= '0;
             wr2       <= '0;
             rd1       <= '0;
@@ -204,15 +204,16 @@ module welcs_logic #(
         end else begin
             case (phase)
                 4'd8: begin
-                    cin_rise <= 1'b1;
-                    wr1      <= conv2;
-                    wr2      <= conv3;
+                    cin <= 1'b1;
+                    wr1 <= conv2;
+                    wr2 <= conv3;
                 end
                 4'd10: begin
                     wr        <= wr | {4{next3}};
                     rd        <= '0;
                     pre       <= 1'b1;
                     nrst_rise <= 1'b1;
+                    cin       <= 1'b0;
                     wr1       <= '0;
                     wr2       <= '0;
                     rd1       <= '0;
@@ -228,7 +229,6 @@ module welcs_logic #(
                                   read_cell(delay[0], next3, conv3, prev3)};
                     pre       <= 1'b0;
                     nrst_rise <= 1'b0;
-                    cin_rise  <= 1'b0;
                     rd1       <= hold1 & conv2;
                     rd2       <= hold2 & prev3;
                 end
@@ -240,14 +240,13 @@ module welcs_logic #(
     // Falling-edge switch controls (P0, P8, P10 and P11 fall)
     // ------------------------------------------------------------------
 
-    logic nrst_fall, cin_fall;
+    logic nrst_fall;
 
     always_ff @(posedge clk_fall or negedge run)
         if (!run) begin
             en        <= 1'b0;
             zrst      <= 1'b1;
             nrst_fall <= 1'b1;
-            cin_fall  <= 1'b0;
             rs1       <= '1;
             rs2       <= '1;
         end else begin
@@ -256,7 +255,6 @@ module welcs_logic #(
                 4'd8: begin
                     en       <= 1'b0;
                     zrst     <= 1'b0;
-                    cin_fall <= 1'b1;
                     rs1      <= rs1 & ~conv2;
                     rs2      <= rs2 & ~conv3;
                 end
@@ -264,7 +262,6 @@ module welcs_logic #(
                 4'd11: begin
                     zrst      <= 1'b1;
                     nrst_fall <= 1'b0;
-                    cin_fall  <= 1'b0;
                     rs1       <= ~hold1;
                     rs2       <= ~hold2;
                 end
@@ -272,10 +269,11 @@ module welcs_logic #(
             endcase
         end
 
-    // Each line is the AND of a rising-edge and a falling-edge register
-    // whose changes lie half a period apart, so neither can glitch.
+    // The node reset is the AND of a rising-edge and a falling-edge register
+    // whose changes lie half a period apart, so it cannot glitch. It closes
+    // on the P11 rise that opens the residue writes and cin, and the drivers
+    // in the blocks order the three.
     assign nrst = nrst_rise & nrst_fall;
-    assign cin  = cin_rise & cin_fall;
     assign cmfb = zrst;
 
 endmodule

@@ -150,7 +150,7 @@ module tb_welcs_logic;
         check("nrst",  nrst, s == 22);
         check("sel",   sel, want_sel);
         check("en",    en, s >= 1 && s < 17);
-        check("cin",   cin, !first && s >= 18 && s < 23);
+        check("cin",   cin, !first && s >= 18 && s < 22);
         check("zrst",  zrst, first || s >= 23 || s < 17);
         check("cmfb",  cmfb, first || s >= 23 || s < 17);
         check("park",  park, 0);
