@@ -67,3 +67,4 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/build.mk
+-include benches/records.mk

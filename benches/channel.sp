@@ -1,4 +1,4 @@
-Welcs channel: four delayed channels, -6 dBFS tone, 32 conversions
+Welcs channel: four delayed channels, -6 dBFS tone, 20 conversions after the hold-off
 * ------------------------------------------------------------------
 * channel.sp   Whole channel converting on transistors
 * ------------------------------------------------------------------
@@ -16,6 +16,7 @@ Welcs channel: four delayed channels, -6 dBFS tone, 32 conversions
 .include spice/welcs_logic.spice
 .include spice/welcs_channel.spice
 .include benches/welcs_stimulus.spice
+.include benches/welcs_probes.spice
 
 .param vdd=1.8 amp=0.4 tm=0 trimcode=4
 
@@ -44,22 +45,47 @@ ccode6 code6 0 10f
 ccode7 code7 0 10f
 cvalid valid 0 10f
 
-* Trapezoidal integration with device bypass at a relative tolerance of
-* 2e-3 halves the run time. Against the default tolerances, over the first
-* nine valid codes at tt, the codes differed by up to 2 LSB, because the
-* error-feedback loop carries any change in a residue into later codes, and
-* the rms code error was 0.77 LSB here against 0.64 LSB there.
-.option method=trap bypass=1 reltol=2e-3
-.tran 1n 2.3u
+* ------------------------------------------------------------------
+* Accuracy and run length
+* ------------------------------------------------------------------
+
+* Options against the reference run (reltol 1e-4, no bypass, recorded by
+* make channel-reference): bypass stays off, because it cost up to 2 LSB
+* of code through the loop, and reltol 1e-3 keeps the node within a tenth
+* of an LSB of the reference before the comparator edges.
+.option klu method=trap bypass=0 reltol=1e-3
+
+* Conversion 0 samples at 39 ns; valid first rises for conversion 4 and
+* last for conversion 23, at 1.529 us.
+.tran 1n 1.535u
 
 .control
+set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(valid)
 + v(clk) v(xdut.node_p) v(xdut.node_n) v(xdut.wr0) v(xdut.wr1) v(xdut.wr2)
 + v(ideal0) v(ideal1) v(ideal2) v(ideal3) v(dsel0_0) v(dsel0_1) v(dsel1_0) v(dsel1_1)
 + v(dsel2_0) v(dsel2_1) v(dsel3_0) v(dsel3_1) i(vvdd)
++ v($probe_write_a1_0_n) v($probe_write_a1_0_p) v($probe_write_a1_1_n) v($probe_write_a1_1_p)
++ v($probe_write_a2_0_n) v($probe_write_a2_0_p) v($probe_write_a2_1_n) v($probe_write_a2_1_p)
++ v($probe_write_a2_2_n) v($probe_write_a2_2_p)
++ v($probe_cin_n) v($probe_cin_p) v($probe_reset_n) v($probe_reset_p)
 run
 let node = v(xdut.node_p) - v(xdut.node_n)
 let supply = -i(vvdd)
+let write_a1_0_n = v($probe_write_a1_0_n)
+let write_a1_0_p = v($probe_write_a1_0_p)
+let write_a1_1_n = v($probe_write_a1_1_n)
+let write_a1_1_p = v($probe_write_a1_1_p)
+let write_a2_0_n = v($probe_write_a2_0_n)
+let write_a2_0_p = v($probe_write_a2_0_p)
+let write_a2_1_n = v($probe_write_a2_1_n)
+let write_a2_1_p = v($probe_write_a2_1_p)
+let write_a2_2_n = v($probe_write_a2_2_n)
+let write_a2_2_p = v($probe_write_a2_2_p)
+let cin_n = v($probe_cin_n)
+let cin_p = v($probe_cin_p)
+let reset_n = v($probe_reset_n)
+let reset_p = v($probe_reset_p)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -67,5 +93,7 @@ wrdata channel.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6
 + v(valid) v(clk) node v(xdut.wr0) v(xdut.wr1) v(xdut.wr2)
 + v(ideal0) v(ideal1) v(ideal2) v(ideal3) v(dsel0_0) v(dsel0_1) v(dsel1_0) v(dsel1_1)
 + v(dsel2_0) v(dsel2_1) v(dsel3_0) v(dsel3_1) supply
++ write_a1_0_n write_a1_0_p write_a1_1_n write_a1_1_p write_a2_0_n write_a2_0_p
++ write_a2_1_n write_a2_1_p write_a2_2_n write_a2_2_p cin_n cin_p reset_n reset_p
 .endc
 .end

@@ -4,7 +4,9 @@
 """Reads channel.txt that benches/channel.sp writes, and prints the channel's figures.
 
 The code of each valid pulse is compared with the mean of the four ideal channel sources, each taken at
-the sample instant of its own delayed cell, in LSB of 6.25 mV.
+the sample instant of its own delayed cell, in LSB of 6.25 mV. At each P11 rise the switches that share
+the node are timed at their gates: a switch is open once both of its gates have crossed half the supply,
+and closing once either has.
 """
 
 import os
@@ -26,8 +28,15 @@ CODES = [f"v(code{bit})" for bit in range(8)]
 WRITES = ["v(xdut.wr0)", "v(xdut.wr1)", "v(xdut.wr2)"]
 IDEALS = [f"v(ideal{channel})" for channel in range(CHANNELS)]
 DELAYS = [(f"v(dsel{channel}_0)", f"v(dsel{channel}_1)") for channel in range(CHANNELS)]
-NEEDED = ["time", *CODES, "v(valid)", "v(clk)", "node", *WRITES, *IDEALS,
-          *[name for pair in DELAYS for name in pair], "supply"]
+CONVERSION = ["time", *CODES, "v(valid)", "v(clk)", "node", *WRITES, *IDEALS,
+              *[name for pair in DELAYS for name in pair]]
+
+# Gate pairs (NMOS, PMOS) of the switches timed at the P11 rise
+RESIDUE_WRITES = [(f"write_{pair}_n", f"write_{pair}_p") for pair in ("a1_0", "a1_1", "a2_0", "a2_1", "a2_2")]
+CONVEYOR_INPUT = ("cin_n", "cin_p")
+NODE_RESET = ("reset_n", "reset_p")
+GATES = [name for pair in (*RESIDUE_WRITES, CONVEYOR_INPUT, NODE_RESET) for name in pair]
+NEEDED = [*CONVERSION, "supply", *GATES]
 
 
 # ------------------------------------------------------------------
@@ -110,13 +119,30 @@ def settling(data, record):
     return min(margins), node_lsb, before[-1] / node_lsb
 
 
-def shaping(errors, residues, ideals):
-    """Fit of the code error to e(n), e(n-1), e(n-2); returns the z^-1 and z^-2 terms over the z^0 term."""
-    rows = [[residues[n], residues[n - 1], residues[n - 2], ideals[n] / 64, 1.0] for n in range(2, len(errors))]
-    fit, *_ = np.linalg.lstsq(np.array(rows), np.array(errors[2:]), rcond=None)
-    if abs(fit[0]) < 1e-6:
-        raise BadInput("the code error does not follow the residue at all")
-    return fit[1] / fit[0], fit[2] / fit[0], -fit[0]
+def switch_times(data, gates, start, stop, level, opening):
+    """Instants in (start, stop) at which a switch with gates (NMOS, PMOS) opens or starts to close."""
+    time = data["time"]
+    inside = (time > start) & (time < stop)
+    nmos = crossings(time[inside], data[gates[0]][inside], level, not opening)
+    pmos = crossings(time[inside], data[gates[1]][inside], level, opening)
+    if len(nmos) != len(pmos):
+        raise BadInput(f"the gates {gates[0]} and {gates[1]} do not switch together near {start:.4g} s")
+    return [max(n, p) if opening else min(n, p) for n, p in zip(nmos, pmos)]
+
+
+def node_order(data, record, period, level):
+    """(write to cin, cin and writes to node reset) gaps in s at the P11 rise that ends a conversion."""
+    rises = crossings(data["time"], data["v(clk)"], level, True)
+    edge = nearest(rises, record["edges"][-1] + 2 * period, period / 2)
+    if edge is None:
+        raise BadInput(f"no P11 rise after the conversion at {record['sample']:.4g} s")
+    stop = edge + period
+    writes = [instant for gates in RESIDUE_WRITES for instant in switch_times(data, gates, edge, stop, level, True)]
+    conveyor = switch_times(data, CONVEYOR_INPUT, edge, stop, level, True)
+    reset = switch_times(data, NODE_RESET, edge, stop, level, False)
+    if not writes or len(conveyor) != 1 or len(reset) != 1:
+        raise BadInput(f"the writes, cin or the node reset do not switch once at the P11 rise at {edge:.4g} s")
+    return conveyor[0] - max(writes), reset[0] - max(*writes, conveyor[0])
 
 
 def figures(data):
@@ -126,7 +152,7 @@ def figures(data):
     consecutive = all(abs(b["sample"] - a["sample"] - PERIODS * period) < period / 2 for a, b in zip(records, records[1:]))
     if not consecutive:
         raise BadInput("valid codes are not from consecutive conversions")
-    z1, z2, scale = shaping(errors, [residue for _, _, residue in found], [record["ideal"] for record in records])
+    gaps = [node_order(data, record, period, vdd / 2) for record in records]
     window = (data["time"] >= records[0]["sample"]) & (data["time"] <= records[-1]["sample"])
     power = float(np.trapezoid(data["supply"][window], data["time"][window]) / np.ptp(data["time"][window])) * vdd
     values = {
@@ -135,9 +161,8 @@ def figures(data):
         "offset_lsb": float(np.mean(errors)),
         "conversions": len(records),
         "settle_margin_ns": min(margin for margin, _, _ in found) * 1e9,
-        "ntf_z1": z1,
-        "ntf_z2": z2,
-        "residue_scale": scale,
+        "write_cin_gap_ns": min(first for first, _ in gaps) * 1e9,
+        "cin_reset_gap_ns": min(second for _, second in gaps) * 1e9,
         "analog_mw": power * 1e3,
     }
     return values, records, errors

@@ -23,6 +23,11 @@ DECISION = 0.5e-9
 FIN = 2.6e6
 AMPLITUDE = 0.4
 DELAYS = (0, 2, 1, 3)
+RAMP = 100e-12
+WRITE_OPEN = 0.6e-9            # gate instants after the P11 rise
+CIN_OPEN = 0.75e-9
+RESET_CLOSE = 0.85e-9
+SKEW = 30e-12                  # PMOS gate ahead of its NMOS gate
 
 
 def loop(ideal, feedback):
@@ -36,8 +41,15 @@ def loop(ideal, feedback):
     return codes, residues
 
 
+def pulse(time, up, down):
+    """Gate level: 0 to 1.8 V, crossing 0.9 V at up and down, with RAMP edges."""
+    rising = np.clip((time - up) / RAMP + 0.5, 0, 1)
+    falling = np.clip((down - time) / RAMP + 0.5, 0, 1)
+    return 1.8 * np.minimum(rising, falling)
+
+
 def make(path, count=14, feedback=(1.0, -1.0), lsb=6.25e-3, sign=1.0, tau=0.3e-9, slow=None, current=0.5e-3,
-         drop=None, garble=False):
+         early_reset=None, drop=None, garble=False):
     """Writes a channel.txt as the bench would, for a behavioural channel with known figures."""
     stop = START + (count * 12 + 2) * PERIOD
     time = np.arange(0, stop, STEP)
@@ -88,6 +100,24 @@ def make(path, count=14, feedback=(1.0, -1.0), lsb=6.25e-3, sign=1.0, tau=0.3e-9
         columns[f"v(dsel{number}_0)"] = np.full_like(time, 1.8 * (delay & 1))
         columns[f"v(dsel{number}_1)"] = np.full_like(time, 1.8 * (delay >> 1))
     columns["supply"] = np.full_like(time, current)
+
+    # Switch gates: writes and cin open, the node reset closes, after each P11 rise
+    for pair in ("a1_0", "a1_1", "a2_0", "a2_1", "a2_2"):
+        columns[f"write_{pair}_n"] = np.zeros_like(time)
+    for name in ("cin_n", "reset_n"):
+        columns[name] = np.zeros_like(time)
+    for n, sample in enumerate(samples):
+        edge0 = sample - LAG
+        p9, p11 = edge0 + 9 * PERIOD, edge0 + 11 * PERIOD
+        reset = RESET_CLOSE - (early_reset[0] if early_reset and n == early_reset[1] else 0.0)
+        for pair in (f"a1_{n % 2}", f"a2_{n % 3}"):
+            columns[f"write_{pair}_n"] += pulse(time, p9 + 0.5e-9, p11 + WRITE_OPEN)
+        columns["cin_n"] += pulse(time, p9 + 0.5e-9, p11 + CIN_OPEN)
+        columns["reset_n"] += pulse(time, p11 + reset, p11 + PERIOD / 2 + 0.5e-9)
+    for name in [key for key in columns if key.endswith("_n") and not key.startswith("v(")]:
+        on = columns[name]
+        shifted = np.interp(time + SKEW, time, on)
+        columns[name[:-2] + "_p"] = 1.8 - shifted
     if drop:
         del columns[drop]
     names = list(columns)
@@ -127,25 +157,25 @@ def test_known_answer(tmp_path):
     assert values["conversions"] == len(used)
     assert values["code_error_lsb_rms"] == pytest.approx(float(np.sqrt(np.mean(np.square(used)))), abs=0.02)
     assert values["code_error_lsb_rms"] < 1.0
-    assert values["ntf_z1"] == pytest.approx(-1.0, abs=0.03)
-    assert values["ntf_z2"] == pytest.approx(1.0, abs=0.03)
-    assert values["residue_scale"] == pytest.approx(1.0, abs=0.03)
+    assert values["write_cin_gap_ns"] == pytest.approx((CIN_OPEN - WRITE_OPEN) * 1e9, abs=0.005)
+    assert values["cin_reset_gap_ns"] == pytest.approx((RESET_CLOSE - SKEW - CIN_OPEN) * 1e9, abs=0.005)
     assert values["settle_margin_ns"] == pytest.approx(expected_margin(0.3e-9, 64 * NODE_LSB), abs=0.05)
     assert values["analog_mw"] == pytest.approx(0.9, rel=0.01)
 
 
-def test_unswapped_second_residue_shows_in_the_fit(tmp_path):
-    make(tmp_path / "channel.txt", feedback=(1.0, 1.0))
+@pytest.mark.parametrize("which", ["early", "late"])
+def test_reset_closing_before_cin_opens_is_found_in_either_order(tmp_path, which):
+    make(tmp_path / "channel.txt", early_reset=(0.4e-9, 3 if which == "early" else 12))
     code, values = run(tmp_path)
     assert code == 0
-    assert values["ntf_z2"] == pytest.approx(-1.0, abs=0.05)
+    assert values["cin_reset_gap_ns"] == pytest.approx((RESET_CLOSE - 0.4e-9 - SKEW - CIN_OPEN) * 1e9, abs=0.005)
+    assert values["cin_reset_gap_ns"] < 0
 
 
-def test_missing_residue_shows_in_the_fit(tmp_path):
-    make(tmp_path / "channel.txt", feedback=(0.0, 0.0))
+def test_missing_gate_fails(tmp_path):
+    make(tmp_path / "channel.txt", drop="cin_p")
     code, values = run(tmp_path)
-    assert code == 0
-    assert abs(values["ntf_z1"]) < 0.1 and abs(values["ntf_z2"]) < 0.1
+    assert code != 0 and not values
 
 
 def test_lsb_off_by_two_is_caught(tmp_path):

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------
+# benches/records.mk   Long channel records, run at tt and recorded
+# ------------------------------------------------------------------
+
+RECORDS     := benches/records
+RECORD_RUNS := $(BUILD)/records
+NGSPICE     ?= ngspice
+
+REFERENCE_OPTIONS := klu method=trap bypass=0 reltol=1e-4
+LONG_STOP         := 2.285u
+
+.PHONY: records channel-reference channel-long
+
+records: channel-reference channel-long
+
+channel-reference: $(RECORDS)/channel_reference.txt
+
+channel-long: $(RECORDS)/channel_long.txt
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+# Each run is the channel bench at tt with its options or length swapped,
+# run by plain ngspice in its own folder. The CPU time goes beside it.
+define channel_run
+	@mkdir -p $(@D)
+	sed -e 's#\$$ROOT#$(CURDIR)#' spice/welcs_logic.spice >$(@D)/welcs_logic.spice
+	sed -e 's#^\.include #.include $(CURDIR)/#' \
+	    -e 's#$(CURDIR)/spice/welcs_logic.spice#welcs_logic.spice#' \
+	    $(1) benches/channel.sp >$(@D)/deck.sp
+	cd $(@D) && /usr/bin/time -f "%U %S" -o cpu.txt $(NGSPICE) -b deck.sp >run.log 2>&1
+endef
+
+CHANNEL_INPUTS := benches/channel.sp benches/welcs_stimulus.spice benches/welcs_probes.spice \
+                  spice/welcs_channel.spice spice/welcs_logic.spice spice/welcs_sampler.spice \
+                  spice/welcs_chargeamp.spice $(NETLISTS) $(BUILD)/logic/welcs_logic.vvp
+
+$(RECORD_RUNS)/reference/channel.txt: $(CHANNEL_INPUTS)
+	$(call channel_run,-e 's#^\.option klu .*#.option $(REFERENCE_OPTIONS)#')
+
+$(RECORD_RUNS)/bench/channel.txt: $(CHANNEL_INPUTS)
+	$(call channel_run,)
+
+$(RECORD_RUNS)/long/channel.txt: $(CHANNEL_INPUTS)
+	$(call channel_run,-e 's#^\.tran 1n .*#.tran 1n $(LONG_STOP)#')
+
+# ------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------
+
+cpu_minutes = awk '{ printf "cpu_minutes = %.1f\n", ($$1 + $$2) / 60 }' $(1)
+
+$(RECORDS)/channel_reference.txt: $(RECORD_RUNS)/reference/channel.txt $(RECORD_RUNS)/bench/channel.txt \
+                                  meas/channel.py meas/resolution.py meas/waveforms.py
+	@mkdir -p $(@D)
+	{ echo "# Channel at tt, reference options: $(REFERENCE_OPTIONS)"; \
+	  $(PYTHON) meas/channel.py $(RECORD_RUNS)/reference; \
+	  $(call cpu_minutes,$(RECORD_RUNS)/reference/cpu.txt); \
+	  echo; echo "# Channel at tt, bench options: $$(grep '^\.option klu' benches/channel.sp)"; \
+	  $(PYTHON) meas/channel.py $(RECORD_RUNS)/bench; \
+	  $(call cpu_minutes,$(RECORD_RUNS)/bench/cpu.txt); \
+	  echo; echo "# Bench against reference, node before each comparator edge"; \
+	  $(PYTHON) meas/resolution.py $(RECORD_RUNS)/bench $(RECORD_RUNS)/reference; \
+	} >$@.new || { rm -f $@.new; exit 1; }
+	mv $@.new $@
+
+$(RECORDS)/channel_long.txt: $(RECORD_RUNS)/long/channel.txt meas/channel.py meas/waveforms.py
+	@mkdir -p $(@D)
+	{ echo "# Channel at tt, bench options, 32 conversions after the hold-off"; \
+	  $(PYTHON) meas/channel.py $(RECORD_RUNS)/long; \
+	  $(call cpu_minutes,$(RECORD_RUNS)/long/cpu.txt); \
+	} >$@.new || { rm -f $@.new; exit 1; }
+	mv $@.new $@
