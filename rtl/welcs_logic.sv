@@ -177,8 +177,12 @@ module welcs_logic #(
         end
 
     // In trim mode the last CDAC latch holds tbit, so saturation is judged
-    // on the comparator's own last decision, still held by its SR latch.
-    assign saturated = ({decision[7:1], last} == 8'h00) || ({decision[7:1], last} == 8'hff);
+    // on the comparator's own last decision, which its SR latch still holds
+    // at the P9 rise. Outside trim mode the latch and dp agree.
+    logic [7:0] own;
+
+    assign own       = tmode ? {decision[7:1], last} : decision;
+    assign saturated = (own == 8'h00) || (own == 8'hff);
 
     // ------------------------------------------------------------------
     // Rising-edge switch controls (P9, P11 and P0 rise)
