@@ -40,11 +40,12 @@
 + wr1_0 wr1_1 rd1_0 rd1_1 rs1_0 rs1_1 wr2_0 wr2_1 wr2_2 rd2_0 rd2_1 rd2_2
 + rs2_0 rs2_1 rs2_2
 
+* corner from the supply
+.param slow = {vdd < 1.75} fast = {vdd > 1.85}
+
 * ------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------
-
-.param slow = {vdd < 1.75} fast = {vdd > 1.85}
 
 ain [clk rst_n dsel0_1 dsel0_0 dsel1_1 dsel1_0 dsel2_1 dsel2_0 dsel3_1 dsel3_0
 + tmode b7 b6 b5 b4 b3 b2 b1 b0 dp]
