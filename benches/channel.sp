@@ -56,7 +56,8 @@ cvalid valid 0 10f
 .option klu method=trap bypass=0 reltol=1e-3
 
 * Conversion 0 samples at 39 ns; valid first rises for conversion 4 and
-* last for conversion 23, at 1.529 us.
+* last for conversion 23, at 1.529 us. The run ends inside the last P11,
+* so the switch order is timed over the first 19 conversions.
 .tran 1n 1.535u
 
 .control

@@ -131,11 +131,12 @@ def switch_times(data, gates, start, stop, level, opening):
 
 
 def node_order(data, record, period, level):
-    """(write to cin, cin and writes to node reset) gaps in s at the P11 rise that ends a conversion."""
+    """(write to cin, cin and writes to node reset) gaps in s at the P11 rise that ends a conversion, or None
+    where the record stops before that P11 has passed."""
     rises = crossings(data["time"], data["v(clk)"], level, True)
     edge = nearest(rises, record["edges"][-1] + 2 * period, period / 2)
-    if edge is None:
-        raise BadInput(f"no P11 rise after the conversion at {record['sample']:.4g} s")
+    if edge is None or edge + period > data["time"][-1]:
+        return None
     stop = edge + period
     writes = [instant for gates in RESIDUE_WRITES for instant in switch_times(data, gates, edge, stop, level, True)]
     conveyor = switch_times(data, CONVEYOR_INPUT, edge, stop, level, True)
@@ -152,7 +153,9 @@ def figures(data):
     consecutive = all(abs(b["sample"] - a["sample"] - PERIODS * period) < period / 2 for a, b in zip(records, records[1:]))
     if not consecutive:
         raise BadInput("valid codes are not from consecutive conversions")
-    gaps = [node_order(data, record, period, vdd / 2) for record in records]
+    gaps = [gap for gap in (node_order(data, record, period, vdd / 2) for record in records) if gap]
+    if len(gaps) < len(records) - 1:
+        raise BadInput("the record ends before the P11 rise of more than its last conversion")
     window = (data["time"] >= records[0]["sample"]) & (data["time"] <= records[-1]["sample"])
     power = float(np.trapezoid(data["supply"][window], data["time"][window]) / np.ptp(data["time"][window])) * vdd
     values = {

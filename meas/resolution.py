@@ -5,7 +5,8 @@
 
 Usage: resolution.py RUN_FOLDER REFERENCE_FOLDER. Both hold channel.txt. The node is read just before each
 bit edge (P1 to P9 rises) of every conversion found in both runs, and the difference is given in node LSB
-of the reference.
+of the reference. Once a near tie has gone the other way the two runs follow different codes, so the node
+is compared only over the conversions before the first code that differs.
 """
 
 import os
@@ -22,12 +23,18 @@ TENTH = 0.1
 def compare(run, reference):
     records, period, _ = conversions(run)
     references, _, _ = conversions(reference)
-    errors, codes = [], 0
+    pairs = []
     for mine in records:
         match = [other for other in references if abs(other["sample"] - mine["sample"]) < period / 2]
-        if not match:
-            continue
-        other = match[0]
+        if match:
+            pairs.append((mine, match[0]))
+    if not pairs:
+        raise BadInput("the runs share no conversion")
+    differing = [number for number, (mine, other) in enumerate(pairs) if mine["code"] != other["code"]]
+    first = differing[0] if differing else len(pairs)
+
+    errors = []
+    for mine, other in pairs[:first]:
         _, node_lsb, _ = settling(reference, other)
         if len(mine["edges"]) != len(other["edges"]):
             raise BadInput(f"the runs disagree on the bit edges of the conversion at {mine['sample']:.4g} s")
@@ -35,16 +42,17 @@ def compare(run, reference):
             here = at(run["time"], run["node"], edge - BEFORE_EDGE)
             there = at(reference["time"], reference["node"], edge_reference - BEFORE_EDGE)
             errors.append((here - there) / node_lsb)
-        codes += int(mine["code"] != other["code"])
     if not errors:
-        raise BadInput("the runs share no conversion")
+        raise BadInput("the first conversion already differs, so no node can be compared")
     errors = np.abs(np.array(errors))
     return {
+        "conversions": len(pairs),
+        "conversions_compared": first,
         "edges": len(errors),
         "node_error_lsb_max": float(np.max(errors)),
         "node_error_lsb_rms": float(np.sqrt(np.mean(np.square(errors)))),
         "edges_over_tenth": int(np.sum(errors > TENTH)),
-        "code_differences": codes,
+        "code_differences": len(differing),
     }
 
 

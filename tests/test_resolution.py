@@ -25,6 +25,21 @@ def run(folder, reference):
     return done.returncode, values
 
 
+def recoded(source, target, conversion):
+    """Copies a channel.txt and flips bit 0 of one conversion's code."""
+    lines = source.read_text().split("\n")
+    names = lines[0].split()
+    table = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
+    sample = START + 12 * conversion * PERIOD
+    held = (table[:, 0] > sample + 10 * PERIOD) & (table[:, 0] <= sample + 22 * PERIOD)
+    column = names.index("v(code0)")
+    table[held, column] = 1.8 - table[held, column]
+    target.mkdir()
+    with open(target / "channel.txt", "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, table, fmt="%.9g")
+
+
 def shifted(source, target, conversion, bit, volts):
     """Copies a channel.txt and moves the node by volts just before bit edge P(bit) of one conversion."""
     lines = source.read_text().split("\n")
@@ -52,6 +67,7 @@ def test_same_run_agrees(reference):
     assert code == 0
     assert values["node_error_lsb_max"] == pytest.approx(0, abs=1e-6)
     assert values["edges"] == 9 * 12
+    assert values["conversions_compared"] == 12
     assert values["edges_over_tenth"] == 0 and values["code_differences"] == 0
 
 
@@ -71,6 +87,17 @@ def test_largest_offset_is_found_in_either_order(reference, tmp_path, order):
     assert code == 0
     assert values["node_error_lsb_max"] == pytest.approx(0.8e-3 / NODE_LSB, rel=0.02)
     assert values["edges_over_tenth"] == 1
+
+
+def test_node_is_compared_only_before_the_first_differing_code(reference, tmp_path):
+    shifted(reference / "channel.txt", tmp_path / "once", 9, 4, 2e-3)
+    recoded(tmp_path / "once" / "channel.txt", tmp_path / "run", 6)
+    code, values = run(tmp_path / "run", reference)
+    assert code == 0
+    assert values["conversions_compared"] == 4
+    assert values["edges"] == 9 * 4
+    assert values["code_differences"] == 1
+    assert values["node_error_lsb_max"] == pytest.approx(0, abs=1e-6)
 
 
 def test_missing_run_fails(reference, tmp_path):

@@ -20,14 +20,17 @@ LSB_CHARGE = REFERENCE / 64    # in C7 times one volt
 
 
 def loop(count, weights, noise, seed):
-    """Charge-domain loop in trim mode: per conversion the code and the node voltage before P1 .. P9."""
+    """Charge-domain loop in trim mode: per conversion the code and the node voltage before P1 .. P9.
+
+    Each residue path returns its weight times the quantization error, the code's charge minus the node's.
+    """
     generator = np.random.default_rng(seed)
-    residues, codes, levels = [], [], []
+    errors, codes, levels = [], [], []
     for n in range(count):
         charge = 0.2 * LSB_CHARGE + noise * LSB_CHARGE * generator.standard_normal()
         for k, weight in ((1, weights[0]), (2, weights[1])):
             if n >= k:
-                charge += weight * residues[n - k]
+                charge += weight * errors[n - k]
         capacitance = C0_OVER_C7
         volts = [charge / capacitance]
         code = 0
@@ -41,7 +44,7 @@ def loop(count, weights, noise, seed):
             capacitance += size
             volts.append(charge / capacitance)
             code |= (sign > 0) << bit
-        residues.append(charge)
+        errors.append(-charge)
         codes.append(code)
         levels.append(volts)
     return codes, levels
