@@ -1,31 +1,28 @@
-# Residue returned with the wrong weights in the channel (open)
+# Residue weights fitted from the code error
 
-## What fails
+## What failed
 
-At the typical corner the channel converts with 0.99 LSB rms of code error over 32 conversions, but the fit of
-the code error to the residues does not show NTF = 1 - z^-1 + z^-2. Against the residue of the same conversion,
-the previous residue has a weight of -1.51 (shaping_z1, aim -1) and the one before it +2.06 (shaping_z2, aim +1).
-A fit with five taps gives -1.49, +1.30, -2.08, -0.84 and -0.99 for e(n) to e(n-4), so residue charge acts for
-longer than two conversions.
+At the typical corner the channel bench fitted the code error of a -6 dBFS tone to the residues of the same
+and the two previous conversions, and gave -1.51 for the previous residue and +2.06 for the one before it
+against -1 and +1, and -1.5 to -16 over the corners. A fit with five taps spread weight over e(n) to e(n-4),
+as if residue charge acted for longer than two conversions. A hand run had already shown that every pair is
+written, read and reset in its own conversions, and that the charge amplifier alone returns -1.06.
 
 ## Cause
 
-Not found yet. The charge amplifier alone returns -1.06 at the trim code that the channel uses, and its
-carry-over is below 0.01 %.
-
-A hand run of the channel deck at tt over the first ten conversions, with the residue plates and the residue
-controls saved, ruled out the sequence. Each conversion writes a1[n mod 2] and a2[n mod 3], reads
-a1[(n-1) mod 2] and a2[(n-2) mod 3], and resets the rest, as designed. Every written pair holds about 20 times
-the node's residue voltage, which fits a charge gain near -1.1 on the node's 1.7 pF of differential
-capacitance. The pairs that are read are drained to within 0.1 mV by the end of P10, and the node to within
-0.08 mV. A held a2 pair drifts by 0.3 to 1 mV (3 to 8 %) over the conversion in which it waits.
-
-With the residues of the 32-conversion run, the prediction -e(n) + e(n-1) - e(n-2) correlates with the code
-error by 0.84 and has 0.56 LSB rms against 0.98 LSB rms of code error. The loop therefore shapes, but other
-errors (the sampler's charge gain, its 0.3 ns lag, the node's voltage scale, which differs by up to a quarter
-between the two directions of the MSB) enter the fit. The next step is to take them out of the code error
-before the fit, or to fit the residue weights from the node voltage at P0 directly.
+The code error holds more than the shaped residue. The first cut's CDAC has a step of about 0.7 LSB at
+mid-scale, which shows in the zero-input run as a difference of 0.73 LSB between the node charge that code 128
+removes and the one that code 126 removes, against 0.5 and -1.5 LSB by design. The sampler's charge gain and
+the node's voltage scale, which changes by up to a quarter between the two MSB directions, add more. All of
+them follow the code, and the code follows the residues, so with 30 rows the fit moves them onto the residue
+taps.
 
 ## Fix
 
-None yet. The rows shaping_z1 and shaping_z2 stay open.
+The weights are measured in their own bench (shaping), with zero input in trim mode, so that the residues are
+white and the code stays near mid-scale. The node charge just before P1 is regressed on the quantization
+errors of the two previous conversions, each the charge left on the node just before P9 with its sign
+changed, and the node capacitance of each instant comes from the MSB step in P1. The CDAC's errors then do
+not enter, because both charges are read from the node. At tt the fit gives -1.058 and +1.057 over ten
+conversions and leaves 0.0014 LSB rms, so the loop returns the residues as designed, with the gain of the
+trim code in use. The channel bench no longer fits the residues.
