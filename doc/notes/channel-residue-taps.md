@@ -10,9 +10,9 @@ written, read and reset in its own conversions, and that the charge amplifier al
 
 ## Cause
 
-The code error holds more than the shaped residue. The first cut's CDAC has a step of about 0.7 LSB at
-mid-scale, which shows in the zero-input run as a difference of 0.73 LSB between the node charge that code 128
-removes and the one that code 126 removes, against 0.5 and -1.5 LSB by design. The sampler's charge gain and
+The code error holds more than the shaped residue. The first cut's CDAC has a step of about 1.1 LSB at
+mid-scale. In the zero-input run code 128 takes 1.23 LSB of charge off the node and code 126 takes -1.90 LSB,
+against 0.5 and -1.5 LSB by design (LSB here is a 64th of the MSB's charge). The sampler's charge gain and
 the node's voltage scale, which changes by up to a quarter between the two MSB directions, add more. All of
 them follow the code, and the code follows the residues, so with 30 rows the fit moves them onto the residue
 taps.
