@@ -49,10 +49,12 @@ cvalid valid 0 10f
 * Accuracy and run length
 * ------------------------------------------------------------------
 
-* Options against the reference run (reltol 1e-4, no bypass, recorded by
-* make channel-reference): bypass stays off, because it cost up to 2 LSB
-* of code through the loop, and reltol 1e-3 keeps the node within a tenth
-* of an LSB of the reference before the comparator edges.
+* Options checked against a reference run at reltol 1e-4 without bypass
+* (make channel-reference records the comparison). Bypass stays off,
+* because it moved codes by up to 2 LSB through the loop, and reltol 1e-3
+* holds the node to a tenth of an LSB of the reference before every
+* comparator edge, until a near tie goes the other way and the two runs
+* follow different codes.
 .option klu method=trap bypass=0 reltol=1e-3
 
 * Conversion 0 samples at 39 ns; valid first rises for conversion 4 and
