@@ -215,3 +215,14 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     code, values = run(tmp_path)
     assert code != 0 and not values
+
+
+def test_record_ending_inside_the_last_p11_still_gives_the_order(tmp_path):
+    make(tmp_path / "channel.txt")
+    lines = (tmp_path / "channel.txt").read_text().split("\n")
+    last_p11 = START + (14 * 12 - 1) * PERIOD
+    kept = [lines[0]] + [line for line in lines[1:] if line.strip() and float(line.split()[0]) < last_p11 + 0.7e-9]
+    (tmp_path / "channel.txt").write_text("\n".join(kept) + "\n")
+    code, values = run(tmp_path)
+    assert code == 0
+    assert values["cin_reset_gap_ns"] == pytest.approx((RESET_CLOSE - SKEW - CIN_OPEN) * 1e9, abs=0.005)
