@@ -15,13 +15,26 @@ the CDAC switches all move.
 
 ## Fix
 
-The channel, power and start-up decks set trapezoidal integration, device bypass and a relative tolerance of
-2e-3, and no longer force a maximum step. This has a price in accuracy. A rerun of the first nine valid codes
-at tt with the default tolerances gave codes that differ by up to 2 LSB, since the error-feedback loop carries
-any change in a residue into the later codes, and an rms code error of 0.64 LSB against 0.77 LSB. The node
-residues of the two runs differ by up to 0.8 LSB, so the noise-shaping fit of the channel bench is not
-reliable to better than that either. The deck was also cut to 2.3 us, which still holds 32 valid
-conversions after the four that valid holds off. A typical-corner run then took 31 minutes with seven runs
-sharing the machine. That is still beyond CI's 30-minute aim once the eight channel runs of the corners and
-the mismatch samples are followed by the start-up runs. Fewer devices in the CDAC and the residue memory
-are the next step.
+The decks set trapezoidal integration and no longer force a maximum step. The first fix also set device
+bypass and a relative tolerance of 2e-3, which moved codes by up to 2 LSB through the loop. The channel and
+shaping benches now use KLU without bypass at reltol 1e-3, which resolves the node to a tenth of an LSB of a
+reference run (see the note on the simulator's tolerance), and record no more than their rows need: 20
+conversions after the hold-off for the channel (1.535 us) and 12 for the shaping bench (1.035 us). The
+table below gives the measured cost of one run, on one thread, with other runs sharing the machine.
+
+| Run | Record | CPU-minutes |
+|---|---|---|
+| channel bench, tt | 20 conversions | 22.2 |
+| channel bench, ss_cold | 20 conversions | 23.6 (elapsed) |
+| shaping bench, tt | 12 conversions | 15.5 |
+| shaping bench, ss_hot | 12 conversions | 14.4 (elapsed) |
+| channel reference, reltol 1e-4, tt | 20 conversions | 43.1 |
+| channel, 32 conversions, tt | 32 conversions | 31.6 |
+
+## Still open
+
+One channel run costs about twice the 10 to 15 CPU-minutes that the plan allowed. The channel's four corners
+and four mismatch samples and the shaping bench's four corners add to about 240 CPU-minutes, beyond the 200
+CPU-minutes that CI as a whole may take, before any other bench. Run side by side on 8 cores they take about
+25 minutes. Fewer devices in the CDAC and the residue memory remain the next step, and a shorter record for
+the mismatch samples would need a row of its own.
