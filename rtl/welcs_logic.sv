@@ -177,8 +177,9 @@ module welcs_logic #(
         end
 
     // In trim mode the last CDAC latch holds tbit, so saturation is judged
-    // on the comparator's own last decision, which its SR latch still holds
-    // at the P9 rise. Outside trim mode the latch and dp agree.
+    // on the comparator's own last decision, which its SR latch must still
+    // hold at the P9 rise. Outside trim mode the CDAC latches hold the same
+    // decisions, and dp is not used.
     logic [7:0] own;
 
     assign own       = tmode ? {decision[7:1], last} : decision;
