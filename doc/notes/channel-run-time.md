@@ -25,9 +25,9 @@ table below gives the measured cost of one run, on one thread, with other runs s
 | Run | Record | CPU-minutes |
 |---|---|---|
 | channel bench, tt | 20 conversions | 22.2 |
-| channel bench, ss_cold | 20 conversions | 23.6 (elapsed) |
+| channel bench, ss_cold, ss_hot, ff_hot | 20 conversions | 22 to 24 (elapsed) |
 | shaping bench, tt | 12 conversions | 15.5 |
-| shaping bench, ss_hot | 12 conversions | 14.4 (elapsed) |
+| shaping bench, ss_cold, ss_hot, ff_hot | 12 conversions | 14 to 15 (elapsed) |
 | channel reference, reltol 1e-4, tt | 20 conversions | 43.1 |
 | channel, 32 conversions, tt | 32 conversions | 31.6 |
 

@@ -3,8 +3,8 @@
 ## What was seen
 
 With the co-simulation delays of the ss_100C_1v60 Liberty, the channel at ss_cold keeps 0.42 ns between the
-node settling to a quarter LSB and the next comparator edge (bit_settling), against 2.40 ns at tt. The least
-margin is always in P1. The MSB step starts 2.75 ns after the P1 rise at ss_cold and 1.57 ns after it at tt,
+node settling to a quarter LSB and the next comparator edge (bit_settling), and 0.72 ns at ss_hot, against
+2.40 ns at tt and 2.48 ns at ff_hot. The least margin is in P1. The MSB step starts 2.75 ns after the P1 rise at ss_cold and 1.57 ns after it at tt,
 while the logic's control lines reach the blocks 1.75 ns and 0.93 ns after the clock edge.
 
 ## Cause
