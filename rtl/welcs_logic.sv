@@ -15,6 +15,7 @@ module welcs_logic #(
     input  logic [1:0]      dsel3,
     input  logic            tmode,
     input  logic [7:0]      b,
+    input  logic            dp,
     output logic [7:0]      code,
     output logic            valid,
     output logic [11:0]     wr,
@@ -148,18 +149,23 @@ module welcs_logic #(
     // ------------------------------------------------------------------
 
     logic [7:0]             decision;
+    logic                   last;
     logic                   saturated;
     logic [SETTLE_BITS-1:0] settled;
 
     always_ff @(posedge clk_data or negedge run)
         if (!run) begin
             decision <= 8'h00;
+            last     <= 1'b0;
             code     <= 8'h00;
             valid    <= 1'b0;
             settled  <= '0;
         end else begin
             case (phase)
-                4'd8: decision <= b;
+                4'd8: begin
+                    decision <= b;
+                    last     <= dp;
+                end
                 4'd9: begin
                     code  <= decision;
                     valid <= (settled == HOLDOFF);
@@ -170,13 +176,20 @@ module welcs_logic #(
             endcase
         end
 
-    assign saturated = (decision == 8'h00) || (decision == 8'hff);
+    // In trim mode the last CDAC latch holds tbit, so saturation is judged
+    // on the comparator's own last decision, which its SR latch must still
+    // hold at the P9 rise. Outside trim mode the CDAC latches hold the same
+    // decisions, and dp is not used.
+    logic [7:0] own;
+
+    assign own       = tmode ? {decision[7:1], last} : decision;
+    assign saturated = (own == 8'h00) || (own == 8'hff);
 
     // ------------------------------------------------------------------
     // Rising-edge switch controls (P9, P11 and P0 rise)
     // ------------------------------------------------------------------
 
-    logic       nrst_rise, cin_rise;
+    logic       nrst_rise;
     logic [1:0] hold1;
     logic [2:0] hold2;
 
@@ -186,7 +199,7 @@ module welcs_logic #(
             rd        <= '0;
             pre       <= 1'b1;
             nrst_rise <= 1'b1;
-            cin_rise  <= 1'b0;
+            cin       <= 1'b0;
             wr1       <= '0;
             wr2       <= '0;
             rd1       <= '0;
@@ -196,15 +209,16 @@ module welcs_logic #(
         end else begin
             case (phase)
                 4'd8: begin
-                    cin_rise <= 1'b1;
-                    wr1      <= conv2;
-                    wr2      <= conv3;
+                    cin <= 1'b1;
+                    wr1 <= conv2;
+                    wr2 <= conv3;
                 end
                 4'd10: begin
                     wr        <= wr | {4{next3}};
                     rd        <= '0;
                     pre       <= 1'b1;
                     nrst_rise <= 1'b1;
+                    cin       <= 1'b0;
                     wr1       <= '0;
                     wr2       <= '0;
                     rd1       <= '0;
@@ -220,7 +234,6 @@ module welcs_logic #(
                                   read_cell(delay[0], next3, conv3, prev3)};
                     pre       <= 1'b0;
                     nrst_rise <= 1'b0;
-                    cin_rise  <= 1'b0;
                     rd1       <= hold1 & conv2;
                     rd2       <= hold2 & prev3;
                 end
@@ -232,14 +245,13 @@ module welcs_logic #(
     // Falling-edge switch controls (P0, P8, P10 and P11 fall)
     // ------------------------------------------------------------------
 
-    logic nrst_fall, cin_fall;
+    logic nrst_fall;
 
     always_ff @(posedge clk_fall or negedge run)
         if (!run) begin
             en        <= 1'b0;
             zrst      <= 1'b1;
             nrst_fall <= 1'b1;
-            cin_fall  <= 1'b0;
             rs1       <= '1;
             rs2       <= '1;
         end else begin
@@ -248,7 +260,6 @@ module welcs_logic #(
                 4'd8: begin
                     en       <= 1'b0;
                     zrst     <= 1'b0;
-                    cin_fall <= 1'b1;
                     rs1      <= rs1 & ~conv2;
                     rs2      <= rs2 & ~conv3;
                 end
@@ -256,7 +267,6 @@ module welcs_logic #(
                 4'd11: begin
                     zrst      <= 1'b1;
                     nrst_fall <= 1'b0;
-                    cin_fall  <= 1'b0;
                     rs1       <= ~hold1;
                     rs2       <= ~hold2;
                 end
@@ -264,10 +274,11 @@ module welcs_logic #(
             endcase
         end
 
-    // Each line is the AND of a rising-edge and a falling-edge register
-    // whose changes lie half a period apart, so neither can glitch.
+    // The node reset is the AND of a rising-edge and a falling-edge register
+    // whose changes lie half a period apart, so it cannot glitch. It closes
+    // on the P11 rise that opens the residue writes and cin, and the drivers
+    // in the blocks order the three.
     assign nrst = nrst_rise & nrst_fall;
-    assign cin  = cin_rise & cin_fall;
     assign cmfb = zrst;
 
 endmodule
