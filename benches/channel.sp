@@ -54,13 +54,18 @@ cvalid valid 0 10f
 * because it moved codes by up to 2 LSB through the loop, and reltol 1e-3
 * holds the node to a tenth of an LSB of the reference before every
 * comparator edge, until a near tie goes the other way and the two runs
-* follow different codes.
-.option klu method=trap bypass=0 reltol=1e-3
+* follow different codes. abstol 1e-10 and vntol 1e-5 save about a tenth
+* of the run and moved the node before 103 bit edges at tt by 0.01 LSB at
+* most against the same deck without them.
+.option klu method=trap bypass=0 reltol=1e-3 abstol=1e-10 vntol=1e-5
 
 * Conversion 0 samples at 39 ns; valid first rises for conversion 4 and
 * last for conversion 23, at 1.529 us. The run ends inside the last P11,
-* so the switch order is timed over the first 19 conversions.
-.tran 1n 1.535u
+* so the switch order is timed over the first 19 conversions. A mismatch
+* sample (MC_MM_SWITCH set) stops after conversion 11, at 0.785 us, since
+* eight codes show its offset and gain error, which is all that its row
+* needs.
+.tran 1n {MC_MM_SWITCH > 0.5 ? 0.785u : 1.535u}
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ Welcs power: analog supply over four conversions at -6 dBFS
 
 .param vdd=1.8
 .param tclk=5.2083333n tconv={12*tclk}
-.option method=trap bypass=1 reltol=2e-3
+.option klu method=trap bypass=1 reltol=2e-3
 
 vvdd vdd 0 {vdd}
 
