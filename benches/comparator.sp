@@ -1,4 +1,4 @@
-* comparator.sp   comparator decision time at 1 mV
+* comparator.sp   comparator decision time at 1 mV and offset
 
 * ------------------------------------------------------------------
 * Kit and cells
@@ -24,7 +24,7 @@ rrefn  vrefn0 vrefn 20
 rcm    vcm0   vcm   20
 
 * ------------------------------------------------------------------
-* Input
+* Decision: input
 * ------------------------------------------------------------------
 * The sign alternates in each low half of the clock, so every decision
 * follows one of the other sign. Each side sits on a 1 pF replica of
@@ -42,7 +42,7 @@ xcnp  inp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcnn  inn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
 * ------------------------------------------------------------------
-* Control
+* Decision: control
 * ------------------------------------------------------------------
 * en rises at the first clock fall, so the gated clock starts at the
 * second clock rise.
@@ -62,37 +62,187 @@ rlow   low0   low   200
 xcnodep dnode_p 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcnoden dnode_n 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
-* ------------------------------------------------------------------
-* Comparator and its load
-* ------------------------------------------------------------------
 xcomp inp inn clk en dp dn vdd 0 welcs_comparator
 xcdac dnode_p dnode_n vrefp vrefn vcm pre nrst low low low low low low low low
 + dp dn low low b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 welcs_cdac
 
 * ------------------------------------------------------------------
-* Decision time
+* Offset: sixteen instances
+* ------------------------------------------------------------------
+* Each instance has its own input, set between short runs by a
+* bisection. Their clock stays low during the decision run and rises
+* 0.5 ns into each offset run.
+vclko  clko0  0 PULSE(0 {vdd} 0.5n {tedge} {tedge} 2u 4u)
+veno   eno0   0 {vdd}
+rclko  clko0  clko 200
+reno   eno0   eno  200
+.param cnode = 1p
+vp0  p0  0 dc 0.9
+vn0  n0  0 dc 0.9
+vp1  p1  0 dc 0.9
+vn1  n1  0 dc 0.9
+vp2  p2  0 dc 0.9
+vn2  n2  0 dc 0.9
+vp3  p3  0 dc 0.9
+vn3  n3  0 dc 0.9
+vp4  p4  0 dc 0.9
+vn4  n4  0 dc 0.9
+vp5  p5  0 dc 0.9
+vn5  n5  0 dc 0.9
+vp6  p6  0 dc 0.9
+vn6  n6  0 dc 0.9
+vp7  p7  0 dc 0.9
+vn7  n7  0 dc 0.9
+vp8  p8  0 dc 0.9
+vn8  n8  0 dc 0.9
+vp9  p9  0 dc 0.9
+vn9  n9  0 dc 0.9
+vp10 p10 0 dc 0.9
+vn10 n10 0 dc 0.9
+vp11 p11 0 dc 0.9
+vn11 n11 0 dc 0.9
+vp12 p12 0 dc 0.9
+vn12 n12 0 dc 0.9
+vp13 p13 0 dc 0.9
+vn13 n13 0 dc 0.9
+vp14 p14 0 dc 0.9
+vn14 n14 0 dc 0.9
+vp15 p15 0 dc 0.9
+vn15 n15 0 dc 0.9
+* 200 Ohm into 1 pF a side, as the decision instance sees
+rp0  p0  q0  200
+rn0  n0  m0  200
+rp1  p1  q1  200
+rn1  n1  m1  200
+rp2  p2  q2  200
+rn2  n2  m2  200
+rp3  p3  q3  200
+rn3  n3  m3  200
+rp4  p4  q4  200
+rn4  n4  m4  200
+rp5  p5  q5  200
+rn5  n5  m5  200
+rp6  p6  q6  200
+rn6  n6  m6  200
+rp7  p7  q7  200
+rn7  n7  m7  200
+rp8  p8  q8  200
+rn8  n8  m8  200
+rp9  p9  q9  200
+rn9  n9  m9  200
+rp10 p10 q10 200
+rn10 n10 m10 200
+rp11 p11 q11 200
+rn11 n11 m11 200
+rp12 p12 q12 200
+rn12 n12 m12 200
+rp13 p13 q13 200
+rn13 n13 m13 200
+rp14 p14 q14 200
+rn14 n14 m14 200
+rp15 p15 q15 200
+rn15 n15 m15 200
+cq0  q0  0 {cnode}
+cm0  m0  0 {cnode}
+cq1  q1  0 {cnode}
+cm1  m1  0 {cnode}
+cq2  q2  0 {cnode}
+cm2  m2  0 {cnode}
+cq3  q3  0 {cnode}
+cm3  m3  0 {cnode}
+cq4  q4  0 {cnode}
+cm4  m4  0 {cnode}
+cq5  q5  0 {cnode}
+cm5  m5  0 {cnode}
+cq6  q6  0 {cnode}
+cm6  m6  0 {cnode}
+cq7  q7  0 {cnode}
+cm7  m7  0 {cnode}
+cq8  q8  0 {cnode}
+cm8  m8  0 {cnode}
+cq9  q9  0 {cnode}
+cm9  m9  0 {cnode}
+cq10 q10 0 {cnode}
+cm10 m10 0 {cnode}
+cq11 q11 0 {cnode}
+cm11 m11 0 {cnode}
+cq12 q12 0 {cnode}
+cm12 m12 0 {cnode}
+cq13 q13 0 {cnode}
+cm13 m13 0 {cnode}
+cq14 q14 0 {cnode}
+cm14 m14 0 {cnode}
+cq15 q15 0 {cnode}
+cm15 m15 0 {cnode}
+xo0  q0  m0  clko eno dp0  dn0  vdd 0 welcs_comparator
+xo1  q1  m1  clko eno dp1  dn1  vdd 0 welcs_comparator
+xo2  q2  m2  clko eno dp2  dn2  vdd 0 welcs_comparator
+xo3  q3  m3  clko eno dp3  dn3  vdd 0 welcs_comparator
+xo4  q4  m4  clko eno dp4  dn4  vdd 0 welcs_comparator
+xo5  q5  m5  clko eno dp5  dn5  vdd 0 welcs_comparator
+xo6  q6  m6  clko eno dp6  dn6  vdd 0 welcs_comparator
+xo7  q7  m7  clko eno dp7  dn7  vdd 0 welcs_comparator
+xo8  q8  m8  clko eno dp8  dn8  vdd 0 welcs_comparator
+xo9  q9  m9  clko eno dp9  dn9  vdd 0 welcs_comparator
+xo10 q10 m10 clko eno dp10 dn10 vdd 0 welcs_comparator
+xo11 q11 m11 clko eno dp11 dn11 vdd 0 welcs_comparator
+xo12 q12 m12 clko eno dp12 dn12 vdd 0 welcs_comparator
+xo13 q13 m13 clko eno dp13 dn13 vdd 0 welcs_comparator
+xo14 q14 m14 clko eno dp14 dn14 vdd 0 welcs_comparator
+xo15 q15 m15 clko eno dp15 dn15 vdd 0 welcs_comparator
+
+* ------------------------------------------------------------------
+* Runs
 * ------------------------------------------------------------------
 .control
 set num_threads=1
+option klu
+set wr_singlescale
+set wr_vecnames
+* Vectors that the bisection keeps live in the constant plot, so each
+* run's plot is destroyed once read.
+let count = 16
+let low = vector(count)*0 - 8m
+let high = vector(count)*0 + 8m
+let middle = vector(count)*0
+let step = 0
+let k = 0
 save v(clk) v(dp) v(dn) v(vdd)
 tran 5p 22n
-meas tran supply find v(vdd) at=1n
-let half = supply/2
-* negative after positive, at the third clock rise
-meas tran tclk_neg when v(clk)=$&half rise=3
-meas tran tdn when v(dn)=$&half rise=1 from=$&tclk_neg
-* positive after negative, at the fourth clock rise
-meas tran tclk_pos when v(clk)=$&half rise=4
-meas tran tdp when v(dp)=$&half rise=1 from=$&tclk_pos
-let neg = (tdn - tclk_neg)*1e9
-let pos = (tdp - tclk_pos)*1e9
-echo decision_neg_ns = $&neg
-echo decision_pos_ns = $&pos
-if pos > neg
-  let worst = pos
-else
-  let worst = neg
+wrdata decision.txt v(clk) v(dp) v(dn) v(vdd)
+destroy all
+
+* Bisection of each instance's trip point over +/-8 mV, nine steps
+save v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5)
+save v(dp6) v(dn6) v(dp7) v(dn7) v(dp8) v(dn8) v(dp9) v(dn9) v(dp10) v(dn10) v(dp11) v(dn11)
+save v(dp12) v(dn12) v(dp13) v(dn13) v(dp14) v(dn14) v(dp15) v(dn15)
+while step < 9
+  let k = 0
+  while k < count
+    let middle[k] = (low[k] + high[k])/2
+    alter vp$&k dc = 0.9 + middle[k]/2
+    alter vn$&k dc = 0.9 - middle[k]/2
+    let k = k + 1
+  end
+  tran 10p 2.4n
+  let k = 0
+  while k < count
+    if v(dp$&k)[length(time) - 1] > v(dn$&k)[length(time) - 1]
+      let high[k] = middle[k]
+    else
+      let low[k] = middle[k]
+    end
+    let k = k + 1
+  end
+  destroy all
+  let step = step + 1
 end
-echo decision_ns = $&worst
+echo "instance trip_mv" > offsets.txt
+let k = 0
+while k < count
+  let trip = (low[k] + high[k])*500
+  echo $&k $&trip >> offsets.txt
+  let k = k + 1
+end
 .endc
 .end

@@ -15,12 +15,26 @@
 .param tbeg  = {2*tclk}
 .param tedge = 0.1n
 .param lsb   = 6.25m
-.param x0    = -100.3
-.param x1    = -7.6
-.param x2    = 0.4
-.param x3    = 63.2
-.param x4    = 0.3
-.param x5    = -0.3
+.option method=trap
+
+* Inputs in LSB: both ends, mid-scale from either side, and two trim-mode
+* conversions (6 and 7) whose forced bit opposes the honest LSB decision.
+.param x0 = -126.6
+.param x1 = -63.7
+.param x2 = -0.6
+.param x3 = 0.4
+.param x4 = 64.3
+.param x5 = 126.6
+.param x6 = 0.3
+.param x7 = -0.3
+.csparam xin0 = {x0}
+.csparam xin1 = {x1}
+.csparam xin2 = {x2}
+.csparam xin3 = {x3}
+.csparam xin4 = {x4}
+.csparam xin5 = {x5}
+.csparam xin6 = {x6}
+.csparam xin7 = {x7}
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -43,12 +57,16 @@ rcm    vcm0   vcm   20
 .param s3 = {tbeg + 2*tconv + 4*tclk}
 .param s4 = {tbeg + 3*tconv + 4*tclk}
 .param s5 = {tbeg + 4*tconv + 4*tclk}
+.param s6 = {tbeg + 5*tconv + 4*tclk}
+.param s7 = {tbeg + 6*tconv + 4*tclk}
 vinp inp0 0 PWL(0 {0.9+x0*lsb/2} {s1} {0.9+x0*lsb/2} {s1+1n} {0.9+x1*lsb/2}
 + {s2} {0.9+x1*lsb/2} {s2+1n} {0.9+x2*lsb/2} {s3} {0.9+x2*lsb/2} {s3+1n} {0.9+x3*lsb/2}
-+ {s4} {0.9+x3*lsb/2} {s4+1n} {0.9+x4*lsb/2} {s5} {0.9+x4*lsb/2} {s5+1n} {0.9+x5*lsb/2})
++ {s4} {0.9+x3*lsb/2} {s4+1n} {0.9+x4*lsb/2} {s5} {0.9+x4*lsb/2} {s5+1n} {0.9+x5*lsb/2}
++ {s6} {0.9+x5*lsb/2} {s6+1n} {0.9+x6*lsb/2} {s7} {0.9+x6*lsb/2} {s7+1n} {0.9+x7*lsb/2})
 vinn inn0 0 PWL(0 {0.9-x0*lsb/2} {s1} {0.9-x0*lsb/2} {s1+1n} {0.9-x1*lsb/2}
 + {s2} {0.9-x1*lsb/2} {s2+1n} {0.9-x2*lsb/2} {s3} {0.9-x2*lsb/2} {s3+1n} {0.9-x3*lsb/2}
-+ {s4} {0.9-x3*lsb/2} {s4+1n} {0.9-x4*lsb/2} {s5} {0.9-x4*lsb/2} {s5+1n} {0.9-x5*lsb/2})
++ {s4} {0.9-x3*lsb/2} {s4+1n} {0.9-x4*lsb/2} {s5} {0.9-x4*lsb/2} {s5+1n} {0.9-x5*lsb/2}
++ {s6} {0.9-x5*lsb/2} {s6+1n} {0.9-x6*lsb/2} {s7} {0.9-x6*lsb/2} {s7+1n} {0.9-x7*lsb/2})
 rinp0 inp0 in_p0 200
 rinn0 inn0 in_n0 200
 rinp1 inp0 in_p1 200
@@ -82,13 +100,13 @@ vrd0   rda0   0 PULSE(0 {vdd} {tbeg} {tedge} {tedge} {11*tclk-tedge} {3*tconv})
 vrd1   rdb0   0 PULSE(0 {vdd} {tbeg+tconv} {tedge} {tedge} {11*tclk-tedge} {3*tconv})
 vrd2   rdc0   0 PULSE(0 {vdd} {tbeg+2*tconv} {tedge} {tedge} {11*tclk-tedge} {3*tconv})
 
-* Trim mode from the P0 rise of conversion 4 on. The forced bit is the
+* Trim mode from the P0 rise of conversion 6 on. The forced bit is the
 * opposite of the honest LSB decision: +0.3 LSB decides bit 0 low (code
 * 128) and -0.3 LSB decides it high (code 127), so tbit is 1 then 0.
-.param t4 = {tbeg + 4*tconv}
-.param t5 = {tbeg + 5*tconv}
-vtmode tmode0 0 PWL(0 0 {t4} 0 {t4+tedge} {vdd})
-vtbit  tbit0  0 PWL(0 0 {t4} 0 {t4+tedge} {vdd} {t5} {vdd} {t5+tedge} 0)
+.param t6 = {tbeg + 6*tconv}
+.param t7 = {tbeg + 7*tconv}
+vtmode tmode0 0 PWL(0 0 {t6} 0 {t6+tedge} {vdd})
+vtbit  tbit0  0 PWL(0 0 {t6} 0 {t6+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
 
 * Logic output impedance
 rclk   clk0   clk   200
@@ -163,67 +181,32 @@ xlp0 0 b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.19 as=0.19 pd=
 xln0 0 b0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------
-* Run and code error
+* Run and bit levels at each read instant (P9 rise)
 * ------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(node_p) v(node_n) v(dp) v(dn)
-tran 20p 377n
-
-* Inputs and read instants (P9 rise) repeat the parameters above
-let inputs = vector(4)
-let inputs[0] = -100.3
-let inputs[1] = -7.6
-let inputs[2] = 0.4
-let inputs[3] = 63.2
+option klu
+save v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(tmode) v(tbit)
+tran 20p 510n
 let tclk = 5.2083e-9
-meas tran supply find v(vdd) at=1n
-let half = supply/2
-let code = (v(b7) gt half)*128 + (v(b6) gt half)*64 + (v(b5) gt half)*32 + (v(b4) gt half)*16
-let code = code + (v(b3) gt half)*8 + (v(b2) gt half)*4 + (v(b1) gt half)*2 + (v(b0) gt half)
-let worst = 0
+echo "conversion input vdd tmode tbit b7 b6 b5 b4 b3 b2 b1 b0" > conversions.txt
 let n = 0
-while n < 4
+while n < 8
   let tread = (2 + 12*n + 9)*tclk
-  meas tran result find code at=$&tread
-  let xin = inputs[n]
-  let error = abs(xin - (result - 127.5))
-  echo input $&xin LSB, code $&result, error $&error LSB
-  if error > worst
-    let worst = error
-  end
+  let xn = xin$&n
+  meas tran supply find v(vdd) at=$&tread
+  meas tran mode find v(tmode) at=$&tread
+  meas tran forced find v(tbit) at=$&tread
+  meas tran l7 find v(b7) at=$&tread
+  meas tran l6 find v(b6) at=$&tread
+  meas tran l5 find v(b5) at=$&tread
+  meas tran l4 find v(b4) at=$&tread
+  meas tran l3 find v(b3) at=$&tread
+  meas tran l2 find v(b2) at=$&tread
+  meas tran l1 find v(b1) at=$&tread
+  meas tran l0 find v(b0) at=$&tread
+  echo $&n $&xn $&supply $&mode $&forced $&l7 $&l6 $&l5 $&l4 $&l3 $&l2 $&l1 $&l0 >> conversions.txt
   let n = n + 1
 end
-echo sar_code_error_lsb = $&worst
-
-* Trim-mode conversions
-let tinputs = vector(2)
-let tinputs[0] = 0.3
-let tinputs[1] = -0.3
-let tbits = vector(2)
-let tbits[0] = 1
-let tbits[1] = 0
-let bit0 = v(b0) gt half
-let bitwrong = 0
-let tworst = 0
-let m = 0
-while m < 2
-  let tread = (2 + 12*(m + 4) + 9)*tclk
-  meas tran result find code at=$&tread
-  meas tran forced find bit0 at=$&tread
-  let xin = tinputs[m]
-  let wanted = tbits[m]
-  let error = abs(xin - (result - 127.5))
-  echo input $&xin LSB, tbit $&wanted, b0 $&forced, code $&result, error $&error LSB
-  if forced ne wanted
-    let bitwrong = bitwrong + 1
-  end
-  if error > tworst
-    let tworst = error
-  end
-  let m = m + 1
-end
-echo tmode_bit_error = $&bitwrong
-echo tmode_code_error_lsb = $&tworst
 .endc
 .end

@@ -176,8 +176,8 @@ N 240 -200 180 -200 {lab=glb}
 C {lab_pin.sym} 180 -200 0 0 {name=l54 lab=glb}
 
 T {Node switches} -640 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 400 0 0 {name=MTH1N L=0.15 W=0.46 nf=1 mult=\{tg\} ad=0.1334 pd=1.5 as=0.1334 ps=1.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -520 400 0 1 {name=MTH1P L=0.35 W=0.92 nf=1 mult=\{tg\} ad=0.2668 pd=2.42 as=0.2668 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 400 0 0 {name=MTH1N L=0.15 W=\{wn\} nf=1 mult=\{tg\} ad=\{wn*0.29\} pd=\{2*wn+0.58\} as=\{wn*0.29\} ps=\{2*wn+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -520 400 0 1 {name=MTH1P L=0.35 W=\{wp\} nf=1 mult=\{tg\} ad=\{wp*0.29\} pd=\{2*wp+0.58\} as=\{wp*0.29\} ps=\{2*wp+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -600 370 -540 370 {lab=node_p}
 N -600 430 -540 430 {lab=pb}
 C {lab_pin.sym} -600 370 0 0 {name=l55 lab=node_p}
@@ -190,8 +190,8 @@ N -540 400 -560 400 {lab=vdd}
 C {lab_pin.sym} -560 400 0 0 {name=l60 lab=vdd}
 T {high: plate b to node_p} -640 460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 400 0 0 {name=MTH2N L=0.15 W=0.46 nf=1 mult=\{tg\} ad=0.1334 pd=1.5 as=0.1334 ps=1.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 400 0 1 {name=MTH2P L=0.35 W=0.92 nf=1 mult=\{tg\} ad=0.2668 pd=2.42 as=0.2668 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 400 0 0 {name=MTH2N L=0.15 W=\{wn\} nf=1 mult=\{tg\} ad=\{wn*0.29\} pd=\{2*wn+0.58\} as=\{wn*0.29\} ps=\{2*wn+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 400 0 1 {name=MTH2P L=0.35 W=\{wp\} nf=1 mult=\{tg\} ad=\{wp*0.29\} pd=\{2*wp+0.58\} as=\{wp*0.29\} ps=\{2*wp+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -400 370 -340 370 {lab=node_n}
 N -400 430 -340 430 {lab=pa}
 C {lab_pin.sym} -400 370 0 0 {name=l61 lab=node_n}
@@ -204,8 +204,8 @@ N -340 400 -360 400 {lab=vdd}
 C {lab_pin.sym} -360 400 0 0 {name=l66 lab=vdd}
 T {high: plate a to node_n} -440 460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 400 0 0 {name=MTL1N L=0.15 W=0.46 nf=1 mult=\{tg\} ad=0.1334 pd=1.5 as=0.1334 ps=1.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 400 0 1 {name=MTL1P L=0.35 W=0.92 nf=1 mult=\{tg\} ad=0.2668 pd=2.42 as=0.2668 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 400 0 0 {name=MTL1N L=0.15 W=\{wn\} nf=1 mult=\{tg\} ad=\{wn*0.29\} pd=\{2*wn+0.58\} as=\{wn*0.29\} ps=\{2*wn+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 400 0 1 {name=MTL1P L=0.35 W=\{wp\} nf=1 mult=\{tg\} ad=\{wp*0.29\} pd=\{2*wp+0.58\} as=\{wp*0.29\} ps=\{2*wp+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 100 370 160 370 {lab=node_p}
 N 100 430 160 430 {lab=pa}
 C {lab_pin.sym} 100 370 0 0 {name=l67 lab=node_p}
@@ -218,8 +218,8 @@ N 160 400 140 400 {lab=vdd}
 C {lab_pin.sym} 140 400 0 0 {name=l72 lab=vdd}
 T {low: plate a to node_p} 60 460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 400 0 0 {name=MTL2N L=0.15 W=0.46 nf=1 mult=\{tg\} ad=0.1334 pd=1.5 as=0.1334 ps=1.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 400 0 1 {name=MTL2P L=0.35 W=0.92 nf=1 mult=\{tg\} ad=0.2668 pd=2.42 as=0.2668 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 400 0 0 {name=MTL2N L=0.15 W=\{wn\} nf=1 mult=\{tg\} ad=\{wn*0.29\} pd=\{2*wn+0.58\} as=\{wn*0.29\} ps=\{2*wn+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 400 0 1 {name=MTL2P L=0.35 W=\{wp\} nf=1 mult=\{tg\} ad=\{wp*0.29\} pd=\{2*wp+0.58\} as=\{wp*0.29\} ps=\{2*wp+0.58\} nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 300 370 360 370 {lab=node_n}
 N 300 430 360 430 {lab=pb}
 C {lab_pin.sym} 300 370 0 0 {name=l73 lab=node_n}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 320 400 0 1 {name=l77 lab=vss}
 N 360 400 340 400 {lab=vdd}
 C {lab_pin.sym} 340 400 0 0 {name=l78 lab=vdd}
 T {low: plate b to node_n} 260 460 0 0 0.2 0.2 {}
-T {lvt transmission gates, tg units of 0.46/0.15 and 0.92/0.35: both devices conduct near vcm at ss_cold} -640 500 0 0 0.2 0.2 {}
+T {lvt transmission gates, tg units of wn/0.15 and wp/0.35: both devices conduct near vcm at ss_cold} -640 500 0 0 0.2 0.2 {}
 
 T {Precharge} -640 560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -620 680 0 0 {name=MPA L=0.15 W=0.5 nf=1 mult=\{pw\} ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

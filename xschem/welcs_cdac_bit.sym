@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname tg=@tg drv=@drv pw=@pw nw=@nw"
-template="name=x1 tg=1 drv=1 pw=1 nw=1"
+format="@name @pinlist @symname tg=@tg wn=@wn wp=@wp drv=@drv pw=@pw nw=@nw"
+template="name=x1 tg=1 wn=0.46 wp=0.92 drv=1 pw=1 nw=1"
 }
 V {}
 S {}
@@ -58,4 +58,4 @@ T {pb} 95 -166 0 1 0.15 0.15 {}
 T {b} 95 -146 0 1 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} -60 -20 0 0 0.2 0.2 {}
-T {tg=@tg drv=@drv pw=@pw nw=@nw} -60 0 0 0 0.15 0.15 {}
+T {tg=@tg wn=@wn wp=@wp drv=@drv pw=@pw nw=@nw} -60 0 0 0 0.15 0.15 {}

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------
+# test_comparator.py   Tests of the comparator decision and offset figures
+# ------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+import comparator  # noqa: E402
+
+PERIOD = 5.2083e-9
+STEP = 5e-12
+VDD = 1.7
+TRIPS = ROOT / "tests" / "cases" / "comparator_offsets.txt"
+
+
+def waves(path, negative=1.2e-9, positive=0.8e-9, swap=False, stop=22e-9, drop=None):
+    """Clock from 0, outputs that rise this long after the third (dn) and fourth (dp) clock rises."""
+    time = np.arange(0, stop, STEP)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    clock[0] = 0.0
+    dp = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for number, delay, line in ((3, negative, "dn"), (4, positive, "dp")):
+        start = (number - 1) * PERIOD
+        high = (time >= start + delay) & (time < start + PERIOD / 2)
+        if swap:
+            line = "dp" if line == "dn" else "dn"
+        (dn if line == "dn" else dp)[high] = VDD
+    columns = {"time": time, "v(clk)": clock, "v(dp)": dp, "v(dn)": dn, "v(vdd)": np.full_like(time, VDD)}
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack([columns[name] for name in names]), fmt="%.9g")
+    return path
+
+
+def trips(path, values):
+    path.write_text("instance trip_mv\n" + "".join(f"{k} {value}\n" for k, value in enumerate(values)))
+    return path
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(ROOT / "meas" / "comparator.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+# Known answers
+
+def test_decision_times(tmp_path):
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt"), comparator.NEEDED),
+                                comparator.read_trips(TRIPS))
+    assert values["decision_neg_ns"] == pytest.approx(1.2, abs=0.01)
+    assert values["decision_pos_ns"] == pytest.approx(0.8, abs=0.01)
+    assert values["decision_ns"] == pytest.approx(1.2, abs=0.01)
+    assert values["decision_wrong"] == 0
+
+
+@pytest.mark.parametrize("negative,positive", [(1.5e-9, 0.6e-9), (0.6e-9, 1.5e-9)])
+def test_worst_edge_in_both_orders(tmp_path, negative, positive):
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", negative, positive), comparator.NEEDED),
+                                comparator.read_trips(TRIPS))
+    assert values["decision_ns"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_wrong_sign_counted(tmp_path):
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", swap=True), comparator.NEEDED),
+                                comparator.read_trips(TRIPS))
+    assert values["decision_wrong"] == 2
+
+
+def test_offset_sigma_of_case():
+    values = comparator.figures_offset(comparator.read_trips(TRIPS))
+    assert values["offset_sigma_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert values["offset_mean_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert values["offset_worst_mv"] == pytest.approx(1.4682458, rel=1e-6)
+
+
+def test_offset_scales_with_spread(tmp_path):
+    base = comparator.read_trips(TRIPS)
+    doubled = comparator.figures_offset(comparator.read_trips(trips(tmp_path / "o.txt", 2 * (base - 0.5) + 0.5)))
+    assert doubled["offset_sigma_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_no_mismatch_gives_no_sigma(tmp_path):
+    values = comparator.figures_offset(comparator.read_trips(trips(tmp_path / "o.txt", [0.015625] * 13 + [-0.015625] * 3)))
+    assert "offset_sigma_mv" not in values
+
+
+# Bad input must fail
+
+def test_missing_files(tmp_path):
+    assert run(tmp_path).returncode != 0
+
+
+def test_missing_column(tmp_path):
+    waves(tmp_path / "decision.txt", drop="v(dn)")
+    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
+    assert run(tmp_path).returncode != 0
+
+
+def test_no_decision(tmp_path):
+    waves(tmp_path / "decision.txt", negative=4e-9, positive=4e-9)
+    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
+    assert run(tmp_path).returncode != 0
+
+
+def test_garbled_trip(tmp_path):
+    waves(tmp_path / "decision.txt")
+    lines = TRIPS.read_text().splitlines()
+    lines[5] = "4 nan"
+    (tmp_path / "offsets.txt").write_text("\n".join(lines) + "\n")
+    assert run(tmp_path).returncode != 0
+
+
+def test_too_few_instances(tmp_path):
+    waves(tmp_path / "decision.txt")
+    trips(tmp_path / "offsets.txt", [0.1, -0.2, 0.3])
+    assert run(tmp_path).returncode != 0
+
+
+def test_whole_script(tmp_path):
+    waves(tmp_path / "decision.txt")
+    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
+    result = run(tmp_path)
+    assert result.returncode == 0
+    assert "offset_sigma_mv = 1" in result.stdout
+    assert "decision_ns = 1.2" in result.stdout
