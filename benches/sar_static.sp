@@ -15,7 +15,6 @@
 .param tbeg  = {2*tclk}
 .param tedge = 0.1n
 .param lsb   = 6.25m
-.option method=trap
 
 * Inputs in LSB: both ends, mid-scale from either side, and two trim-mode
 * conversions (6 and 7) whose forced bit opposes the honest LSB decision.

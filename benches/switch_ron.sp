@@ -10,6 +10,7 @@
 .param vdd   = 1.8
 .param tedge = 0.1n
 .param itest = 2u
+.csparam itest = {itest}
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -78,47 +79,29 @@ ireset 0 rnode_p {itest}
 vrn    rnode_n 0 0.9
 
 * ------------------------------------------------------------------
-* Worst on-resistance of each kind
+* Drop across each switch at every level
 * ------------------------------------------------------------------
 .control
 set num_threads=1
+option klu
 save v(sweep) v(wsig) v(rsig) v(cnode_p) v(rnode_p) v(xwrite.top_p) v(xread.top_p) v(xnode.pb7)
 tran 20p 72n
-let rwrite = (v(xwrite.top_p) - v(wsig))/2e-6
-let rread  = (v(xread.top_p) - v(rsig))/2e-6
-let rcdac  = (v(xnode.pb7) - v(cnode_p))/2e-6
-let rreset = (v(rnode_p) - v(sweep))/2e-6
-let memcell = 0
-let cdac = 0
-let reset = 0
+let dwrite = v(xwrite.top_p) - v(wsig)
+let dread  = v(xread.top_p) - v(rsig)
+let dcdac  = v(xnode.pb7) - v(cnode_p)
+let dreset = v(rnode_p) - v(sweep)
+echo current_a $&itest > drops.txt
+echo "level_v write_v read_v cdac_v reset_v" >> drops.txt
 let n = 0
 while n < 13
   let tread = 23.8e-9 + n*4e-9
-  meas tran rw find rwrite at=$&tread
-  meas tran rr find rread at=$&tread
-  meas tran rc find rcdac at=$&tread
-  meas tran rn find rreset at=$&tread
   meas tran level find v(sweep) at=$&tread
-  echo level $&level V: write $&rw, read $&rr, cdac $&rc, reset $&rn ohm
-  if rw > memcell
-    let memcell = rw
-  end
-  if rr > memcell
-    let memcell = rr
-  end
-  if rc > cdac
-    let cdac = rc
-  end
-  if rn > reset
-    let reset = rn
-  end
+  meas tran dw find dwrite at=$&tread
+  meas tran dr find dread at=$&tread
+  meas tran dc find dcdac at=$&tread
+  meas tran dn find dreset at=$&tread
+  echo $&level $&dw $&dr $&dc $&dn >> drops.txt
   let n = n + 1
 end
-let memcell = memcell/1000
-let cdac = cdac/1000
-let reset = reset/1000
-echo ron_memcell_kohm = $&memcell
-echo ron_cdac_kohm = $&cdac
-echo ron_reset_kohm = $&reset
 .endc
 .end

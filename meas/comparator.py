@@ -5,7 +5,8 @@
 
 The decision time runs from the clock's rise through half the supply to the first output (dp or dn) that rises
 through half the supply before the clock falls again. It is taken at the clock rises named in EDGES, whose input
-sign is negative and then positive, and the figure is the longer of the two.
+sign is negative and then positive, and the figure is the longer of the two. A comparator that decides nothing
+before the clock falls is given the length of the high half, a lower bound, and counts as a wrong decision.
 
 The offset is the spread of the instances' trip points. With the kit's mismatch off every instance trips at the
 same input, so a spread below SAME means there is no mismatch in the run and no offset figure is printed.
@@ -53,7 +54,9 @@ def decisions(data):
             if len(edges):
                 first[name] = edges[0]
         if not first:
-            raise BadInput(f"no output rises after clock rise {number}")
+            print(f"no output rises within the high half after clock rise {number}; its length stands as the delay")
+            results[number] = ((stop - start) * 1e9, False)
+            continue
         winner = min(first, key=first.get)
         results[number] = ((first[winner] - start) * 1e9, winner == wanted)
     return results

@@ -107,8 +107,21 @@ def test_missing_column(tmp_path):
     assert run(tmp_path).returncode != 0
 
 
-def test_no_decision(tmp_path):
-    waves(tmp_path / "decision.txt", negative=4e-9, positive=4e-9)
+def test_no_decision_gives_the_window(tmp_path):
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", negative=4e-9), comparator.NEEDED),
+                                comparator.read_trips(TRIPS))
+    assert values["decision_neg_ns"] == pytest.approx(PERIOD / 2 * 1e9, abs=0.01)
+    assert values["decision_ns"] == pytest.approx(PERIOD / 2 * 1e9, abs=0.01)
+    assert values["decision_wrong"] == 1
+
+
+def test_clock_never_rises(tmp_path):
+    path = waves(tmp_path / "decision.txt")
+    lines = path.read_text().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    for row in rows:
+        row[1] = "0"
+    path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
     (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
     assert run(tmp_path).returncode != 0
 

@@ -40,7 +40,7 @@ C {iopin.sym} -400 920 0 0 {name=p29 lab=vss}
 T {Bits and their unit capacitors} 0 -400 0 0 0.5 0.5 {}
 T {Every bit is built from one 1 um cap_mim_m3_1 unit, the unit of the memory cells, as an array of separate instances. The kit's MIM model scales mismatch with its mult parameter, which the symbol's MF does not set.} 0 -340 0 0 0.25 0.25 {}
 
-C {xschem/welcs_cdac_bit.sym} 0 0 0 0 {name=x7 tg=8 wn=0.46 wp=0.92 drv=3 pw=4 nw=3}
+C {xschem/welcs_cdac_bit.sym} 0 0 0 0 {name=x7 tg=12 wn=0.46 wp=0.92 drv=4 pw=6 nw=4}
 C {lab_pin.sym} -120 -180 0 0 {name=l7a lab=node_p}
 C {lab_pin.sym} -120 -160 0 0 {name=l7b lab=node_n}
 C {lab_pin.sym} -120 -140 0 0 {name=l7c lab=vrefp}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 360 -180 0 1 {name=l7r lab=pb7}
 C {lab_pin.sym} 360 -120 0 1 {name=l7s lab=vss}
 T {64 units. 12 switch units keep the MSB's node switches at 5.5/11 um, whose injection balances that of the memory cells; drivers of 4 and precharge of 6 and 4 settle 170 fF within a phase. Wire estimate: 2 fF a plate.} -100 80 0 0 0.2 0.2 {}
 
-C {xschem/welcs_cdac_bit.sym} 600 0 0 0 {name=x6 tg=4 wn=0.46 wp=0.92 drv=2 pw=2 nw=2}
+C {xschem/welcs_cdac_bit.sym} 600 0 0 0 {name=x6 tg=6 wn=0.46 wp=0.92 drv=2 pw=3 nw=2}
 C {lab_pin.sym} 480 -180 0 0 {name=l6a lab=node_p}
 C {lab_pin.sym} 480 -160 0 0 {name=l6b lab=node_n}
 C {lab_pin.sym} 480 -140 0 0 {name=l6c lab=vrefp}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 960 -180 0 1 {name=l6r lab=pb6}
 C {lab_pin.sym} 960 -120 0 1 {name=l6s lab=vss}
 T {32 units, half the MSB's switches. Wire estimate: 1 fF a plate.} 500 80 0 0 0.2 0.2 {}
 
-C {xschem/welcs_cdac_bit.sym} 1200 0 0 0 {name=x5 tg=2 wn=0.46 wp=0.92 drv=1 pw=1 nw=1}
+C {xschem/welcs_cdac_bit.sym} 1200 0 0 0 {name=x5 tg=3 wn=0.46 wp=0.92 drv=1 pw=2 nw=1}
 C {lab_pin.sym} 1080 -180 0 0 {name=l5a lab=node_p}
 C {lab_pin.sym} 1080 -160 0 0 {name=l5b lab=node_n}
 C {lab_pin.sym} 1080 -140 0 0 {name=l5c lab=vrefp}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1400 -120 0 1 {name=l5o lab=pb5}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -150 0 0 {name=C5[15:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 T {16 units} 1100 80 0 0 0.2 0.2 {}
 
-C {xschem/welcs_cdac_bit.sym} 1800 0 0 0 {name=x4 tg=1 wn=0.46 wp=0.92 drv=1 pw=1 nw=1}
+C {xschem/welcs_cdac_bit.sym} 1800 0 0 0 {name=x4 tg=1 wn=0.69 wp=1.38 drv=1 pw=1 nw=1}
 C {lab_pin.sym} 1680 -180 0 0 {name=l4a lab=node_p}
 C {lab_pin.sym} 1680 -160 0 0 {name=l4b lab=node_n}
 C {lab_pin.sym} 1680 -140 0 0 {name=l4c lab=vrefp}

@@ -31,12 +31,12 @@ N -220 -270 -220 -250 {lab=op}
 N -220 -250 -120 -250 {lab=op}
 T {1 um: op back to vdd within the low half} -360 -350 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 1 {name=M5 L=0.4 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 1 {name=M5 L=0.4 W=5 nf=1 mult=2 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -120 -300 -150 -300 {lab=vdd}
 C {lab_pin.sym} -150 -300 0 0 {name=l4 lab=vdd}
-T {5/0.4: PMOS latch, area for offset} -170 -390 0 0 0.2 0.2 {}
+T {2 x 5/0.4 PMOS latch: area for offset, and strong enough to stop the common-mode dip of op and on near 1.1 V} -170 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M6 L=0.4 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M6 L=0.4 W=5 nf=1 mult=2 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -300 150 -300 {lab=vdd}
 C {lab_pin.sym} 150 -300 0 1 {name=l5 lab=vdd}
 T {matched to M5} 60 -370 0 0 0.2 0.2 {}
@@ -176,11 +176,11 @@ N -540 -210 -580 -210 {lab=clkgb}
 T {6/3 um: tail and four reset gates, about 25 fF, edge within 0.1 ns} -560 -110 0 0 0.2 0.2 {}
 
 T {Output buffers} -760 120 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 220 0 0 {name=MP5 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 220 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 190 0 1 {name=l36 lab=vdd}
 N -680 220 -660 220 {lab=vdd}
 C {lab_pin.sym} -660 220 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -700 320 0 0 {name=MN5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 320 0 0 {name=MN5 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -680 320 -660 320 {lab=vss}
 C {lab_pin.sym} -660 320 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} -680 350 0 1 {name=l39 lab=vss}
@@ -193,13 +193,13 @@ N -680 250 -680 270 {lab=dp}
 N -680 270 -680 290 {lab=dp}
 N -680 270 -600 270 {lab=dp}
 C {lab_pin.sym} -600 270 0 1 {name=l41 lab=dp}
-T {2/1 um: rises into the CDAC set gates and wire in 0.1 ns} -760 380 0 0 0.2 0.2 {}
+T {0.84/3 um, threshold near 0.6 V: the losing output stays under 0.15 V while op and on dip together, so no CDAC latch sees both decisions} -760 380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -400 220 0 0 {name=MP6 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 220 0 0 {name=MP6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 190 0 1 {name=l42 lab=vdd}
 N -380 220 -360 220 {lab=vdd}
 C {lab_pin.sym} -360 220 0 1 {name=l43 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 320 0 0 {name=MN6 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 320 0 0 {name=MN6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -380 320 -360 320 {lab=vss}
 C {lab_pin.sym} -360 320 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} -380 350 0 1 {name=l45 lab=vss}
