@@ -59,7 +59,7 @@ meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran tset when v(b7)=$&half rise=1
 meas tran tpre when v(pre)=$&half rise=1
-meas tran tnrst when v(nrst)=$&half rise=2
+meas tran tnrst when v(nrst)=$&half rise=1
 meas tran tnrstoff when v(nrst)=$&half fall=2
 meas tran tnoff when v(b7)=$&half fall=1
 meas tran tpoff when v(xcdac.x7.ghb)=$&half rise=1 from=$&tpre

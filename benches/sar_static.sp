@@ -186,7 +186,7 @@ xln0 0 b0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42
 set num_threads=1
 option klu
 save v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(tmode) v(tbit)
-tran 20p 510n
+tran 0.2n 510n
 let tclk = 5.2083e-9
 echo "conversion input vdd tmode tbit b7 b6 b5 b4 b3 b2 b1 b0" > conversions.txt
 let n = 0

@@ -40,7 +40,7 @@ C {iopin.sym} -400 920 0 0 {name=p29 lab=vss}
 T {Bits and their unit capacitors} 0 -400 0 0 0.5 0.5 {}
 T {Every bit is built from one 1 um cap_mim_m3_1 unit, the unit of the memory cells, as an array of separate instances. The kit's MIM model scales mismatch with its mult parameter, which the symbol's MF does not set.} 0 -340 0 0 0.25 0.25 {}
 
-C {xschem/welcs_cdac_bit.sym} 0 0 0 0 {name=x7 tg=12 wn=0.46 wp=0.92 drv=4 pw=6 nw=4}
+C {xschem/welcs_cdac_bit.sym} 0 0 0 0 {name=x7 tg=6 wn=0.92 wp=1.84 drv=4 pw=6 nw=4}
 C {lab_pin.sym} -120 -180 0 0 {name=l7a lab=node_p}
 C {lab_pin.sym} -120 -160 0 0 {name=l7b lab=node_n}
 C {lab_pin.sym} -120 -140 0 0 {name=l7c lab=vrefp}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 360 -180 0 1 {name=l7r lab=pb7}
 C {lab_pin.sym} 360 -120 0 1 {name=l7s lab=vss}
 T {64 units. 12 switch units keep the MSB's node switches at 5.5/11 um, whose injection balances that of the memory cells; drivers of 4 and precharge of 6 and 4 settle 170 fF within a phase. Wire estimate: 2 fF a plate.} -100 80 0 0 0.2 0.2 {}
 
-C {xschem/welcs_cdac_bit.sym} 600 0 0 0 {name=x6 tg=6 wn=0.46 wp=0.92 drv=2 pw=3 nw=2}
+C {xschem/welcs_cdac_bit.sym} 600 0 0 0 {name=x6 tg=3 wn=0.92 wp=1.84 drv=2 pw=3 nw=2}
 C {lab_pin.sym} 480 -180 0 0 {name=l6a lab=node_p}
 C {lab_pin.sym} 480 -160 0 0 {name=l6b lab=node_n}
 C {lab_pin.sym} 480 -140 0 0 {name=l6c lab=vrefp}
@@ -338,7 +338,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 420 0 0 {name=MPN1 L=0.15 W=1.68 nf=1 mult=1
 C {lab_pin.sym} 1620 390 0 1 {name=l40 lab=vdd}
 N 1620 420 1640 420 {lab=vdd}
 C {lab_pin.sym} 1640 420 0 1 {name=l41 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MNN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MNN1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1620 520 1640 520 {lab=vss}
 C {lab_pin.sym} 1640 520 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1620 550 0 1 {name=l43 lab=vss}
@@ -351,9 +351,9 @@ N 1620 450 1620 470 {lab=nrstb}
 N 1620 470 1620 490 {lab=nrstb}
 N 1620 470 1680 470 {lab=nrstb}
 C {lab_pin.sym} 1680 470 0 1 {name=l45 lab=nrstb}
-T {strong 1.68 um pull-up opens the PMOS switches at once, weak 0.42/0.5 pull-down closes them late} 1520 590 0 0 0.2 0.2 {}
+T {strong 1.68 um pull-up opens the PMOS switches at once. The 0.42/2 pull-down closes them 0.5 ns after nrst rises, after the residue write and conveyor input switches have opened} 1520 590 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1900 420 0 0 {name=MPN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 420 0 0 {name=MPN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 390 0 1 {name=l46 lab=vdd}
 N 1920 420 1940 420 {lab=vdd}
 C {lab_pin.sym} 1940 420 0 1 {name=l47 lab=vdd}
@@ -370,7 +370,7 @@ N 1920 450 1920 470 {lab=nrstg}
 N 1920 470 1920 490 {lab=nrstg}
 N 1920 470 1980 470 {lab=nrstg}
 C {lab_pin.sym} 1980 470 0 1 {name=l51 lab=nrstg}
-T {weak pull-up closes the NMOS switches late, strong pull-down opens them at once} 1820 610 0 0 0.2 0.2 {}
+T {minimum pull-up follows the slow nrstb, so the NMOS switches close after the PMOS ones; 0.84 um pull-down opens them at once} 1820 610 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 470 0 0 {name=MRNP L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 470 0 1 {name=MRPP L=0.35 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
