@@ -86,5 +86,17 @@ echo reset_nclose_ns = $&reset_nclose_ns
 echo reset_pclose_ns = $&reset_pclose_ns
 echo reset_nopen_ns = $&reset_nopen_ns
 echo reset_popen_ns = $&reset_popen_ns
+
+* Break before make at the P11 rise: first precharge gate in, last MSB gate out
+let first_in = tpcb
+if tpc < tpcb
+  let first_in = tpc
+end
+let last_out = tnoff
+if tpoff > tnoff
+  let last_out = tpoff
+end
+let precharge_gap_ns = (first_in - last_out)*1e9
+echo precharge_gap_ns = $&precharge_gap_ns
 .endc
 .end

@@ -25,3 +25,9 @@ Square instances already have the least edge for their area, so a change of shap
 Bits drawn as arrays of one common unit capacitor, with the memory-cell capacitor drawn from the same unit,
 would keep the ratios at every corner. That changes the CDAC sizing rule of the block interface (one instance
 a bit, sized to its weight), so it is left open here.
+
+## Status
+
+The CDAC bits and the memory-cell capacitors are now arrays of one 1 um unit, so the MIM corner no longer moves
+their ratios. The static bench's remaining errors of 1.2 LSB (tt, ss_cold, ss_hot) and 1.8 LSB (ff_hot) come from
+the switch parasitics of the lower bits, described in the note on the CDAC lower bits.
