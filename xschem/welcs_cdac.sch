@@ -67,7 +67,7 @@ C {lab_pin.sym} 280 -120 0 1 {name=l7q lab=vss}
 C {capa.sym} 360 -150 0 0 {name=Cw7b m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 360 -180 0 1 {name=l7r lab=pb7}
 C {lab_pin.sym} 360 -120 0 1 {name=l7s lab=vss}
-T {64 units. 12 switch units keep the MSB's node switches at 5.5/11 um, whose injection balances that of the memory cells; drivers of 4 and precharge of 6 and 4 settle 170 fF within a phase. Wire estimate: 2 fF a plate.} -100 80 0 0 0.2 0.2 {}
+T {64 units. Six switch units of 0.92/1.84 um give 5.5/11 um, under 1.5 kOhm at ss_cold, whose injection balances that of the memory cells (units narrower than 0.9 um lose drive to the narrow-width threshold shift). Drivers of 4 and precharge of 6 and 4 settle 170 fF within a phase. Wire estimate: 2 fF a plate.} -100 80 0 0 0.2 0.2 {}
 
 C {xschem/welcs_cdac_bit.sym} 600 0 0 0 {name=x6 tg=3 wn=0.92 wp=1.84 drv=2 pw=3 nw=2}
 C {lab_pin.sym} 480 -180 0 0 {name=l6a lab=node_p}
