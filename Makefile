@@ -63,6 +63,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	    $(BUILD)/xschem/$*.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+# The CDAC's bit slices are netlisted from their own schematics and symbols.
+$(BUILD)/netlist/welcs_cdac.spice: xschem/welcs_cdac_bit.sch xschem/welcs_cdac_bit.sym \
+                                   xschem/welcs_cdac_lsb.sch xschem/welcs_cdac_lsb.sym
+
 clean:
 	rm -rf $(BUILD)
 
