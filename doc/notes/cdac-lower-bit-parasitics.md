@@ -1,4 +1,4 @@
-# CDAC lower bits heavier than their units (open)
+# CDAC lower bits heavier than their units
 
 ## What fails
 
@@ -45,3 +45,8 @@ is 1.2 LSB.
 The unit counts of the bits and of the memory cells are fixed by the plan, so the lower group can only be made
 lighter by smaller plate parasitics, for example switches of bits 2 to 0 with a bootstrapped NMOS in place of the
 transmission gate, or a bridge capacitor in front of the lower bits sized to take the excess out.
+
+## Status
+
+Bits 3 to 0 now carry plate dummies that take the excess back at tt. The attempts, their per-bit figures at every
+corner and the remaining misses are in the note on CDAC bit weights against the plate parasitics.
