@@ -239,9 +239,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -150 0 0 {name=C0 model=cap_mim_m3_1 W=1 
 T {1 unit across vrefp and vcm: half the swing, one LSB} 4100 120 0 0 0.2 0.2 {}
 
 T {Plate charge dummies} 2680 -420 0 0 0.3 0.3 {}
-T {Bits 3 to 0 carry about 2 fF of minimum switch junction a plate beside 2.6 fF units. A PMOS dummy on pa (gate pc) and an NMOS dummy on pb (gate pcb) turn on as the precharge opens and take back that excess. Lengths were set from the per-bit charge at tt} 2680 -380 0 0 0.2 0.2 {}
+T {Bits 3 to 0 carry the junctions, overlaps and precharge injection of minimum switches, about 2 fF a plate beside 2.6 fF units. A PMOS dummy on pa (gate pc) and an NMOS dummy on pb (gate pcb) turn on as the precharge opens and take back that excess. Their channel charge follows the threshold, so the lengths balance the per-bit charge between ss_cold and ff_hot} 2680 -380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 -250 0 0 {name=MDP3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 -250 0 0 {name=MDP3 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2740 -280 2780 -280 {lab=pa3}
 N 2740 -220 2780 -220 {lab=pa3}
 N 2780 -280 2780 -220 {lab=pa3}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 2780 -280 0 1 {name=l3p lab=pa3}
 N 2740 -250 2760 -250 {lab=vdd}
 C {lab_pin.sym} 2760 -250 0 1 {name=l3q lab=vdd}
 C {lab_pin.sym} 2700 -250 0 0 {name=l3r lab=pc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 -50 0 0 {name=MDN3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 -50 0 0 {name=MDN3 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2740 -80 2780 -80 {lab=pb3}
 N 2740 -20 2780 -20 {lab=pb3}
 N 2780 -80 2780 -20 {lab=pb3}
@@ -257,9 +257,9 @@ C {lab_pin.sym} 2780 -80 0 1 {name=l3s lab=pb3}
 N 2740 -50 2760 -50 {lab=vss}
 C {lab_pin.sym} 2760 -50 0 1 {name=l3t lab=vss}
 C {lab_pin.sym} 2700 -50 0 0 {name=l3u lab=pcb}
-T {1 um: 4 units} 2690 0 0 0 0.2 0.2 {}
+T {0.8 um: 4 units} 2690 0 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -250 0 0 {name=MDP2 L=1.25 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -250 0 0 {name=MDP2 L=1.1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3340 -280 3380 -280 {lab=pa2}
 N 3340 -220 3380 -220 {lab=pa2}
 N 3380 -280 3380 -220 {lab=pa2}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 3380 -280 0 1 {name=l2p lab=pa2}
 N 3340 -250 3360 -250 {lab=vdd}
 C {lab_pin.sym} 3360 -250 0 1 {name=l2q lab=vdd}
 C {lab_pin.sym} 3300 -250 0 0 {name=l2r lab=pc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3320 -50 0 0 {name=MDN2 L=1.25 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3320 -50 0 0 {name=MDN2 L=1.1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 3340 -80 3380 -80 {lab=pb2}
 N 3340 -20 3380 -20 {lab=pb2}
 N 3380 -80 3380 -20 {lab=pb2}
@@ -275,9 +275,9 @@ C {lab_pin.sym} 3380 -80 0 1 {name=l2s lab=pb2}
 N 3340 -50 3360 -50 {lab=vss}
 C {lab_pin.sym} 3360 -50 0 1 {name=l2t lab=vss}
 C {lab_pin.sym} 3300 -50 0 0 {name=l2u lab=pcb}
-T {1.25 um: 2 units} 3290 0 0 0 0.2 0.2 {}
+T {1.1 um: 2 units} 3290 0 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 -250 0 0 {name=MDP1 L=1.45 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 -250 0 0 {name=MDP1 L=1.25 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3940 -280 3980 -280 {lab=pa1}
 N 3940 -220 3980 -220 {lab=pa1}
 N 3980 -280 3980 -220 {lab=pa1}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 3980 -280 0 1 {name=l1p lab=pa1}
 N 3940 -250 3960 -250 {lab=vdd}
 C {lab_pin.sym} 3960 -250 0 1 {name=l1q lab=vdd}
 C {lab_pin.sym} 3900 -250 0 0 {name=l1r lab=pc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 -50 0 0 {name=MDN1 L=1.45 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 -50 0 0 {name=MDN1 L=1.25 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 3940 -80 3980 -80 {lab=pb1}
 N 3940 -20 3980 -20 {lab=pb1}
 N 3980 -80 3980 -20 {lab=pb1}
@@ -293,9 +293,9 @@ C {lab_pin.sym} 3980 -80 0 1 {name=l1s lab=pb1}
 N 3940 -50 3960 -50 {lab=vss}
 C {lab_pin.sym} 3960 -50 0 1 {name=l1t lab=vss}
 C {lab_pin.sym} 3900 -50 0 0 {name=l1u lab=pcb}
-T {1.45 um: 1 unit} 3890 0 0 0 0.2 0.2 {}
+T {1.25 um: 1 unit} 3890 0 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4520 -250 0 0 {name=MDP0 L=2.4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4520 -250 0 0 {name=MDP0 L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 4540 -280 4580 -280 {lab=pa0}
 N 4540 -220 4580 -220 {lab=pa0}
 N 4580 -280 4580 -220 {lab=pa0}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 4580 -280 0 1 {name=l0r lab=pa0}
 N 4540 -250 4560 -250 {lab=vdd}
 C {lab_pin.sym} 4560 -250 0 1 {name=l0s lab=vdd}
 C {lab_pin.sym} 4500 -250 0 0 {name=l0t lab=pc}
-T {2.4 um, pa only: pb sits at vcm and adds no charge} 4490 -190 0 0 0.2 0.2 {}
+T {2 um, pa only: pb sits at vcm and adds no charge} 4490 -190 0 0 0.2 0.2 {}
 
 T {Latch reset and precharge drivers} 0 300 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MPR L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -58,17 +58,27 @@ error of 2.1 LSB. The memory cells would need retuning to follow, so this was no
 Each plate of bits 3 to 1 carries a dummy with its source and drain on the plate: an lvt PMOS on pa, gated by
 pc, and an lvt NMOS on pb, gated by pcb. Bit 0 has the PMOS on pa only, since its pb sits at vcm and adds no
 charge. The dummies turn on as the precharge switches open, and their channels take charge of the opposite sign
-from the plate. All are 0.42 um wide, with lengths of 1, 1.25, 1.45 and 2.4 um for bits 3 to 0, set from the
-per-bit charge at tt. The CDAC gains seven transistors. The per-bit errors are given below.
+from the plate. The CDAC gains seven transistors, all 0.42 um wide.
+
+Their channel charge follows the lvt threshold, while the excess they face does not. Lengths of 1, 1.25, 1.45
+and 2.4 um (bits 3 to 0), set at tt, take 0.88 LSB from bits 3 to 0 at tt, 0.33 LSB at ss_cold, 0.60 LSB at
+ss_hot and 2.16 LSB at ff_hot, against an excess of 0.64 to 1.09 LSB. That sizing left the group 0.31 LSB heavy
+at ss_cold and 1.07 LSB light at ff_hot, with bit 0 at -0.36 LSB. The kept lengths of 0.8, 1.1, 1.25 and 2 um
+split the spread between ss_cold and ff_hot, and give the per-bit errors below.
 
 | Corner | Bit 7 | Bit 6 | Bit 5 | Bit 4 | Bit 3 | Bit 2 | Bit 1 | Bit 0 | Bits 3 to 0 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -0.05 | -0.08 | +0.09 | +0.03 | -0.01 | +0.02 | +0.02 | 0.00 | +0.03 |
-| ss_cold | -0.06 | 0.00 | +0.01 | +0.05 | +0.03 | +0.08 | +0.10 | +0.10 | +0.31 |
-| ss_hot | +0.01 | -0.04 | -0.01 | +0.03 | -0.01 | +0.03 | +0.04 | -0.01 | +0.05 |
-| ff_hot | -0.38 | +0.06 | +0.32 | 0.00 | -0.23 | -0.22 | -0.26 | -0.36 | -1.07 |
+| tt | -0.05 | -0.08 | +0.09 | +0.03 | +0.04 | +0.06 | +0.07 | +0.03 | +0.20 |
+| ss_cold | -0.06 | 0.00 | +0.01 | +0.05 | +0.05 | +0.09 | +0.12 | +0.11 | +0.37 |
+| ss_hot | +0.01 | -0.04 | -0.01 | +0.03 | +0.02 | +0.05 | +0.07 | +0.02 | +0.16 |
+| ff_hot | -0.38 | +0.06 | +0.32 | 0.00 | -0.13 | -0.15 | -0.16 | -0.26 | -0.70 |
 
-The static bench then gives the codes below for inputs of -126.6, -63.7, -0.6, +0.4, +64.3 and +126.6 LSB.
+Bits 3 to 0 are now within 0.12 LSB at tt, ss_cold and ss_hot and within 0.26 LSB at ff_hot. At ff_hot the
+upper bits are out of order (bit 7 -0.38 LSB, bit 5 +0.32 LSB), as in the first cut, and attempt 2 shows that
+this comes from their switch and precharge sizes.
+
+The static bench gives the codes below for inputs of -126.6, -63.7, -0.6, +0.4, +64.3 and +126.6 LSB. Both
+sizings return the same codes.
 
 | Corner | Codes | Worst error, LSB | First cut, LSB |
 |---|---|---|---|
@@ -79,14 +89,11 @@ The static bench then gives the codes below for inputs of -126.6, -63.7, -0.6, +
 
 Every mid-scale and bit-6 code is now right at every corner. The row still fails at ss_cold and ss_hot, on the
 -126.6 LSB input alone. The behavioural SAR fits the ss_cold codes with a memory-cell gain 0.2 to 0.5 % below the
-CDAC's and an offset of 0.05 to 0.25 LSB, and no size of the lower-bit dummies moves that end without spoiling
-the weights at the other corners.
+CDAC's and an offset of 0.05 to 0.25 LSB. No size of the lower-bit dummies moves that end without spoiling the
+weights at the other corners.
 
-The dummies do not hold the weights at every corner. Their channel charge follows the lvt threshold, so they
-take 0.88 LSB from bits 3 to 0 at tt, 0.33 LSB at ss_cold, 0.60 LSB at ss_hot and 2.16 LSB at ff_hot, while the
-excess they face only ranges from 0.64 to 1.09 LSB. The lower group is therefore 0.31 LSB heavy at ss_cold and
-1.07 LSB light at ff_hot. At
-ff_hot the upper bits are also out of order (bit 7 -0.38 LSB, bit 5 +0.32 LSB), as in the first cut.
+The trim-mode rows hold at every corner (no forced-bit error, 1.2 LSB code error), the precharge gap is 0.49 to
+0.89 ns, and the MSB and node-reset switches are unchanged (1.42 and 2.31 kOhm at ss_cold).
 
 ## Also tried
 

@@ -48,5 +48,5 @@ transmission gate, or a bridge capacitor in front of the lower bits sized to tak
 
 ## Status
 
-Bits 3 to 0 now carry plate dummies that take the excess back at tt. The attempts, their per-bit figures at every
+Bits 3 to 0 now carry plate dummies that take most of the excess back. The attempts, their per-bit figures at every
 corner and the remaining misses are in the note on CDAC bit weights against the plate parasitics.
