@@ -10,7 +10,8 @@ Welcs design review
 ==========
 
 The plan was reviewed before any circuit existed, by hand calculation and a behavioural loop, and the plan was
-changed for each finding. A second reading of the plan and the specification added cases C1 to C4. The table
+changed for each finding. A second reading of the plan and the specification added cases C1 to C4. Findings R11
+to R31 come from a reading of the first transistor cut and of the revised plan. The table
 gives each failing case, its severity, the fix and the test or run that covers it. A cover marked *to come* does
 not exist yet and its part stands in signoff/pending.
 
@@ -29,8 +30,8 @@ not exist yet and its part stands in signoff/pending.
      - high
      - The comparator's decisions set the CDAC polarity latches directly. The bit pointer is registered a phase
        ahead, and the comparator clock is gated inside the comparator by an enable registered on the falling edge.
-     - channel bench, row bit_settling at every corner (exists, met, least 1.36 ns at ss_cold); sar_static bench
-       (exists); logic_setup with the comparator ports' delays in the SDC (to come).
+     - channel bench, row bit_settling at every corner (exists, met); sar_static bench (exists); logic_setup with
+       the comparator ports' delays in the SDC (to come).
    * - R2
      - Ungated registers at 192 MHz cost 0.3 to 1.2 mW, which breaks the 1.6 mW row.
      - high
@@ -70,7 +71,7 @@ not exist yet and its part stands in signoff/pending.
      - medium
      - In reset every memory cell tracks its input, the conveyor is parked and the CMFB is set to its nominal
        charge. valid stays low for HOLDOFF conversions after reset.
-     - startup bench from zero charge at every corner (exists, open: the common mode rings).
+     - startup block bench of the charge amplifier and bias from zero charge at every corner (exists).
    * - R9
      - A fixed bias current moves the settling loss by 2.2 to 3.1 % over 0 to 85 C at a fixed trim code.
      - medium
@@ -84,9 +85,9 @@ not exist yet and its part stands in signoff/pending.
    * - C1
      - A residue returned with the wrong sign or in the wrong conversion still passes every code-error row.
      - high
-     - The channel bench fits the code error to the residues of the same and the two previous conversions.
-     - channel bench, rows shaping_z1 and shaping_z2 at every corner (exist, open: the fit shows the residue
-       returned with the wrong weights on transistors).
+     - The shaping bench regresses the node charge before P1 on the two stored residues' charges, with zero
+       input in trim mode.
+     - shaping bench, rows shaping_z1 and shaping_z2 at every corner (exist).
    * - C2
      - Break-before-make between two switches on one plate rests on the skew of their controls.
      - high
@@ -105,3 +106,134 @@ not exist yet and its part stands in signoff/pending.
      - For each process corner the code is to be picked at 27 C and 1.8 V and its gain confirmed at the extremes,
        with at most 1 % drift.
      - trim drift rows on the model and the extracted core (to come).
+   * - R11
+     - The charge gain is set by the conveyor's output conductance (5 to 20 uS on 250 to 320 fF), because dump legs
+       hold the output cascodes' sources at low impedance. Trim steps are 5.5 % and geometric, and the untrimmed
+       gain spreads from -0.81 to -1.07.
+     - high
+     - Gain from the mirror ratios, trim legs switched on the mirror side with no dump under an output cascode,
+       output leak held to 2 % of the written charge.
+     - chargegain rows gain_corners and gain_mismatch (exist, on the first-cut conveyor); gain ratio, trim step
+       and leak rows come with the conveyor without folding (to come).
+   * - R12
+     - The PMOS input cascode has 0.12 V against 0.21 V of Vdsat at ff_hot, and a folding source 0.297 V against
+       0.300 V at ss_cold.
+     - high
+     - No folding branch, and cascode biases that track Vdsat.
+     - chargegain, row conveyor_headroom at every corner (exists, open on the first-cut conveyor).
+   * - R13
+     - Loop noise of 241 uV at tt and 306 uV at ff_hot, mostly from the folding sources, integrated over 10.4 ns of
+       the 13.0 ns that z floats.
+     - high
+     - No folding, input devices and mirrors at a third of the current behind auxiliary amplifiers, and the noise
+       integrated over the whole float time.
+     - lfnoise, row loop_noise at every corner (exists, open on the first-cut conveyor); integration over the
+       whole float time comes with the conveyor without folding (to come).
+   * - R14
+     - The residue path's common-mode gain is +0.62, so the common mode rings with a 3.2-conversion period and
+       start-up never settles.
+     - high
+     - Each residue on one floating MIM from p plate to n plate, so the memory holds no common mode.
+     - chargegain prints the residue path's common-mode gain, and the block startup bench runs 2.5 us at every
+       corner (startup exists; the floating residue capacitors come with the conveyor without folding, to come).
+   * - R15
+     - Comparator offset sigma of 10.9 mV at the node gives code offsets of -6.7 to +9.5 LSB in the mismatch run.
+     - high
+     - Offset sigma held to 1.6 mV at the node.
+     - comparator bench, row comparator_offset over sixteen instances in two fixed-seed samples (exists, met, 1.04
+       to 1.23 mV); function_mismatch (exists).
+   * - R16
+     - The CDAC was sized without the MIM's 25 nm edge shrink, so the worst static error is 1.06 LSB at tt near
+       mid-scale and 1.6 to 2.8 LSB at the capacitor corners.
+     - high
+     - Every bit built from one unit cell shared with the memory cells and residue capacitors.
+     - sar_static with both ends, mid-scale and the bit-6 step at every corner, row sar_static_code (exists, open
+       at ss_cold and ss_hot); cdac_charge prints the charge of each bit (exists).
+   * - R17
+     - With 30 rows and 0.8 LSB rms of other errors, the code-error fit passes for exact weights in 2 % of trials.
+     - high
+     - Zero input in trim mode, about 12 conversions, the node charge before P1 regressed on the stored residues'
+       charges.
+     - shaping bench, rows shaping_z1 and shaping_z2 at every corner (exist); a synthetic record with known
+       weights in tests/test_shaping.py (exists).
+   * - R18
+     - reltol 2e-3 with bypass resolves about 1.8 mV on the node, the size of the residues.
+     - medium
+     - Deck options chosen against a reference run at reltol 1e-4 without bypass.
+     - make channel-reference, recorded in benches/records/channel_reference.txt (exists).
+   * - R19
+     - The co-simulation used typical delays at every corner and none for the clock gates.
+     - medium
+     - Delays at each corner from the nearest slower Liberty corner, clock gates included.
+     - channel bench, row bit_settling at every corner (exists, met).
+   * - R20
+     - At the P11 rise the node reset closed while the write switches and cin were on, and in trim mode the
+       saturation test saw tbit.
+     - low
+     - Write switches open first, cin next, and the node reset closes last, by driver delays. The saturation test
+       reads the comparator's own last decision.
+     - channel bench, rows node_order_writes and node_order_reset (exist); logic testbench trim-mode saturation
+       cases (exist). The held decision that trim-mode saturation needs is open.
+   * - R21
+     - CI needed about 457 CPU-minutes, and the start-up deck could not print a settle time above 0.9 us.
+     - high
+     - 20-conversion channel bench, KLU in transient decks, a 2.5 us start-up block bench, codes swept in one run,
+       long records as make targets.
+     - run-time table in doc/notes/ci-run-time.md (exists).
+   * - R22
+     - The leaf schematics were written by scripts with no wires, and xschem was not their source.
+     - medium
+     - Schematics kept and drawn in xschem, with instance arrays and kit multiples for units.
+     - memory cell, CDAC and comparator redrawn, with a netgen comparison of the memory cell (exists); the charge
+       amplifier's leaves are redrawn with the conveyor without folding (to come).
+   * - R23
+     - Deck arithmetic fed locked rows untested.
+     - medium
+     - The arithmetic moved into meas/ scripts.
+     - tests of meas/comparator.py, sar_static.py, switch_ron.py and channel.py (exist); chargegain's arithmetic
+       moves with the conveyor without folding (to come).
+   * - R24
+     - A 1 um CDAC unit beside large memory-cell squares moves the full scale by +8 % at ss and -14 % at ff_hot,
+       through the MIM perimeter term.
+     - high
+     - Memory cells, CDAC and residue capacitors from one unit, memory-cell capacitors of 72 units.
+     - sar_static and the function rows at every corner (exist).
+   * - R25
+     - Opening the write at the P10 fall halves the write window.
+     - high
+     - The write keeps P9 and P10 whole, and the order at the P11 rise comes from driver delays.
+     - channel bench, row node_order_writes (exists); chargegain at one code over 0, 27 and 85 C (to come).
+   * - R26
+     - The NMOS input device gets 0.1 V on a diode-connected mirror at ss_cold.
+     - high
+     - Active-input mirrors holding their input node about 0.3 V from the rail, and lvt input devices in their own
+       wells.
+     - chargegain, row conveyor_headroom at ss_cold (exists, open on the first-cut conveyor).
+   * - R27
+     - The CI budget does not close by itself.
+     - medium
+     - A budget per bench from a measured typical run, codes swept in one run, short records for samples.
+     - run-time table in doc/notes/ci-run-time.md (exists).
+   * - R28
+     - No Liberty corner of the cell library matches ss_cold, ss_hot or ff_hot.
+     - low
+     - ss_100C_1v60 bounds both slow corners and ff_100C_1v95 the fast one.
+     - channel bench, row bit_settling at every corner (exists, met).
+   * - R29
+     - The auxiliary amplifiers cannot reach the input gates at ss_cold, and with two amplifiers on one node their
+       offsets set the branch current.
+     - high
+     - One auxiliary amplifier a side driving both gates through level-shift capacitors refreshed from a replica.
+     - conveyor_headroom and gain_corners at ss_cold, branch current printed by chargegain (to come with the
+       conveyor without folding).
+   * - R30
+     - The active-input mirror's loop has two slow nodes and about 5 degrees of margin.
+     - high
+     - The regulating amplifier drives the mirror gate from at least 130 uS.
+     - loop-gain run of each active-input mirror at every corner (to come with the conveyor without folding).
+   * - R31
+     - A 100 MHz auxiliary pole makes the node overshoot and write 2.4 % too much charge at ss_hot, and 450 uS leaves
+       2.9 % behind through a 150 ohm input switch.
+     - medium
+     - An auxiliary pole at 250 MHz or more, and 510 uS with the input switch counted.
+     - chargegain gain and leak at ss_hot, and the power row (to come).
