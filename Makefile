@@ -54,10 +54,12 @@ test: unit signoff
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt and .ends, which the
-# hand-run decks need as real cards.
-$(BUILD)/netlist/%.spice: xschem/%.sch
+# hand-run decks need as real cards. The project's own symbols are
+# found through the library path, not the working directory.
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(BUILD)/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o $(abspath $(BUILD)/xschem) -N $*.spice $< >$(BUILD)/xschem/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(BUILD)/xschem/$*.spice >$@
