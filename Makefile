@@ -65,6 +65,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    $(BUILD)/xschem/$*.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+$(BUILD)/netlist/welcs_conveyor.spice: xschem/welcs_conveyor_half.sch
+
 clean:
 	rm -rf $(BUILD)
 

@@ -21,7 +21,7 @@ vdd   vdd   0  {vdd}
 vcms  vcms  0  0.9
 rcm   vcms  vcm  10
 ib    vdd   ibias  10u
-xbias ibias vcm vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp vdd 0 welcs_bias
+xbias ibias vcm vbn vbp vrgn vrgp vcnm vcpm vcmn vcmp vdd 0 welcs_bias
 
 * static trim pins
 vt0 t0s 0 {vdd*(code-2*floor(code/2))}
@@ -34,14 +34,16 @@ rt2 t2s trim2 1k
 * ------------------------------------------------------------------
 * Control lines, interface timing, 100 ps edges behind 100 ohm
 * ------------------------------------------------------------------
-vcin   cins   0 PULSE(0 {vdd} 109.3743n 100p 100p 12.9208n 62.4996n)
+* cin and the writes leave on the same P11 rise; the drivers inside
+* the charge amplifier set their order.
+vcin   cins   0 PULSE(0 {vdd} 109.3743n 100p 100p 10.3166n 62.4996n)
 rcin   cins   cin 100
 vzrst  zrsts  0 PULSE({vdd} 0 106.7702n 100p 100p 15.5249n 62.4996n)
 rzrst  zrsts  zrst 100
 vcmfb  cmfbs  0 PULSE({vdd} 0 106.7702n 100p 100p 15.5249n 62.4996n)
 rcmfb  cmfbs  cmfb 100
-vpark parks 0 PWL(0 {vdd} 57.2913n {vdd} 57.3913n 0)
-rpark parks park 100
+vpark  parks  0 PWL(0 {vdd} 57.2913n {vdd} 57.3913n 0)
+rpark  parks  park 100
 vwr1_0 wr1_0s 0 PULSE(0 {vdd} 109.3743n 100p 100p 10.3166n 124.9992n)
 rwr1_0 wr1_0s wr1_0 100
 vrd1_0 rd1_0s 0 PULSE(0 {vdd} 124.9992n 100p 100p 57.1913n 124.9992n)
@@ -74,31 +76,32 @@ vrs2_2 rs2_2s 0 PULSE({vdd} 0 231.7694n 100p 100p 140.5241n 187.4988n)
 rrs2_2 rs2_2s rs2_2 100
 
 * ------------------------------------------------------------------
-* Conversion node replica
+* Conversion node load
 * ------------------------------------------------------------------
-* four memory cells read together, 198 fF each
-xcmp0 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp1 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp2 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp3 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn0 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn1 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn2 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn3 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-* CDAC, 128 units of 2.76 fF floating across the node
-xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=13.1 L=13.1 MF=1 m=1
-* wire and the switches of the other blocks
+* four memory cells of 72 units a side, read together
+xcmp node_p 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=288 m=288
+xcmn node_n 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=288 m=288
+* CDAC, 128 units floating across the node
+xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=128 m=128
+* wire estimate, node and the switches of the other blocks
 cwp node_p 0 40f
 cwn node_n 0 40f
 
-* node reset and residue source, closed with zrst's timing; the
-* ammeters count the charge put on the node and the charge read back
-* residue of conversions 0 to 3: 0, 0, +step, -step differential
-vprep prep 0 PWL(0 0.9 83.3328n 0.9 83.4328n 0.9 109.3743n 0.9 109.4743n 0.9 145.8324n 0.9 145.9324n 0.9 171.8739n 0.9 171.9739n 0.9 208.3320n 0.9 208.4320n {0.9+(1)*step/2} 234.3735n {0.9+(1)*step/2} 234.4735n 0.9 270.8316n 0.9 270.9316n {0.9+(-1)*step/2} 296.8731n {0.9+(-1)*step/2} 296.9731n 0.9 333.3312n 0.9 333.4312n 0.9 359.3727n 0.9 359.4727n 0.9)
+* ------------------------------------------------------------------
+* Node reset and residue source
+* ------------------------------------------------------------------
+* The source closes with zrst's timing. Conversion 1 gets a common-mode
+* residue of +step, conversions 2 and 3 a differential one of +step and
+* -step; the ammeters count the charge put on the node and read back.
+vprep prep 0 PWL(0 0.9 145.8324n 0.9 145.9324n {0.9+step/2} 171.8739n {0.9+step/2} 171.9739n 0.9
++ 208.3320n 0.9 208.4320n {0.9+step/2} 234.3735n {0.9+step/2} 234.4735n 0.9
++ 270.8316n 0.9 270.9316n {0.9-step/2} 296.8731n {0.9-step/2} 296.9731n 0.9)
 vamp prep amp 0
 xswnp amp nrstg node_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 xswpp amp nrstgb node_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
-vpren pren 0 PWL(0 0.9 83.3328n 0.9 83.4328n 0.9 109.3743n 0.9 109.4743n 0.9 145.8324n 0.9 145.9324n 0.9 171.8739n 0.9 171.9739n 0.9 208.3320n 0.9 208.4320n {0.9+(-1)*step/2} 234.3735n {0.9+(-1)*step/2} 234.4735n 0.9 270.8316n 0.9 270.9316n {0.9+(1)*step/2} 296.8731n {0.9+(1)*step/2} 296.9731n 0.9 333.3312n 0.9 333.4312n 0.9 359.3727n 0.9 359.4727n 0.9)
+vpren pren 0 PWL(0 0.9 145.8324n 0.9 145.9324n {0.9+step/2} 171.8739n {0.9+step/2} 171.9739n 0.9
++ 208.3320n 0.9 208.4320n {0.9-step/2} 234.3735n {0.9-step/2} 234.4735n 0.9
++ 270.8316n 0.9 270.9316n {0.9+step/2} 296.8731n {0.9+step/2} 296.9731n 0.9)
 vamn pren amn 0
 xswnn amn nrstg node_n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 xswpn amn nrstgb node_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
@@ -112,445 +115,90 @@ rnrstgb nrstgbs nrstgb 100
 * ------------------------------------------------------------------
 xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 + wr1_0 wr1_1 rd1_0 rd1_1 rs1_0 rs1_1 wr2_0 wr2_1 wr2_2 rd2_0 rd2_1 rd2_2 rs2_0 rs2_1 rs2_2
-+ vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp vdd 0 welcs_chargeamp
++ vbn vbp vrgn vrgp vcnm vcpm vcmn vcmp vdd 0 welcs_chargeamp
+
+.option klu method=trap
+
+* Starting guesses for the operating point, which the regulated and
+* boosted loops otherwise keep from converging.
+.nodeset v(xdut.xconveyor.gnr)=1.45 v(xdut.xconveyor.gpr)=0.54
+.nodeset v(xdut.xconveyor.xhp.gn)=1.45 v(xdut.xconveyor.xhp.gp)=0.54
+.nodeset v(xdut.xconveyor.xhn.gn)=1.45 v(xdut.xconveyor.xhn.gp)=0.54
+.nodeset v(xdut.xconveyor.xhp.ao)=0.88 v(xdut.xconveyor.xhn.ao)=0.88
+.nodeset v(xdut.xconveyor.xp)=0.9 v(xdut.xconveyor.xn)=0.9
+.nodeset v(xdut.xconveyor.xhp.a)=1.2 v(xdut.xconveyor.xhn.a)=1.2
+.nodeset v(xdut.xconveyor.xhp.b)=0.6 v(xdut.xconveyor.xhn.b)=0.6
+.nodeset v(xdut.xconveyor.xhp.gm)=1.3 v(xdut.xconveyor.xhn.gm)=1.3
+.nodeset v(xdut.xconveyor.xhp.gmn)=0.57 v(xdut.xconveyor.xhn.gmn)=0.57
 
 * ------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------
-* Conversions 0 to 3 get residues 0, 0, +step and -step. In P0 to P4
-* the node is held at vcm while the pairs written one and two
-* conversions before are read, so the ammeters count the charge they
-* return (rdN); in P4 to P8 they count the residue put on the node
-* (qrN). With G the charge gain, o the offset and c the carry-over,
-* rd3 - rd2 = G (qr2 - qr1) and rd4 + 2 rd3 - rd2 = c (rd3 - rd2).
-* The headroom figure is the least |Vds| - |Vdsat| of the conveyor's
-* signal devices over P9 to P11 of conversions 2 and 3; it reads the
-* schematic's device names.
+* Each code prints one chargegain_raw line: the charge put on the node
+* (q1 to q4) and read back (r2 to r5, and r4c, the common mode read
+* with the second differential residue) in their windows, the supply
+* current and the branch current of one input device. Code 7, the
+* largest output swing, also writes the node voltages and the Vds and
+* Vdsat of the conveyor's saturated devices for meas/chargegain.py,
+* which does the arithmetic.
 
 .control
 set num_threads=1
-let gains = vector(8)
-let carry = vector(8)
-let margin = vector(8)
-let idd = vector(8)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* conveyor devices held in saturation, per model
+set devices = ( )
+foreach side xhp xhn
+  foreach d xmn xm2 xm2c xmno xmnt0 xmnt1 xmnt2 xmnc xmnm xmax xmar xmqa xmqr xmqbd xmqbe
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] )
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat] )
+  end
+  foreach d xmp xm1 xm1c xmpo xmpt0 xmpt1 xmpt2 xmpc xmpm xmqd xmqe xmqb xmqbr
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] )
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
+  end
+  foreach d xmat xmqt
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8[vds] )
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8[vdsat] )
+  end
+  foreach d xmalx xmalr xmqbt
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__pfet_01v8[vds] )
+    set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__pfet_01v8[vdsat] )
+  end
+end
+set branch = @m.xdut.xconveyor.xhp.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+
 let k = 0
 while k < 8
   alterparam code = $&k
   reset
-  save i(vamp) i(vamn) i(vdd)
-  save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  tran 0.2n 333.3312n
+  save i(vamp) i(vamn) i(vdd) node_p node_n xdut.z_p xdut.z_n $branch
+  if k = 7
+    save $devices
+  end
+  tran 0.2n 333.3312n 0 1n
   let idiff = (i(vamp) - i(vamn)) / 2
-  meas tran rd2 integ idiff from=187.2988n to=208.2320n
-  meas tran rd3 integ idiff from=249.7984n to=270.7316n
-  meas tran rd4 integ idiff from=312.2980n to=333.2312n
-  meas tran qr1 integ idiff from=145.7324n to=169.1697n
-  meas tran qr2 integ idiff from=208.2320n to=231.6694n
-  let gains[k] = (rd3 - rd2) / (qr2 - qr1)
-  let carry[k] = 100 * (rd4 + 2 * rd3 - rd2) / (rd3 - rd2)
-  meas tran iavg avg i(vdd) from=187.4988n to=249.9984n
-  let idd[k] = -iavg
-  let worst = 10
-  let marg = abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let margin[k] = worst
-  let k = k + 1
-end
-
-let best = 0
-let k = 1
-while k < 8
-  if abs(gains[k] + 1) < abs(gains[best] + 1)
-    let best = k
+  let icomm = (i(vamp) + i(vamn)) / 2
+  meas tran q1 integ idiff from=145.7324n to=169.1697n
+  meas tran q2 integ idiff from=208.2320n to=231.6694n
+  meas tran q3 integ idiff from=270.7316n to=294.1690n
+  meas tran q4 integ icomm from=145.7324n to=169.1697n
+  meas tran r2 integ idiff from=187.2988n to=208.2320n
+  meas tran r3 integ idiff from=249.7984n to=270.7316n
+  meas tran r4 integ idiff from=312.2980n to=333.2312n
+  meas tran r5 integ icomm from=187.2988n to=208.2320n
+  meas tran r4c integ icomm from=312.2980n to=333.2312n
+  meas tran supply avg i(vdd) from=187.4988n to=249.9984n
+  meas tran branch avg $branch from=187.4988n to=208.3320n
+  echo chargegain_raw $&k $&q1 $&q2 $&q3 $&q4 $&r2 $&r3 $&r4 $&r5 $&r4c $&supply $&branch
+  if k = 7
+    wrdata chargegain_node.txt v(node_p) v(node_n) v(xdut.z_p) v(xdut.z_n)
+    wrdata chargegain_devices.txt $devices
   end
   let k = k + 1
 end
-let gain_best = gains[best]
-echo gain_best = $&gain_best
-echo best_code = $&best
-let k = 0
-while k < 8
-  let g = gains[k]
-  echo gain_code$&k = $&g
-  let k = k + 1
-end
-let carried = abs(carry[best])
-echo carryover_pct = $&carried
-let v = 1000 * vecmin(margin)
-echo vds_margin_mv = $&v
-let supply = 1e6 * mean(idd)
-echo supply_ua = $&supply
 .endc
 
 .end

@@ -1,15 +1,18 @@
-* phase margin of the charge amplifier's common-mode loop
+* loop gains of the charge amplifier's common-mode and mirror loops
 * ------------------------------------------------------------------
-* cmfb_loop.sp   Common-mode loop gain and phase margin
+* cmfb_loop.sp   Common-mode and mirror loop gains, phase margins
 * ------------------------------------------------------------------
 
-* The common-mode loop is closed in the transfer phase (P9 and P10),
+* The loops are closed in the transfer phase (P9 and P10),
 * when the output reset and the CMFB reset are open, so the controls are
 * held in that phase. The leaves are wired as in welcs_chargeamp, but
 * the loop is broken at the conveyor outputs, where equal signals go
 * into both sides so that only the common mode is driven. The loop gain
 * comes from a voltage and a current injection at the break
-* (Middlebrook): T = (Tv Ti - 1) / (Tv + Ti + 2). The 1 GH inductors
+* (Middlebrook). Each active-input mirror's regulation loop is driven
+* from its level (vrgp or vrgn), against which it holds its input node,
+* so its loop gain is H / (1 - H) of that node's response H. The
+* arithmetic is in meas/loopgain.py. The 1 GH inductors
 * give the floating outputs and control nodes the DC level that the
 * resets set in the real circuit, and are open at every frequency that
 * matters.
@@ -21,7 +24,6 @@
 .include build/netlist/welcs_bias.spice
 
 .param vdd=1.8
-.param code=3
 
 * ------------------------------------------------------------------
 * Supplies, references and bias
@@ -30,21 +32,17 @@ vdd   vdd   0  {vdd}
 vcms  vcms  0  0.9
 rcm   vcms  vcm  10
 ib    vdd   ibias  10u
-xbias ibias vcm vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp vdd 0 welcs_bias
+xbias ibias vcm vbn vbp vrgnb vrgpb vcnm vcpm vcmn vcmp vdd 0 welcs_bias
+.param ap=0
+.param an=0
+vacp  vrgpb vrgp DC 0 AC {ap}
+vacn  vrgnb vrgn DC 0 AC {an}
 
 * ------------------------------------------------------------------
 * Controls held in the transfer phase, behind 100 ohm
 * ------------------------------------------------------------------
 vhi   hi    0  {vdd}
 vlo   lo    0  0
-vt0   t0s   0  {vdd*(code-2*floor(code/2))}
-vt1   t1s   0  {vdd*(floor(code/2)-2*floor(code/4))}
-vt2   t2s   0  {vdd*floor(code/4)}
-rt0   t0s   trim0  100
-rt1   t1s   trim1  100
-rt2   t2s   trim2  100
-rcin  hi    cin    100
-rzrst lo    zrst   100
 rcmfb lo    cmfb   100
 rpark lo    park   100
 rw10  hi    w10    100
@@ -64,17 +62,11 @@ rs21  lo    s21    100
 rs22  hi    s22    100
 
 * ------------------------------------------------------------------
-* Conversion node replica
+* Conversion node load
 * ------------------------------------------------------------------
-xcmp0 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp1 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp2 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp3 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn0 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn1 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn2 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn3 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=13.1 L=13.1 MF=1 m=1
+xcmp  node_p 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=288 m=288
+xcmn  node_n 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=288 m=288
+xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=128 m=128
 cwp   node_p 0 40f
 cwn   node_n 0 40f
 
@@ -83,8 +75,21 @@ cwn   node_n 0 40f
 * ------------------------------------------------------------------
 .param av=1
 .param ai=0
-xconveyor node_p node_n zo_p zo_n vcm trim0 trim1 trim2 cin zrst park ctln ctlp
-+ vbn vbp vcnf vcpf vcnm vcpm vdd 0 welcs_conveyor
+* The halves are driven directly, with their switch gates at the levels
+* of the transfer phase, so that the floating input gates can get their
+* DC level from the replica through inductors.
+xhp node_p xp xn zo_n gnr gpr gnp gpp hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
++ vbn vbp vrgn vrgp vcnm vcpm vdd 0 welcs_conveyor_half
+xhn node_n xn xp zo_p gnr gpr gnn gpn hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
++ vbn vbp vrgn vrgp vcnm vcpm vdd 0 welcs_conveyor_half
+xmrps gnr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 mult=1 m=1
+xmrn  gnr gnr vcm vcm sky130_fd_pr__nfet_01v8_lvt L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xmrp  gpr gpr vcm vcm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+xmrns gpr vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 mult=1 m=1
+lgnp  gnp   gnr   1G
+lgpp  gpp   gpr   1G
+lgnn  gnn   gnr   1G
+lgpn  gpn   gpr   1G
 vinjp zo_p z_p DC 0 AC {av}
 vinjn zo_n z_n DC 0 AC {av}
 iinjp 0 z_p DC 0 AC {ai}
@@ -101,29 +106,41 @@ lctp  ctlp  vcmp  1G
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* voltage injection
+* common mode, voltage injection
 ac dec 40 1k 100g
 let tv = -v(zo_p) / v(z_p)
 
-* current injection
+* common mode, current injection
 alterparam av = 0
 alterparam ai = 1
 reset
 ac dec 40 1k 100g
 let ti = -i(vinjp) / (i(vinjp) + 1)
 
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let gain = db(loop)
-let phase = 180 / pi * cph(loop)
-meas ac ugf when gain = 0 fall=1
-meas ac pm find phase at=ugf
-let dc = gain[0]
-let margin = 180 + pm
-let ugf_mhz = ugf / 1e6
-echo loop_dc_db = $&dc
-echo ugf_mhz = $&ugf_mhz
-echo phase_margin_deg = $&margin
+* mirror loops, each closed around its regulation level
+alterparam ai = 0
+alterparam ap = 1
+reset
+ac dec 40 1k 100g
+let hp = v(xhp.a) / v(vrgp)
+alterparam ap = 0
+alterparam an = 1
+reset
+ac dec 40 1k 100g
+let hn = v(xhp.b) / v(vrgn)
+
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ac2.ti)
+let ti_im = imag(ac2.ti)
+let hp_re = real(ac3.hp)
+let hp_im = imag(ac3.hp)
+let hn_re = real(hn)
+let hn_im = imag(hn)
+wrdata loopgain.txt tv_re tv_im ti_re ti_im hp_re hp_im hn_re hn_im
 .endc
 
 .end

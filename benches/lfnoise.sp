@@ -11,15 +11,9 @@
 * and control nodes their DC level, which the resets set in the real
 * circuit. They are open circuits at every frequency that matters.
 *
-* The residue is the charge that a1 holds when its write switch opens,
-* which integrates the conveyor's noise over the transfer time T. Its
-* variance is the a1 plate difference's noise density weighted by
-* 4 sin^2(pi f T). The per-conversion noise passes the loop filter
-* -z^-1 + z^-2, so its in-band share over 2.0 to 3.33 MHz at 16 MS/s is
-* (2/fs) times the integral of 2 - 2 cos(2 pi f/fs). The kT/C of the
-* output reset and of each pair's write switch are added by formula.
-* A charge q on each side of a1 equals an input of 2 q / C_bf, with
-* C_bf = 792 fF (four 198 fF memory cells per side).
+* The deck writes the noise density of a1's plate difference and kT;
+* meas/lfnoise.py weights the density by the float time of the outputs
+* (P8 fall to P11 rise) and refers the residue charge to the input.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/welcs_conveyor.spice
@@ -28,7 +22,6 @@
 .include build/netlist/welcs_bias.spice
 
 .param vdd=1.8
-.param code=3
 
 * ------------------------------------------------------------------
 * Supplies, references and bias
@@ -37,21 +30,13 @@ vdd   vdd   0  {vdd}
 vcms  vcms  0  0.9 AC 1
 rcm   vcms  vcm  10
 ib    vdd   ibias  10u
-xbias ibias vcm vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp vdd 0 welcs_bias
+xbias ibias vcm vbn vbp vrgn vrgp vcnm vcpm vcmn vcmp vdd 0 welcs_bias
 
 * ------------------------------------------------------------------
 * Controls held in the transfer phase, behind 100 ohm
 * ------------------------------------------------------------------
 vhi   hi    0  {vdd}
 vlo   lo    0  0
-vt0   t0s   0  {vdd*(code-2*floor(code/2))}
-vt1   t1s   0  {vdd*(floor(code/2)-2*floor(code/4))}
-vt2   t2s   0  {vdd*floor(code/4)}
-rt0   t0s   trim0  100
-rt1   t1s   trim1  100
-rt2   t2s   trim2  100
-rcin  hi    cin    100
-rzrst lo    zrst   100
 rcmfb lo    cmfb   100
 rpark lo    park   100
 rw10  hi    w10    100
@@ -71,25 +56,32 @@ rs21  lo    s21    100
 rs22  hi    s22    100
 
 * ------------------------------------------------------------------
-* Conversion node replica
+* Conversion node load
 * ------------------------------------------------------------------
-xcmp0 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp1 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp2 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp3 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn0 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn1 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn2 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn3 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=13.1 L=13.1 MF=1 m=1
+xcmp  node_p 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=288 m=288
+xcmn  node_n 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=288 m=288
+xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=128 m=128
 cwp   node_p 0 40f
 cwn   node_n 0 40f
 
 * ------------------------------------------------------------------
 * Charge amplifier leaves
 * ------------------------------------------------------------------
-xconveyor node_p node_n z_p z_n vcm trim0 trim1 trim2 cin zrst park ctln ctlp
-+ vbn vbp vcnf vcpf vcnm vcpm vdd 0 welcs_conveyor
+* The halves are driven directly, with their switch gates at the levels
+* of the transfer phase, so that the floating input gates can get their
+* DC level from the replica through inductors.
+xhp node_p xp xn z_n gnr gpr gnp gpp hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
++ vbn vbp vrgn vrgp vcnm vcpm vdd 0 welcs_conveyor_half
+xhn node_n xn xp z_p gnr gpr gnn gpn hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
++ vbn vbp vrgn vrgp vcnm vcpm vdd 0 welcs_conveyor_half
+xmrps gnr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 mult=1 m=1
+xmrn  gnr gnr vcm vcm sky130_fd_pr__nfet_01v8_lvt L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+xmrp  gpr gpr vcm vcm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+xmrns gpr vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 mult=1 m=1
+lgnp  gnp   gnr   1G
+lgpp  gpp   gpr   1G
+lgnn  gnn   gnr   1G
+lgpn  gpn   gpr   1G
 xcmfb z_p z_n vcm cmfb park ctln ctlp vcmn vcmp vdd 0 welcs_cmfb
 xresmem node_p node_n z_p z_n vcm w10 w11 r10 r11 s10 s11
 + w20 w21 w22 r20 r21 r22 s20 s21 s22 vdd 0 welcs_resmem
@@ -108,48 +100,16 @@ lctp  ctlp  vcmp  1G
 .control
 set num_threads=1
 set sqrnoise
+set wr_singlescale
+set wr_vecnames
 noise v(kt) vkt dec 1 1k 10k
 setplot noise1
 let kt = onoise_spectrum[0] / 4 / 500
+echo lfnoise_kt $&kt
 noise v(xresmem.a1_0_p, xresmem.a1_0_n) vcms dec 40 1k 20g
 setplot noise3
-let f = frequency
-let tt = 10.4167e-9
-let w = 4 * sin(pi * f * tt) ^ 2
-let s = onoise_spectrum * w
-let n = length(f)
-let df = f[1,n-1] - f[0,n-2]
-let mid = (s[1,n-1] + s[0,n-2]) / 2
-let var = mean(mid * df) * (n - 1)
-
-* kit devices make noise: density at 1 MHz (index 120 of the sweep)
-let s1m = onoise_spectrum[120]
-
-let kt = noise1.kt
-let ca = 100e-15
-let ctot = 260e-15
-let cbf = 792e-15
-let fs = 16e6
-let share = (2 / fs) * (2 * (3.3333e6 - 2e6) - (fs / pi) * (sin(2 * pi * 3.3333e6 / fs) - sin(2 * pi * 2e6 / fs)))
-let flat = (2 / fs) * (3.3333e6 - 2e6) * 2
-
-* conveyor: a1 differential charge per side is ca * dv / 2
-let qconv = ca * sqrt(var) / 2
-let qreset = sqrt(kt * ca * ca / ctot / 2)
-let qwrite = sqrt(kt * ca / 2)
-let vconv = 2 * qconv / cbf * sqrt(share)
-let vreset = 2 * qreset / cbf * sqrt(share)
-let vwrite = 2 * qwrite / cbf * sqrt(flat)
-let total = 1e6 * sqrt(vconv ^ 2 + vreset ^ 2 + vwrite ^ 2)
-let uvconv = 1e6 * vconv
-let uvreset = 1e6 * vreset
-let uvwrite = 1e6 * vwrite
-let density = 1e9 * sqrt(s1m)
-echo conveyor_uv = $&uvconv
-echo reset_uv = $&uvreset
-echo write_uv = $&uvwrite
-echo density_nv_1mhz = $&density
-echo inband_uv = $&total
+let density = onoise_spectrum
+wrdata lfnoise.txt density
 .endc
 
 .end

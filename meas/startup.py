@@ -22,10 +22,11 @@ TAIL = 6
 BIAS_BAND = 2e-3               # bias and CMFB control lines, V
 COMMON_BAND = 5e-3             # conveyor output common mode at the end of the write, V
 
-WRITES = ["v(xdut.wr1_0)", "v(xdut.wr1_1)"]
-OUTPUTS = ["v(xdut.xchargeamp.z_p)", "v(xdut.xchargeamp.z_n)"]
-BIAS = ["v(xdut.xchargeamp.ctln)", "v(xdut.xchargeamp.ctlp)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vcnf)",
-        "v(xdut.vcpf)", "v(xdut.vcnm)", "v(xdut.vcpm)", "v(xdut.vcmn)", "v(xdut.vcmp)"]
+WRITES = ["v(wr1_0)", "v(wr1_1)"]
+OUTPUTS = ["v(xdut.z_p)", "v(xdut.z_n)"]
+BIAS = ["v(xdut.ctln)", "v(xdut.ctlp)", "v(vbn)", "v(vbp)", "v(vrgn)", "v(vrgp)", "v(vcnm)", "v(vcpm)",
+        "v(vcmn)", "v(vcmp)", "v(xdut.xconveyor.gnp)", "v(xdut.xconveyor.gpp)",
+        "v(xdut.xconveyor.gnn)", "v(xdut.xconveyor.gpn)"]
 NEEDED = ["time", "v(rst_n)", *WRITES, *OUTPUTS, *BIAS]
 
 

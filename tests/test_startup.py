@@ -20,7 +20,7 @@ STEP = 0.5e-9
 WRITE_END = 55e-9              # wr1 falls this long after each conversion starts
 
 
-def make(path, stop=1.3e-6, slow=("v(xdut.vbn)", 0.2e-6, 0.05), common=(0.1e-6, 0.03), drop=None, garble=False):
+def make(path, stop=1.3e-6, slow=("v(vbn)", 0.2e-6, 0.05), common=(0.1e-6, 0.03), drop=None, garble=False):
     """Lines settle exponentially from release; slow = (line, tau, step), common = (tau, step) of the outputs."""
     time = np.arange(0, stop, STEP)
     after = np.clip(time - RELEASE, 0, None)
@@ -71,28 +71,28 @@ def test_known_answer(tmp_path):
 
 
 def test_output_common_mode_counts(tmp_path):
-    make(tmp_path / "startup.txt", slow=("v(xdut.vbn)", 20e-9, 0.01), common=(0.15e-6, 0.2))
+    make(tmp_path / "startup.txt", slow=("v(vbn)", 20e-9, 0.01), common=(0.15e-6, 0.2))
     code, values = run(tmp_path)
     assert code == 0
     assert values["settle_us"] == pytest.approx(expected(0.15e-6, 0.2, startup.COMMON_BAND), abs=0.002)
 
 
 def test_twice_the_time_constant_is_seen(tmp_path):
-    make(tmp_path / "startup.txt", slow=("v(xdut.vbn)", 0.1e-6, 0.05))
+    make(tmp_path / "startup.txt", slow=("v(vbn)", 0.1e-6, 0.05))
     code, short = run(tmp_path)
-    make(tmp_path / "startup.txt", slow=("v(xdut.vbn)", 0.2e-6, 0.05))
+    make(tmp_path / "startup.txt", slow=("v(vbn)", 0.2e-6, 0.05))
     code, long = run(tmp_path)
     assert long["settle_us"] / short["settle_us"] == pytest.approx(2.0, rel=0.15)
 
 
 def test_settling_from_below_counts_the_same(tmp_path):
-    make(tmp_path / "startup.txt", slow=("v(xdut.vbn)", 0.2e-6, -0.05))
+    make(tmp_path / "startup.txt", slow=("v(vbn)", 0.2e-6, -0.05))
     code, values = run(tmp_path)
     assert code == 0
     assert values["settle_us"] == pytest.approx(expected(0.2e-6, 0.05, startup.BIAS_BAND), abs=0.002)
 
 
-@pytest.mark.parametrize("line", ["v(xdut.xchargeamp.ctln)", "v(xdut.vcmp)"])
+@pytest.mark.parametrize("line", ["v(xdut.ctln)", "v(xdut.xconveyor.gpn)"])
 def test_slowest_line_wins_in_either_place(tmp_path, line):
     make(tmp_path / "startup.txt", slow=(line, 0.25e-6, 0.05))
     code, values = run(tmp_path)
@@ -101,13 +101,13 @@ def test_slowest_line_wins_in_either_place(tmp_path, line):
 
 
 def test_run_too_short_to_settle_prints_nothing(tmp_path):
-    make(tmp_path / "startup.txt", slow=("v(xdut.vbn)", 0.6e-6, 0.05))
+    make(tmp_path / "startup.txt", slow=("v(vbn)", 0.6e-6, 0.05))
     code, values = run(tmp_path)
     assert code != 0 and not values
 
 
 def test_missing_column_fails(tmp_path):
-    make(tmp_path / "startup.txt", drop="v(xdut.vcpf)")
+    make(tmp_path / "startup.txt", drop="v(vrgp)")
     code, values = run(tmp_path)
     assert code != 0 and not values
 

@@ -330,6 +330,8 @@ C {lab_pin.sym} 150 940 0 0 {name=l99 lab=xp}
 C {lab_pin.sym} 150 960 0 0 {name=l100 lab=xn}
 C {lab_pin.sym} 150 1000 0 0 {name=l101 lab=gnr}
 C {lab_pin.sym} 150 1020 0 0 {name=l102 lab=gpr}
+C {lab_pin.sym} 150 980 0 0 {name=l156 lab=gnp}
+C {lab_pin.sym} 150 1040 0 0 {name=l157 lab=gpp}
 C {lab_pin.sym} 150 1060 0 0 {name=l103 lab=t0_g}
 C {lab_pin.sym} 150 1080 0 0 {name=l104 lab=t0_b}
 C {lab_pin.sym} 150 1100 0 0 {name=l105 lab=t1_g}
@@ -360,6 +362,8 @@ C {lab_pin.sym} 1250 940 0 1 {name=l128 lab=xn}
 C {lab_pin.sym} 1250 960 0 1 {name=l129 lab=xp}
 C {lab_pin.sym} 1250 1000 0 1 {name=l130 lab=gnr}
 C {lab_pin.sym} 1250 1020 0 1 {name=l131 lab=gpr}
+C {lab_pin.sym} 1250 980 0 1 {name=l158 lab=gnn}
+C {lab_pin.sym} 1250 1040 0 1 {name=l159 lab=gpn}
 C {lab_pin.sym} 1250 1060 0 1 {name=l132 lab=t0_g}
 C {lab_pin.sym} 1250 1080 0 1 {name=l133 lab=t0_b}
 C {lab_pin.sym} 1250 1100 0 1 {name=l134 lab=t1_g}

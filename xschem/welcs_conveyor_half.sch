@@ -12,6 +12,9 @@ C {ipin.sym} -850 -180 0 0 {name=p3 lab=xo}
 C {iopin.sym} -850 -150 0 0 {name=p4 lab=zo}
 C {ipin.sym} -850 -120 0 0 {name=p5 lab=gnr}
 C {ipin.sym} -850 -90 0 0 {name=p6 lab=gpr}
+C {iopin.sym} -850 -300 0 0 {name=p30 lab=gn}
+C {iopin.sym} -850 -270 0 0 {name=p31 lab=gp}
+T {gn and gp are brought out so that a noise testbench can give the floating gates their DC level.} -900 -350 0 0 0.2 0.2 {}
 C {ipin.sym} -850 -60 0 0 {name=p7 lab=t0_g}
 C {ipin.sym} -850 -30 0 0 {name=p8 lab=t0_b}
 C {ipin.sym} -850 0 0 0 {name=p9 lab=t1_g}
@@ -74,11 +77,11 @@ T {11 units} 60 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 500 0 0 {name=l12 lab=gmn}
 N 20 500 20 530 {}
 C {lab_pin.sym} 20 530 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=CA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=CA model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 T {sets the mirror loop crossover} 320 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 120 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 300 180 0 0 {name=l15 lab=a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CB model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 420 0 0 {name=l16 lab=b}
 C {lab_pin.sym} 300 480 0 0 {name=l17 lab=vss}
 

@@ -31,6 +31,12 @@ T {gnr} -125 -206 0 0 0.2 0.2 {}
 B 5 -152.5 -182.5 -147.5 -177.5 {name=gpr dir=in}
 L 4 -150 -180 -130 -180 {}
 T {gpr} -125 -186 0 0 0.2 0.2 {}
+B 5 -152.5 -222.5 -147.5 -217.5 {name=gn dir=inout}
+L 4 -150 -220 -130 -220 {}
+T {gn} -125 -226 0 0 0.2 0.2 {}
+B 5 -152.5 -162.5 -147.5 -157.5 {name=gp dir=inout}
+L 4 -150 -160 -130 -160 {}
+T {gp} -125 -166 0 0 0.2 0.2 {}
 B 5 -152.5 -142.5 -147.5 -137.5 {name=t0_g dir=in}
 L 4 -150 -140 -130 -140 {}
 T {t0_g} -125 -146 0 0 0.2 0.2 {}
