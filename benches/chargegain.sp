@@ -122,8 +122,8 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 * Starting guesses for the operating point, which the regulated and
 * boosted loops otherwise keep from converging.
 .nodeset v(xdut.xconveyor.gnr)=1.45 v(xdut.xconveyor.gpr)=0.54
-.nodeset v(xdut.xconveyor.xhp.gn)=1.45 v(xdut.xconveyor.xhp.gp)=0.54
-.nodeset v(xdut.xconveyor.xhn.gn)=1.45 v(xdut.xconveyor.xhn.gp)=0.54
+.nodeset v(xdut.xconveyor.gnp)=1.45 v(xdut.xconveyor.gpp)=0.54
+.nodeset v(xdut.xconveyor.gnn)=1.45 v(xdut.xconveyor.gpn)=0.54
 .nodeset v(xdut.xconveyor.xhp.ao)=0.88 v(xdut.xconveyor.xhn.ao)=0.88
 .nodeset v(xdut.xconveyor.xp)=0.9 v(xdut.xconveyor.xn)=0.9
 .nodeset v(xdut.xconveyor.xhp.a)=1.2 v(xdut.xconveyor.xhn.a)=1.2
@@ -140,7 +140,8 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 * current and the branch current of one input device. Code 7, the
 * largest output swing, also writes the node voltages and the Vds and
 * Vdsat of the conveyor's saturated devices for meas/chargegain.py,
-* which does the arithmetic.
+* which does the arithmetic, with the gates of the input switch and of
+* a write switch for their order at the P11 rise.
 
 .control
 set num_threads=1
@@ -175,6 +176,7 @@ while k < 8
   alterparam code = $&k
   reset
   save i(vamp) i(vamn) i(vdd) node_p node_n xdut.z_p xdut.z_n $branch
+  save xdut.xconveyor.cin_g xdut.xresmem.a1_0_wrg
   if k = 7
     save $devices
   end
@@ -194,7 +196,7 @@ while k < 8
   meas tran branch avg $branch from=187.4988n to=208.3320n
   echo chargegain_raw $&k $&q1 $&q2 $&q3 $&q4 $&r2 $&r3 $&r4 $&r5 $&r4c $&supply $&branch
   if k = 7
-    wrdata chargegain_node.txt v(node_p) v(node_n) v(xdut.z_p) v(xdut.z_n)
+    wrdata chargegain_node.txt v(node_p) v(node_n) v(xdut.z_p) v(xdut.z_n) v(xdut.xconveyor.cin_g) v(xdut.xresmem.a1_0_wrg)
     wrdata chargegain_devices.txt $devices
   end
   let k = k + 1

@@ -108,6 +108,18 @@ def input_conductance(node, charge):
     return side * -slope / 2
 
 
+def falling(time, signal):
+    """Instant of the first fall through half of the signal's top at the end of the first write."""
+    level = np.max(signal) / 2
+    window = np.nonzero((time > TRANSFERS[0] + WRITE - 2e-9) & (time < TRANSFERS[0] + WRITE + 2e-9))[0]
+    above = signal[window] > level
+    edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not len(edges):
+        raise BadInput("a switch gate does not fall at the end of the first write")
+    index = window[edges[0]]
+    return time[index] + (level - signal[index]) / (signal[index + 1] - signal[index]) * (time[index + 1] - time[index])
+
+
 def leak(node):
     """Share of the written output that the output conductance takes over a write, from the end droop."""
     time = node["time"]
@@ -136,7 +148,8 @@ def figures_of(folder):
     best = best_code(gains)
     middle = (gains[3] + gains[4]) / 2
     node = read(os.path.join(folder, "chargegain_node.txt"),
-                ["time", "v(node_p)", "v(node_n)", "v(xdut.z_p)", "v(xdut.z_n)"])
+                ["time", "v(node_p)", "v(node_n)", "v(xdut.z_p)", "v(xdut.z_n)", "v(xdut.xconveyor.cin_g)",
+                 "v(xdut.xresmem.a1_0_wrg)"])
     devices = read(os.path.join(folder, "chargegain_devices.txt"), columns)
 
     figures = [(f"gain_code{code}", f"{gain:.5f}") for code, gain in enumerate(gains)]
@@ -152,6 +165,7 @@ def figures_of(folder):
         ("branch_ua", f"{1e6 * np.mean([figure['branch'] for figure in codes]):.3f}"),
         ("vds_margin_mv", f"{1000 * vds_margin(devices):.1f}"),
         ("gin_us", f"{1e6 * input_conductance(node, table[7][1] - table[7][0]):.1f}"),
+        ("order_ps", f"{1e12 * (falling(node['time'], node['v(xdut.xconveyor.cin_g)']) - falling(node['time'], node['v(xdut.xresmem.a1_0_wrg)'])):.1f}"),
     ]
     return figures
 

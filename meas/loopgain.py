@@ -73,7 +73,9 @@ def main(argv):
     except BadInput as error:
         print(f"loopgain.py: {error}", file=sys.stderr)
         return 2
-    figures.append(("mirror_pm_deg", min(dict(figures)["mirror_p_pm_deg"], dict(figures)["mirror_n_pm_deg"])))
+    found = dict(figures)
+    figures.append(("mirror_pm_deg", min(found["mirror_p_pm_deg"], found["mirror_n_pm_deg"])))
+    figures.append(("mirror_ugf_mhz", min(found["mirror_p_ugf_mhz"], found["mirror_n_ugf_mhz"])))
     for name, value in figures:
         print(f"{name} = {value:.2f}")
     return 0

@@ -24,8 +24,13 @@ def gains_rising():
     return [-(0.88 + 0.035 * code) for code in range(8)]
 
 
+def gate(time, fall):
+    """A switch gate that is high through the transfer and falls in 100 ps at fall."""
+    return 1.8 * np.clip((fall + 50e-12 - time) / 100e-12, 0, 1) * (time > START - 1e-9)
+
+
 def make(folder, gains=None, carry=0.005, cm=0.1, before=5e-3, tau=1.2e-9, droop=0.01, margins=(0.2, 0.08),
-         outside=0.01, skip_code=None, garble=False):
+         outside=0.01, skip_code=None, garble=False, cin_delay=150e-12, write_delay=60e-12):
     gains = gains or gains_rising()
     lines = ["Circuit: chargegain", "gain_best = 123"]
     for code, gain in enumerate(gains):
@@ -43,7 +48,9 @@ def make(folder, gains=None, carry=0.005, cm=0.1, before=5e-3, tau=1.2e-9, droop
     diff = np.where(time < START, before, before * np.exp(-np.clip(time - START, 0, None) / tau))
     level = 0.07 * (1 - droop / chargegain.WRITE * (time - (END - 2e-9)))
     columns = {"time": time, "v(node_p)": 0.9 + diff / 2, "v(node_n)": 0.9 - diff / 2,
-               "v(xdut.z_p)": 0.9 + level / 2, "v(xdut.z_n)": 0.9 - level / 2}
+               "v(xdut.z_p)": 0.9 + level / 2, "v(xdut.z_n)": 0.9 - level / 2,
+               "v(xdut.xconveyor.cin_g)": gate(time, END + cin_delay),
+               "v(xdut.xresmem.a1_0_wrg)": gate(time, END + write_delay)}
     write(folder / "chargegain_node.txt", columns)
 
     inside = np.zeros(len(time), dtype=bool)
@@ -91,6 +98,14 @@ def test_known_answer(tmp_path):
     side = CHARGE / (5e-3 / 2) / 1.2e-9
     assert values["gin_us"] == pytest.approx(1e6 * side / 2, rel=0.02)
     assert values["branch_ua"] == pytest.approx(9.0)
+    assert values["order_ps"] == pytest.approx(90, abs=2)
+
+
+def test_input_switch_opening_first_reads_negative(tmp_path):
+    make(tmp_path, cin_delay=60e-12, write_delay=150e-12)
+    code, values = run(tmp_path)
+    assert code == 0
+    assert values["order_ps"] == pytest.approx(-90, abs=2)
 
 
 def test_twice_the_time_constant_halves_the_conductance(tmp_path):

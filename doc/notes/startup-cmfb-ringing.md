@@ -1,20 +1,21 @@
-# Common mode not settled after start-up (open)
+# Common mode not settled after start-up
 
-## What fails
+## What failed
 
-In the startup bench at the typical corner (zero charge, supply ramp, rst_n released at 30 ns, every delay at
-2), the CMFB control lines and the conveyor outputs' common mode at the end of each write have not settled by
-the end of the 1.3 us run. The common mode at the end of the write runs 1.07, 0.61, 0.90, 1.03, 0.78 V over
-the first conversions and still swings by about 10 mV after twenty, with a period of about three conversions.
-The bias lines settle within two conversions.
+In the first cut's start-up bench (whole channel, 1.3 us), the CMFB control lines and the conveyor outputs'
+common mode at the end of each write had not settled by the end of the run. They rang with a period of about
+three conversions, about 10 mV after twenty conversions.
 
 ## Cause
 
-Not found yet. The continuous-time common-mode loop has 98 degrees of phase margin in the write phase, so the
-ringing comes from the sampled behaviour, in which the output is reset every conversion and the switched
-capacitors correct the control node once a conversion.
+The residue capacitors were single-ended, one to ground on each side, so they stored common-mode charge. The
+crossed outputs flip the common mode and the swapped read of a2 does not, which gave the common mode a loop
+gain of +0.62 through the residue memory (design review R14), with poles at 0.79 and a period of 3.2
+conversions.
 
 ## Fix
 
-None yet. The startup row stays open. The run covers 1.27 us after the release, so it cannot show a settling
-time between about 0.9 us and the 2 us limit; the run is to be lengthened once the ringing is understood.
+Each residue pair is now one floating cap_mim_m3_1 from its p plate to its n plate, so the memory holds no
+common-mode charge and the CMFB alone sets the outputs' common mode. The startup row now runs on a block bench
+of the charge amplifier and bias (2.5 us from zero charge, rst_n released at t = 0). At the typical corner the
+last line to settle is ctln, at 0.57 us.
