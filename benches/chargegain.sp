@@ -152,7 +152,7 @@ option numdgt=7
 * conveyor devices held in saturation, per model
 set devices = ( )
 foreach side xhp xhn
-  foreach d xmn xm2 xm2c xmno xmnt0 xmnt1 xmnt2 xmnc xmnm xmax xmar xmqa xmqr xmqbd xmqbe
+  foreach d xmn xm2 xm2c xmno xmnt0 xmnt1 xmnt2 xmnc xmnm xmax xmqa xmqr xmqbd xmqbe
     set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] )
     set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat] )
   end
@@ -164,7 +164,7 @@ foreach side xhp xhn
     set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8[vds] )
     set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__nfet_01v8[vdsat] )
   end
-  foreach d xmalx xmalr xmqbt
+  foreach d xmalx xmqbt
     set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__pfet_01v8[vds] )
     set devices = ( $devices @m.xdut.xconveyor.{$side}.{$d}.msky130_fd_pr__pfet_01v8[vdsat] )
   end

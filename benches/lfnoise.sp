@@ -70,9 +70,9 @@ cwn   node_n 0 40f
 * The halves are driven directly, with their switch gates at the levels
 * of the transfer phase, so that the floating input gates can get their
 * DC level from the replica through inductors.
-xhp node_p xp xn z_n gnr gpr gnp gpp hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
+xhp node_p xp ta z_n gnr gpr gnp gpp hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
 + vbn vbp vrgn vrgp vcnm vcpm vdd 0 welcs_conveyor_half
-xhn node_n xn xp z_p gnr gpr gnn gpn hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
+xhn node_n xn ta z_p gnr gpr gnn gpn hi lo hi lo lo hi hi lo lo hi lo hi ctln ctlp vcm
 + vbn vbp vrgn vrgp vcnm vcpm vdd 0 welcs_conveyor_half
 xmrps gnr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 mult=1 m=1
 xmrn  gnr gnr vcm vcm sky130_fd_pr__nfet_01v8_lvt L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1

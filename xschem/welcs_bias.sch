@@ -70,7 +70,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
 N 920 0 920 -30 {}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=vbp}
 N 920 30 920 70 {lab=vcnm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MCN1 L=3 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MCN1 L=1.5 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 880 100 880 70 {}
 N 880 70 920 70 {lab=vcnm}
 C {lab_pin.sym} 880 70 0 0 {name=l17 lab=vcnm}

@@ -327,7 +327,7 @@ T {Two halves; each side writes the opposite output} -100 800 0 0 0.4 0.4 {}
 C {welcs_conveyor_half.sym} 300 1200 0 0 {name=xhp}
 C {lab_pin.sym} 150 920 0 0 {name=l98 lab=np}
 C {lab_pin.sym} 150 940 0 0 {name=l99 lab=xp}
-C {lab_pin.sym} 150 960 0 0 {name=l100 lab=xn}
+C {lab_pin.sym} 150 960 0 0 {name=l100 lab=ta}
 C {lab_pin.sym} 150 1000 0 0 {name=l101 lab=gnr}
 C {lab_pin.sym} 150 1020 0 0 {name=l102 lab=gpr}
 C {lab_pin.sym} 150 980 0 0 {name=l156 lab=gnp}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 450 1460 0 1 {name=l126 lab=vss}
 C {welcs_conveyor_half.sym} 1100 1200 0 1 {name=xhn}
 C {lab_pin.sym} 1250 920 0 1 {name=l127 lab=nn}
 C {lab_pin.sym} 1250 940 0 1 {name=l128 lab=xn}
-C {lab_pin.sym} 1250 960 0 1 {name=l129 lab=xp}
+C {lab_pin.sym} 1250 960 0 1 {name=l129 lab=ta}
 C {lab_pin.sym} 1250 1000 0 1 {name=l130 lab=gnr}
 C {lab_pin.sym} 1250 1020 0 1 {name=l131 lab=gpr}
 C {lab_pin.sym} 1250 980 0 1 {name=l158 lab=gnn}

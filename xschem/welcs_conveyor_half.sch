@@ -8,7 +8,7 @@ T {welcs_conveyor_half.sch   one side of the current conveyor} -900 -400 0 0 0.4
 T {Ports} -900 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -850 -240 0 0 {name=p1 lab=in}
 C {iopin.sym} -850 -210 0 0 {name=p2 lab=x}
-C {ipin.sym} -850 -180 0 0 {name=p3 lab=xo}
+C {iopin.sym} -850 -180 0 0 {name=p3 lab=ta}
 C {iopin.sym} -850 -150 0 0 {name=p4 lab=zo}
 C {ipin.sym} -850 -120 0 0 {name=p5 lab=gnr}
 C {ipin.sym} -850 -90 0 0 {name=p6 lab=gpr}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 920 970 0 1 {name=l113 lab=gmn}
 N 880 1000 880 1030 {}
 C {lab_pin.sym} 880 1030 0 0 {name=l114 lab=vss}
 
-T {Auxiliary amplifier} 1100 680 0 0 0.4 0.4 {}
+T {Auxiliary amplifier, one side of a shared pair} 1100 680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MALX L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {about 120 uS: gain 3.4, pole above 250 MHz} 1000 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 770 0 1 {name=l115 lab=vdd}
@@ -317,28 +317,19 @@ N 1220 800 1220 770 {}
 N 1180 800 1180 830 {}
 N 1180 830 1220 830 {lab=ao}
 C {lab_pin.sym} 1180 830 0 0 {name=l116 lab=ao}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 1 {name=MALR L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 770 0 0 {name=l117 lab=vdd}
-N 1480 800 1480 770 {}
-N 1520 800 1520 830 {}
-N 1520 830 1480 830 {lab=ar}
 N 1220 830 1220 870 {lab=ao}
-N 1480 830 1480 870 {lab=ar}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MAX L=0.15 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {weak inversion, 410 uS} 1000 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 900 0 0 {name=l118 lab=x}
 C {lab_pin.sym} 1220 900 0 1 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 1 {name=MAR L=0.15 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {the other side's input: full gain on the residue, none on the common mode} 1530 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 900 0 1 {name=l120 lab=xo}
-C {lab_pin.sym} 1480 900 0 0 {name=l121 lab=vss}
 N 1220 930 1220 970 {lab=ta}
-N 1480 930 1480 970 {lab=ta}
 N 1220 970 1350 970 {lab=ta}
-N 1350 970 1480 970 {lab=ta}
-C {sky130_fd_pr/nfet_01v8.sym} 1330 1000 0 0 {name=MAT L=2 W=0.84 nf=1 mult=8 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {40 uA} 1390 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1330 1000 0 0 {name=MAT L=2 W=0.84 nf=1 mult=4 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {20 uA, half of the tail that both sides share} 1390 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1310 1000 0 0 {name=l122 lab=vbn}
+C {lab_pin.sym} 1350 970 0 1 {name=l120 lab=ta}
+T {The other side's MAX shares node ta, so each side gets the full gain on the residue and none on the} 1000 1080 0 0 0.2 0.2 {}
+T {common mode, and the tail's noise stays common mode.} 1000 1105 0 0 0.2 0.2 {}
 N 1350 1000 1350 1030 {}
 C {lab_pin.sym} 1350 1030 0 1 {name=l123 lab=vss}
 

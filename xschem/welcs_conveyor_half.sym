@@ -19,9 +19,9 @@ T {in} -125 -286 0 0 0.2 0.2 {}
 B 5 -152.5 -262.5 -147.5 -257.5 {name=x dir=inout}
 L 4 -150 -260 -130 -260 {}
 T {x} -125 -266 0 0 0.2 0.2 {}
-B 5 -152.5 -242.5 -147.5 -237.5 {name=xo dir=in}
+B 5 -152.5 -242.5 -147.5 -237.5 {name=ta dir=inout}
 L 4 -150 -240 -130 -240 {}
-T {xo} -125 -246 0 0 0.2 0.2 {}
+T {ta} -125 -246 0 0 0.2 0.2 {}
 B 5 147.5 -282.5 152.5 -277.5 {name=zo dir=inout}
 L 4 130 -280 150 -280 {}
 T {zo} 125 -286 0 1 0.2 0.2 {}

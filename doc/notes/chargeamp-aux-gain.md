@@ -14,7 +14,9 @@ with current would have doubled the amplifiers' 80 uA.
 
 ## Fix
 
-Each side's amplifier now takes the other side's conveyor input as its reference. A residue moves the two
+Each side's amplifier now takes the other side's conveyor input as its reference, and the two amplifiers
+became one pair: each side keeps its input device and diode load and half of a tail that both share (node ta). A residue moves the two
 inputs in opposite directions, so the pair sees twice the input and each side gets the full gm / gm_d. The
 common mode of the node is no longer boosted; it is carried by the input devices alone and reset with the
-node. The decay time constant fell to 1.1 ns and the conveyed charge rose from 92 % to 95 % of the residue.
+node. The decay time constant fell to 1.1 ns and the conveyed charge rose from 92 % to 95 % of the residue. Sharing
+the tail also keeps the tail's noise in the common mode and saves 40 uA.
