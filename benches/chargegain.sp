@@ -127,9 +127,11 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 .nodeset v(xdut.xconveyor.xhp.ao)=0.88 v(xdut.xconveyor.xhn.ao)=0.88
 .nodeset v(xdut.xconveyor.xp)=0.9 v(xdut.xconveyor.xn)=0.9
 .nodeset v(xdut.xconveyor.xhp.a)=1.2 v(xdut.xconveyor.xhn.a)=1.2
-.nodeset v(xdut.xconveyor.xhp.b)=0.6 v(xdut.xconveyor.xhn.b)=0.6
+.nodeset v(xdut.xconveyor.xhp.b)=0.56 v(xdut.xconveyor.xhn.b)=0.56
 .nodeset v(xdut.xconveyor.xhp.gm)=1.3 v(xdut.xconveyor.xhn.gm)=1.3
 .nodeset v(xdut.xconveyor.xhp.gmn)=0.57 v(xdut.xconveyor.xhn.gmn)=0.57
+.nodeset v(xdut.xconveyor.ta)=0.32 v(vcnm)=0.86 v(vcpm)=0.96
+.nodeset v(xdut.z_p)=0.9 v(xdut.z_n)=0.9 v(xdut.ctln)=0.6 v(xdut.ctlp)=1.27
 
 * ------------------------------------------------------------------
 * Measurement
