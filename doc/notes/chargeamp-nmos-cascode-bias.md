@@ -15,5 +15,6 @@ gate, so the mirror's input and output units no longer had matched drains.
 ## Fix
 
 The diode is now 1.5 um long, which puts vcnm near 0.86 V at the typical corner and the NMOS mirror units'
-drains about 0.3 V above vss, 0.3 V under node b. The chargegain run with this bias is recorded in the
-results of the run-time note.
+drains about 0.3 V above vss, 0.3 V under node b. With this bias the typical corner gives monotonic gains
+from -0.886 at code 0 to -1.023 at code 7, a least margin of 28.5 mV (M2, below the 50 mV row) and a mean
+step of 2.05 %, still short of the 3.0 % that the trim needs.

@@ -5,7 +5,7 @@ compatibility mode, trap with KLU set in the decks). The table lists the measure
 
 | Bench | Simulated | CPU time at tt |
 |---|---|---|
-| chargegain | 8 trim codes, 333 ns each | 29 min |
+| chargegain | 8 trim codes, 333 ns each | 28 min (18 min at ss_hot) |
 | lfnoise | two .noise sweeps | 0.7 min |
 | cmfb_loop | four AC sweeps | 0.2 min |
 | startup | 2.5 us from zero charge | 1.1 min |
