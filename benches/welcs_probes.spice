@@ -18,6 +18,6 @@ set probe_write_a2_2_n = xdut.xchargeamp.xresmem.a2_2_wrg
 set probe_write_a2_2_p = xdut.xchargeamp.xresmem.a2_2_wrgb
 set probe_cin_n        = xdut.xchargeamp.xconveyor.cin_g
 set probe_cin_p        = xdut.xchargeamp.xconveyor.cin_gb
-set probe_reset_n      = xdut.xcdac.nrst_i
+set probe_reset_n      = xdut.xcdac.nrstg
 set probe_reset_p      = xdut.xcdac.nrstb
 .endc
