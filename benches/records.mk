@@ -72,3 +72,22 @@ $(RECORDS)/channel_long.txt: $(RECORD_RUNS)/long/channel.txt meas/channel.py mea
 	  $(call cpu_minutes,$(RECORD_RUNS)/long/cpu.txt); \
 	} >$@.new || { rm -f $@.new; exit 1; }
 	mv $@.new $@
+
+# ------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------
+
+# Each block's short benches at the crossings of benches/crossed.toml,
+# outside CI. The table of figures is kept beside the other records.
+CROSSED_BENCHES := comparator chargegain cmfb_loop lfnoise startup sar_static switch_ron cdac_timing
+CROSSED_CORNERS := ff_hot_1v7,ff_cold,ss_cold_1v9,ss_cold_lowrc,ff_hot_highrc,sf_cold,fs_cold,sf_hot,fs_hot
+
+.PHONY: crossed
+
+crossed: netlists logic
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	    --out $(BUILD)/crossed || true
+	@test -s $(BUILD)/crossed/spec/table.md || { echo "crossed: no table was written"; exit 1; }
+	@mkdir -p $(RECORDS)
+	{ echo "# Block benches at the crossed corners of benches/crossed.toml, schematic"; echo; \
+	  cat $(BUILD)/crossed/spec/table.md; } >$(RECORDS)/crossed.md

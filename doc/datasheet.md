@@ -41,7 +41,7 @@ phase. "Rise" and "fall" name the clock edges that start and split a phase.
 | P0 | sample instant at the rise; the cells selected by dsel join the node | residue pairs a1(n-1) and a2(n-2), the latter reversed, join the node | reset | output at vcm |
 | P1 to P8 | hold | bit k: the decision sets the polarity latch of capacitor k, which joins the node at once | evaluates in the high half | output at vcm |
 | P9, P10 | hold | every capacitor stays on the node | reset | node to conveyor input, output into a1(n) and a2(n) |
-| P11 | read cells released; the next write cell tracks its channel | capacitors leave the node and precharge; node at vcm in the high half | reset | write switches open at the rise, input switch at the fall, output to vcm from the fall |
+| P11 | read cells released; the next write cell tracks its channel | capacitors leave the node and precharge; node at vcm in the high half | reset | write switches and then the input switch open at the rise, output to vcm from the fall |
 
 The control lines below run from the logic to the blocks. Each enters its block through that block's own
 drivers. Switches that share a plate inside one block are interlocked there, so that one closes only after the
@@ -55,7 +55,7 @@ other's gate has opened. Pairs in different blocks are kept apart by half a cloc
 | nrst | P11 rise to P11 fall, and in reset |
 | en (comparator) | P0 fall to P8 fall |
 | sel7 .. sel0 | one bit a phase, P1 to P8, rise to rise |
-| cin | P9 rise to P11 fall |
+| cin | P9 rise to P11 rise |
 | zrst, cmfb | P11 fall to P8 fall, and in reset |
 | park | in reset |
 | wr1, wr2 | P9 rise to P11 rise, for the residue pairs written in this conversion |
@@ -75,10 +75,10 @@ The blocks are listed below with the file that holds each.
 
 | Block | Source | Content |
 |---|---|---|
-| welcs_memcell | xschem/welcs_memcell.sch | two 198 fF MIM capacitors, write and read lvt transmission gates, interlock |
+| welcs_memcell | xschem/welcs_memcell.sch | two capacitors of 72 unit MIM cells (190 fF at tt), write and read lvt transmission gates, interlock |
 | welcs_sampler | spice/welcs_sampler.spice | four channels of three memory cells |
-| welcs_cdac | xschem/welcs_cdac.sch | floating MIM capacitors of 64 to 1 units (unit 2.76 fF), polarity latches, precharge and node switches, node reset, trim-mode multiplexer |
-| welcs_comparator | xschem/welcs_comparator.sch | StrongARM with NMOS input pair, clock gate, return-to-zero outputs |
+| welcs_cdac | xschem/welcs_cdac.sch, welcs_cdac_bit.sch, welcs_cdac_lsb.sch | floating capacitors of 64, 32, 16, 8, 4, 2, 1 and 1 unit MIM cells (2.645 fF each at tt), a bit slice each with its polarity latch, precharge and node switches, plate dummies on bits 3 to 0, node reset, trim-mode multiplexer |
+| welcs_comparator | xschem/welcs_comparator.sch | StrongARM with an NMOS input pair of four 10/0.5 units a side, clock gate, skewed return-to-zero outputs |
 | welcs_conveyor | xschem/welcs_conveyor.sch | folded class-AB current conveyor, cascoded output mirrors, three binary trim legs, input and output switches |
 | welcs_cmfb | xschem/welcs_cmfb.sch | switched-capacitor CMFB on the conveyor outputs |
 | welcs_resmem | xschem/welcs_resmem.sch | two a1 and three a2 pairs of 100 fF with write, read and reset switches |
