@@ -29,9 +29,45 @@ the specification and the project's own rows. Nothing is extracted or modelled y
 the corners tt, ss_cold, ss_hot and ff_hot, or over the mismatch samples. Rows that are not met, and parts that are
 not built, are listed in signoff/pending.
 
-RESULTS_TABLE
+The table lists every row of the specification that has a bench, then the project's own rows.
 
-RESULTS_TEXT
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt, code error | at most 2.0 LSB rms | 0.36 | tt | met |
+| function_corners, code error | at most 2.0 LSB rms | 1.03 | ff_hot | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.91 | tt, sample 2 of 4 | met |
+| comparator_decision | at most 2.0 ns | 1.32 | ss_cold | met |
+| gain_corners, charge gain at best code | -1.04 to -0.96 | -0.967 | ss_cold | met |
+| gain_mismatch | -1.04 to -0.96 | -0.940 (and -1.047) | tt, samples 8 and 4 of 12 | missed |
+| loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | missed |
+| cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | met |
+| startup, block bench | at most 2.0 us | 2.07 | tt | missed |
+| power | at most 1.6 mW | analog part 0.60 mW, logic not estimated yet | tt | not measured |
+| logic_reset, unknown outputs | 0 | 0 | RTL | met |
+| bit_settling, margin to the next comparator edge | at least 0 ns | 1.04 | ss_cold | met |
+| node_order_writes, writes open before cin | at least 0 ns | 0.137 | tt | met |
+| node_order_reset, cin open before the node reset closes | at least 0 ns | 0.323 | ff_hot | met |
+| shaping_z1, weight of the residue of n-1 | -1.12 to -0.88 | -0.798 (and -1.127) | ss_cold (and ff_hot) | missed |
+| shaping_z2, weight of the residue of n-2 | 0.88 to 1.12 | 0.789 (and 1.126) | ss_cold (and ff_hot) | missed |
+| comparator_offset, sigma at the node | at most 1.6 mV | 1.18 | tt, sample 2 of 2 | met |
+| sar_static_code, static bit loop | at most 1.0 LSB | 1.1 | ss_cold, ss_hot | missed |
+| tmode_bit, trim-mode bit in the code | 0 errors | 0 | every corner | met |
+| tmode_code | at most 1.5 LSB | 1.2 | every corner | met |
+| cdac_precharge_gap | at least 0 ns | 0.49 | ff_hot | met |
+| ron_memcell, ron_cdac, ron_reset | 4.0, 1.5, 3.0 kOhm | 3.06, 1.42, 2.31 | ss_cold | met |
+| carryover | at most 1 % | 0.83 | ff_hot | met |
+| conveyor_headroom | at least 50 mV | -138 | ff_hot | missed |
+
+The channel converts with 0.36 LSB rms of code error at tt and at most 1.03 LSB rms over the corners and the
+four mismatch samples. The residue weights that the shaping bench fits on transistors are -1.070 and +1.071 at tt,
+so the loop applies NTF = 1 - z^-1 + z^-2. They follow the first-cut conveyor's charge gain at the bench's fixed
+trim code, which leaves ss_cold (-0.80) and ff_hot (-1.13) outside the trim range. The rows still missed belong to
+the first-cut folded conveyor (noise, headroom, start-up at tt, gain in two mismatch samples) and to the CDAC's
+full scale against the memory cells at the slow corners. A conveyor without folding has been drawn and run on its
+block benches (doc/notes/conveyor-rework/), but it is not yet in the channel, because its rows are not closed and
+its charge-gain bench does not fit the CI budget. SNR, trim and model rows are not built. signoff/pending gives the
+reason for every open row, and doc/notes/ the design failures met so far. The CI run of this table took 29.8
+minutes on 8 cores and about 200 CPU-minutes (doc/notes/ci-run-time.md).
 
 ## Use
 

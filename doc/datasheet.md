@@ -97,17 +97,19 @@ The typical-corner characteristics are listed below.
 
 | Characteristic | Value | Bench |
 |---|---|---|
-| Code error, 32 conversions at -6 dBFS, four delayed channels | 0.99 LSB rms, 2.07 LSB peak | channel |
-| Least bit-settling margin to the next comparator edge | 2.39 ns | channel |
-| Analog supply power, -6 dBFS input | 0.51 mW | power |
-| Comparator decision time at 1 mV (ss_cold) | 0.68 ns | comparator |
+| Code error, 20 conversions at -6 dBFS, four delayed channels | 0.36 LSB rms | channel |
+| Least bit-settling margin to the next comparator edge | 1.96 ns | channel |
+| Residue weights of conversions n-1 and n-2, zero input in trim mode | -1.070, +1.071 | shaping |
+| Analog supply power, -6 dBFS input | 0.60 mW | power |
+| Comparator decision time at 1 mV (ss_cold) | 1.32 ns | comparator |
+| Comparator offset sigma at the node, two samples of sixteen instances | 1.03 and 1.18 mV | comparator |
 | Charge gain at trim codes 0 to 7 | -0.857, -0.904, -0.954, -1.007, -1.064, -1.124, -1.186, -1.252 | chargegain |
 | Residue carry-over | below 0.01 % | chargegain |
 | Loop-filter noise, input-referred, 2.0 to 3.33 MHz (.noise estimate) | 242 uV | lfnoise |
 | Common-mode loop unity gain and phase margin | 21.8 MHz, 97.6 deg | cmfb_loop |
-| Static SAR code error over four inputs | 0.7 LSB | sar_static |
+| Static SAR code error over six inputs | 0.2 LSB | sar_static |
 
-The figure below shows the 32 codes of the typical-corner channel run against the ideal summed input, and the
+The figure below shows the 20 codes of the typical-corner channel run against the ideal summed input, and the
 error of each. It was made by doc/plots/plot_channel.py from that run's channel.txt.
 
 ![Channel codes at tt](plots/channel_tt.png)
