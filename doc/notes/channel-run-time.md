@@ -19,8 +19,9 @@ The decks set trapezoidal integration and no longer force a maximum step. The fi
 bypass and a relative tolerance of 2e-3, which moved codes by up to 2 LSB through the loop. The channel and
 shaping benches now use KLU without bypass at reltol 1e-3, which resolves the node to a tenth of an LSB of a
 reference run (see the note on the simulator's tolerance), and record no more than their rows need: 20
-conversions after the hold-off for the channel (1.535 us) and 12 for the shaping bench (1.035 us). The
-table below gives the measured cost of one run, on one thread, with other runs sharing the machine.
+conversions after the hold-off for the channel (1.535 us), 8 for its mismatch samples and 8 for the shaping
+bench (0.785 us). The table below gives the cost of one run of the first records, before the redrawn CDAC and
+the shorter shaping record, on one thread, with other runs sharing the machine.
 
 | Run | Record | CPU-minutes |
 |---|---|---|
@@ -33,8 +34,7 @@ table below gives the measured cost of one run, on one thread, with other runs s
 
 ## Still open
 
-One channel run costs about twice the 10 to 15 CPU-minutes that the plan allowed. The channel's four corners
-and four mismatch samples and the shaping bench's four corners add to about 240 CPU-minutes, beyond the 200
-CPU-minutes that CI as a whole may take, before any other bench. Run side by side on 8 cores they take about
-25 minutes. Fewer devices in the CDAC and the residue memory remain the next step, and a shorter record for
-the mismatch samples would need a row of its own.
+The four mismatch samples of the channel now stop after the eight codes that their row needs, and the shaping
+bench after eight codes, which brought a whole CI run to about 200 CPU-minutes (see the note on the CI run
+time). The channel's corners still cost about 17 to 18 CPU-minutes each, so fewer devices in the residue
+memory and the memory cells' drivers remain the next step.
