@@ -66,8 +66,9 @@ the first-cut folded conveyor (noise, headroom, start-up at tt, gain in two mism
 full scale against the memory cells at the slow corners. A conveyor without folding has been drawn and run on its
 block benches (doc/notes/conveyor-rework/), but it is not yet in the channel, because its rows are not closed and
 its charge-gain bench does not fit the CI budget. SNR, trim and model rows are not built. signoff/pending gives the
-reason for every open row, and doc/notes/ the design failures met so far. The CI run of this table took 29.8
-minutes on 8 cores and about 200 CPU-minutes (doc/notes/ci-run-time.md).
+reason for every open row, and doc/notes/ the design failures met so far. Two CI runs of this table gave the same figures
+and took 29.8 and 32.1 minutes on 8 cores, 203 and 218 CPU-minutes with the unit tests, which is over the
+200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
 
 ## Use
 

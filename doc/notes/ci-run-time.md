@@ -26,6 +26,7 @@ row needs.
 | comparator fault | ss_cold | 0.9 |
 | lfnoise, cmfb_loop, logic_reset | 4 corners each | under 1 |
 | Whole CI run, unit tests and builds included | | 203 (29.8 minutes on 8 cores) |
+| A second whole CI run of the same sources, same figures | | 218 (32.1 minutes on 8 cores) |
 
 ## 2 Typical-corner costs
 
@@ -43,7 +44,8 @@ One run of each long bench at tt alone, on one thread, took the times below.
 
 ## 3 Open
 
-The run sits at the 200 CPU-minute limit. The channel is about 1,000 BSIM4 devices (memory cells 312, CDAC
+The run is over the 200 CPU-minute limit by 3 to 18 CPU-minutes, and its wall time on 8 cores moves with the
+order in which the benches are started (the shaping bench started last in the second run). The channel is about 1,000 BSIM4 devices (memory cells 312, CDAC
 268, residue memory 240, conveyor 140), and device evaluation takes about 80 % of its time. The residue memory's
 interlocked drivers and the memory cells' own drivers are the next place to save devices, and the conveyor
 without folding must not raise the channel's cost when it replaces the first cut.
