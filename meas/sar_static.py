@@ -11,14 +11,12 @@ bit, and the run gives no figure.
 import os
 import sys
 
+from waveforms import BadInput
+
 COLUMNS = ["conversion", "input", "vdd", "tmode", "tbit", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 LOW = 0.2
 HIGH = 0.8
 MID = 127.5
-
-
-class BadInput(Exception):
-    pass
 
 
 def read(path):

@@ -12,14 +12,12 @@ import math
 import os
 import sys
 
+from waveforms import BadInput
+
 COLUMNS = ["level_v", "write_v", "read_v", "cdac_v", "reset_v"]
 SPAN = (0.45, 1.35)
 REACH = 0.01
 FIGURES = {"ron_memcell_kohm": ["write_v", "read_v"], "ron_cdac_kohm": ["cdac_v"], "ron_reset_kohm": ["reset_v"]}
-
-
-class BadInput(Exception):
-    pass
 
 
 def read(path):
