@@ -62,7 +62,7 @@ rlow   low0   low   200
 xcnodep dnode_p 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcnoden dnode_n 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
-xcomp inp inn clk en dp dn vdd 0 welcs_comparator
+xcomp inp inn clk en dp dn dh vdd 0 welcs_comparator
 xcdac dnode_p dnode_n vrefp vrefn vcm pre nrst low low low low low low low low
 + dp dn low low b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 welcs_cdac
 
@@ -174,22 +174,22 @@ cq14 q14 0 {cnode}
 cm14 m14 0 {cnode}
 cq15 q15 0 {cnode}
 cm15 m15 0 {cnode}
-xo0  q0  m0  clko eno dp0  dn0  vdd 0 welcs_comparator
-xo1  q1  m1  clko eno dp1  dn1  vdd 0 welcs_comparator
-xo2  q2  m2  clko eno dp2  dn2  vdd 0 welcs_comparator
-xo3  q3  m3  clko eno dp3  dn3  vdd 0 welcs_comparator
-xo4  q4  m4  clko eno dp4  dn4  vdd 0 welcs_comparator
-xo5  q5  m5  clko eno dp5  dn5  vdd 0 welcs_comparator
-xo6  q6  m6  clko eno dp6  dn6  vdd 0 welcs_comparator
-xo7  q7  m7  clko eno dp7  dn7  vdd 0 welcs_comparator
-xo8  q8  m8  clko eno dp8  dn8  vdd 0 welcs_comparator
-xo9  q9  m9  clko eno dp9  dn9  vdd 0 welcs_comparator
-xo10 q10 m10 clko eno dp10 dn10 vdd 0 welcs_comparator
-xo11 q11 m11 clko eno dp11 dn11 vdd 0 welcs_comparator
-xo12 q12 m12 clko eno dp12 dn12 vdd 0 welcs_comparator
-xo13 q13 m13 clko eno dp13 dn13 vdd 0 welcs_comparator
-xo14 q14 m14 clko eno dp14 dn14 vdd 0 welcs_comparator
-xo15 q15 m15 clko eno dp15 dn15 vdd 0 welcs_comparator
+xo0  q0  m0  clko eno dp0  dn0 dh0 vdd 0 welcs_comparator
+xo1  q1  m1  clko eno dp1  dn1 dh1 vdd 0 welcs_comparator
+xo2  q2  m2  clko eno dp2  dn2 dh2 vdd 0 welcs_comparator
+xo3  q3  m3  clko eno dp3  dn3 dh3 vdd 0 welcs_comparator
+xo4  q4  m4  clko eno dp4  dn4 dh4 vdd 0 welcs_comparator
+xo5  q5  m5  clko eno dp5  dn5 dh5 vdd 0 welcs_comparator
+xo6  q6  m6  clko eno dp6  dn6 dh6 vdd 0 welcs_comparator
+xo7  q7  m7  clko eno dp7  dn7 dh7 vdd 0 welcs_comparator
+xo8  q8  m8  clko eno dp8  dn8 dh8 vdd 0 welcs_comparator
+xo9  q9  m9  clko eno dp9  dn9 dh9 vdd 0 welcs_comparator
+xo10 q10 m10 clko eno dp10 dn10 dh10 vdd 0 welcs_comparator
+xo11 q11 m11 clko eno dp11 dn11 dh11 vdd 0 welcs_comparator
+xo12 q12 m12 clko eno dp12 dn12 dh12 vdd 0 welcs_comparator
+xo13 q13 m13 clko eno dp13 dn13 dh13 vdd 0 welcs_comparator
+xo14 q14 m14 clko eno dp14 dn14 dh14 vdd 0 welcs_comparator
+xo15 q15 m15 clko eno dp15 dn15 dh15 vdd 0 welcs_comparator
 
 * ------------------------------------------------------------------
 * Runs
@@ -207,9 +207,9 @@ let high = vector(count)*0 + 8m
 let middle = vector(count)*0
 let step = 0
 let k = 0
-save v(clk) v(dp) v(dn) v(vdd)
+save v(clk) v(dp) v(dn) v(dh) v(vdd)
 tran 5p 22n
-wrdata decision.txt v(clk) v(dp) v(dn) v(vdd)
+wrdata decision.txt v(clk) v(dp) v(dn) v(dh) v(vdd)
 destroy all
 
 * Bisection of each instance's trip point over +/-8 mV, nine steps

@@ -155,7 +155,7 @@ xsampler in_p0 in_n0 in_p1 in_n1 in_p2 in_n2 in_p3 in_n3 node_p node_n
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 vdd 0 welcs_sampler
 xcdac node_p node_n vrefp vrefn vcm pre nrst sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + dp dn tmode tbit b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 welcs_cdac
-xcomp node_p node_n clk en dp dn vdd 0 welcs_comparator
+xcomp node_p node_n clk en dp dn dh vdd 0 welcs_comparator
 
 * Residue capacitors being read, two of 100 fF a side, reset with the node
 xresp node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1

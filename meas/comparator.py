@@ -8,6 +8,9 @@ through half the supply before the clock falls again. It is taken at the clock r
 sign is negative and then positive, and the figure is the longer of the two. A comparator that decides nothing
 before the clock falls is given the length of the high half, a lower bound, and counts as a wrong decision.
 
+The held output dh must still show each of those decisions just before the next clock rise, after the reset
+half has returned dp and dn to zero (high for dp, low for dn). Each edge where it does not counts in held_wrong.
+
 The offset is the spread of the instances' trip points. With the kit's mismatch off every instance trips at the
 same input, so a spread below SAME means there is no mismatch in the run and no offset figure is printed.
 """
@@ -19,9 +22,10 @@ import numpy as np
 
 from waveforms import BadInput, read
 
-NEEDED = ["time", "v(clk)", "v(dp)", "v(dn)", "v(vdd)"]
+NEEDED = ["time", "v(clk)", "v(dp)", "v(dn)", "v(dh)", "v(vdd)"]
 EDGES = {3: "v(dn)", 4: "v(dp)"}          # clock rise number: the output that must win
 SAME = 0.1                                # mV, three bisection steps
+AHEAD = 50e-12                            # s, dh is read this long before the next clock rise
 LEAST_INSTANCES = 8
 
 
@@ -62,6 +66,20 @@ def decisions(data):
     return results
 
 
+def held_wrong(data):
+    """Edges of EDGES after which dh does not show the wanted decision just before the next clock rise."""
+    time = data["time"]
+    half = float(np.median(data["v(vdd)"])) / 2
+    rises = crossings(time, data["v(clk)"], half)
+    wrong = 0
+    for number, wanted in EDGES.items():
+        if len(rises) <= number:
+            raise BadInput(f"the clock rises {len(rises)} times, so dh after rise {number} cannot be read")
+        level = np.interp(rises[number] - AHEAD, time, data["v(dh)"])
+        wrong += (level > half) != (wanted == "v(dp)")
+    return int(wrong)
+
+
 def read_trips(path):
     try:
         with open(path) as stream:
@@ -94,6 +112,7 @@ def figures(data, trips):
         "decision_pos_ns": results[4][0],
         "decision_ns": max(delay for delay, _ in results.values()),
         "decision_wrong": sum(not right for _, right in results.values()),
+        "held_wrong": held_wrong(data),
     }
     values.update(figures_offset(trips))
     return values

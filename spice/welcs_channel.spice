@@ -10,7 +10,7 @@
 
 * logic
 xlogic clk rst_n dsel0_0 dsel0_1 dsel1_0 dsel1_1 dsel2_0 dsel2_1 dsel3_0 dsel3_1 tmode
-+ b0 b1 b2 b3 b4 b5 b6 b7 dp
++ b0 b1 b2 b3 b4 b5 b6 b7 dh
 + code0 code1 code2 code3 code4 code5 code6 code7 valid
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11
@@ -28,7 +28,7 @@ xsampler in_p0 in_n0 in_p1 in_n1 in_p2 in_n2 in_p3 in_n3 node_p node_n
 xcdac node_p node_n vrefp vrefn vcm pre nrst sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + dp dn tmode tbit b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 + welcs_cdac
-xcomparator node_p node_n clk en dp dn vdd vss welcs_comparator
+xcomparator node_p node_n clk en dp dn dh vdd vss welcs_comparator
 
 * charge amplifier and bias
 xchargeamp node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
@@ -107,5 +107,5 @@ cw_b4 b4 vss 20f
 cw_b5 b5 vss 20f
 cw_b6 b6 vss 20f
 cw_b7 b7 vss 20f
-cw_dp dp vss 20f
+cw_dh dh vss 20f
 .ends welcs_channel

@@ -19,8 +19,10 @@ VDD = 1.7
 TRIPS = ROOT / "tests" / "cases" / "comparator_offsets.txt"
 
 
-def waves(path, negative=1.2e-9, positive=0.8e-9, swap=False, stop=22e-9, drop=None):
-    """Clock from 0, outputs that rise this long after the third (dn) and fourth (dp) clock rises."""
+def waves(path, negative=1.2e-9, positive=0.8e-9, swap=False, stop=22e-9, drop=None, held=True):
+    """Clock from 0, outputs that rise this long after the third (dn) and fourth (dp) clock rises.
+
+    dh follows the last output to rise and holds it, or falls back to zero with dp when held is false."""
     time = np.arange(0, stop, STEP)
     phase = np.mod(time, PERIOD)
     clock = np.where(phase < PERIOD / 2, VDD, 0.0)
@@ -33,7 +35,16 @@ def waves(path, negative=1.2e-9, positive=0.8e-9, swap=False, stop=22e-9, drop=N
         if swap:
             line = "dp" if line == "dn" else "dn"
         (dn if line == "dn" else dp)[high] = VDD
-    columns = {"time": time, "v(clk)": clock, "v(dp)": dp, "v(dn)": dn, "v(vdd)": np.full_like(time, VDD)}
+    dh = np.zeros_like(time)
+    state = 0.0
+    for k in range(len(time)):
+        if dp[k] > 0:
+            state = VDD
+        elif dn[k] > 0:
+            state = 0.0
+        dh[k] = state if held else dp[k]
+    columns = {"time": time, "v(clk)": clock, "v(dp)": dp, "v(dn)": dn, "v(dh)": dh,
+               "v(vdd)": np.full_like(time, VDD)}
     if drop:
         del columns[drop]
     names = list(columns)
@@ -138,6 +149,28 @@ def test_too_few_instances(tmp_path):
     waves(tmp_path / "decision.txt")
     trips(tmp_path / "offsets.txt", [0.1, -0.2, 0.3])
     assert run(tmp_path).returncode != 0
+
+
+def test_held_decisions(tmp_path):
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt"), comparator.NEEDED),
+                                comparator.read_trips(TRIPS))
+    assert values["held_wrong"] == 0
+
+
+def test_return_to_zero_is_not_held(tmp_path):
+    data = comparator.read(waves(tmp_path / "d.txt", held=False), comparator.NEEDED)
+    assert comparator.held_wrong(data) == 1
+
+
+def test_swapped_outputs_are_not_held(tmp_path):
+    data = comparator.read(waves(tmp_path / "d.txt", swap=True), comparator.NEEDED)
+    assert comparator.held_wrong(data) == 2
+
+
+def test_held_needs_a_later_rise(tmp_path):
+    data = comparator.read(waves(tmp_path / "d.txt", stop=3.9 * PERIOD), comparator.NEEDED)
+    with pytest.raises(comparator.BadInput):
+        comparator.held_wrong(data)
 
 
 def test_whole_script(tmp_path):

@@ -13,6 +13,7 @@ C {ipin.sym} -720 -480 0 0 {name=p3 lab=clk}
 C {ipin.sym} -720 -440 0 0 {name=p4 lab=en}
 C {opin.sym} -640 -560 0 0 {name=p5 lab=dp}
 C {opin.sym} -640 -520 0 0 {name=p6 lab=dn}
+C {opin.sym} -560 -560 0 0 {name=p9 lab=dh}
 C {iopin.sym} -640 -480 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -640 -440 0 0 {name=p8 lab=vss}
 
@@ -221,3 +222,59 @@ C {capa.sym} -140 300 0 0 {name=Cw2 m=1 value=30f footprint=1206 device="wire es
 C {lab_pin.sym} -140 270 0 1 {name=l50 lab=dn}
 C {lab_pin.sym} -140 330 0 1 {name=l51 lab=vss}
 T {wire estimate: dp and dn routes to the eight CDAC latches, about 150 um} -260 380 0 0 0.2 0.2 {}
+
+T {Held decision} -760 440 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 520 0 0 {name=MPHa L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 490 0 1 {name=lH1 lab=vdd}
+N -680 520 -660 520 {lab=vdd}
+C {lab_pin.sym} -660 520 0 1 {name=lH2 lab=vdd}
+C {lab_pin.sym} -720 520 0 0 {name=lH3 lab=dn}
+N -680 550 -680 570 {lab=nh1}
+C {sky130_fd_pr/pfet_01v8.sym} -700 600 0 0 {name=MPHb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -680 600 -660 600 {lab=vdd}
+C {lab_pin.sym} -660 600 0 1 {name=lH4 lab=vdd}
+C {lab_pin.sym} -720 600 0 0 {name=lH5 lab=dhb}
+N -680 630 -680 640 {lab=dh}
+N -680 640 -680 650 {lab=dh}
+N -680 640 -580 640 {lab=dh}
+N -580 640 -580 650 {lab=dh}
+N -580 640 -540 640 {lab=dh}
+C {lab_pin.sym} -540 640 0 1 {name=lH6 lab=dh}
+C {sky130_fd_pr/nfet_01v8.sym} -700 680 0 0 {name=MNHa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -720 680 0 0 {name=lH7 lab=dn}
+C {sky130_fd_pr/nfet_01v8.sym} -600 680 0 0 {name=MNHb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 680 0 0 {name=lH8 lab=dhb}
+N -680 710 -580 710 {lab=vss}
+N -680 680 -660 680 {lab=vss}
+C {lab_pin.sym} -660 680 0 1 {name=lH9 lab=vss}
+N -580 680 -560 680 {lab=vss}
+C {lab_pin.sym} -560 680 0 1 {name=lH10 lab=vss}
+C {lab_pin.sym} -630 710 3 0 {name=lH11 lab=vss}
+T {NOR latch, minimum sizes: dp or dn sets it within 0.2 ns, and it holds the last decision through the reset half for the logic} -760 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 520 0 0 {name=MPBa L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 490 0 1 {name=lB1 lab=vdd}
+N -380 520 -360 520 {lab=vdd}
+C {lab_pin.sym} -360 520 0 1 {name=lB2 lab=vdd}
+C {lab_pin.sym} -420 520 0 0 {name=lB3 lab=dp}
+N -380 550 -380 570 {lab=nh2}
+C {sky130_fd_pr/pfet_01v8.sym} -400 600 0 0 {name=MPBb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -380 600 -360 600 {lab=vdd}
+C {lab_pin.sym} -360 600 0 1 {name=lB4 lab=vdd}
+C {lab_pin.sym} -420 600 0 0 {name=lB5 lab=dh}
+N -380 630 -380 640 {lab=dhb}
+N -380 640 -380 650 {lab=dhb}
+N -380 640 -280 640 {lab=dhb}
+N -280 640 -280 650 {lab=dhb}
+N -280 640 -240 640 {lab=dhb}
+C {lab_pin.sym} -240 640 0 1 {name=lB6 lab=dhb}
+C {sky130_fd_pr/nfet_01v8.sym} -400 680 0 0 {name=MNBa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -420 680 0 0 {name=lB7 lab=dp}
+C {sky130_fd_pr/nfet_01v8.sym} -300 680 0 0 {name=MNBb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 680 0 0 {name=lB8 lab=dh}
+N -380 710 -280 710 {lab=vss}
+N -380 680 -360 680 {lab=vss}
+C {lab_pin.sym} -360 680 0 1 {name=lB9 lab=vss}
+N -280 680 -260 680 {lab=vss}
+C {lab_pin.sym} -260 680 0 1 {name=lB10 lab=vss}
+C {lab_pin.sym} -330 710 3 0 {name=lB11 lab=vss}
+T {matched to the dh gate} -400 740 0 0 0.2 0.2 {}

@@ -14,9 +14,7 @@ held on their own, so the bit loop works with a return-to-zero output, but the l
 
 ## Fix
 
-The logic reads dp only in trim mode, where there is no other source, and keeps judging saturation on the
-CDAC latches' decisions in normal mode, where they equal the comparator's. In trim mode the saturation test
-is right only once the comparator holds its decision in an SR latch through the reset half, as planned. Until
-then a trim-mode conversion whose comparator decisions are all ones is not taken as saturated, and one whose
-first seven decisions are zeros is, whatever its last decision. The zero-input trim-mode runs stay near
-mid-scale and never reach either case. The logic testbench models the held output and covers both cases.
+The comparator now holds its decision in a NOR latch set by dp and reset by dn (output dh, minimum devices),
+and the logic's dp input is connected to dh. dp and dn themselves stay return-to-zero, because the CDAC's bit
+latches must each see one pulse. The comparator bench reads dh 50 ps before the clock rise that follows each of
+its two decisions, and the row comparator_held counts the decisions that dh has lost by then (0 at tt).
