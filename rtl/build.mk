@@ -7,7 +7,7 @@ LOGIC_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_IVERILOG = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= \
                  -l $(LOGIC_CELLS)/primitives.v -l $(LOGIC_CELLS)/sky130_fd_sc_hd.v
 
-.PHONY: logic-test logic-reset
+.PHONY: logic-test logic-reset logic-bench
 
 logic: $(BUILD)/logic/welcs_logic.vvp
 
@@ -27,4 +27,12 @@ $(BUILD)/logic/tb_welcs_logic_reset.vvp: tests/rtl/tb_welcs_logic_reset.sv $(LOG
 	$(LOGIC_IVERILOG) -s tb_welcs_logic_reset -o $@ $(LOGIC_SOURCES) $<
 
 logic-reset: $(BUILD)/logic/tb_welcs_logic_reset.vvp
+	vvp -n $<
+
+$(BUILD)/logic/tb_logic_bench.vvp: benches/logic/tb_logic_bench.sv benches/logic/welcs_analog_ideal.sv \
+                                   $(LOGIC_SOURCES) rtl/build.mk
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -s tb_logic_bench -o $@ $(LOGIC_SOURCES) benches/logic/welcs_analog_ideal.sv $<
+
+logic-bench: $(BUILD)/logic/tb_logic_bench.vvp
 	vvp -n $<
