@@ -91,3 +91,37 @@ crossed: netlists logic
 	@mkdir -p $(RECORDS)
 	{ echo "# Block benches at the crossed corners of benches/crossed.toml, schematic"; echo; \
 	  cat $(BUILD)/crossed/spec/table.md; } >$(RECORDS)/crossed.md
+
+# ------------------------------------------------------------------
+# Overload
+# ------------------------------------------------------------------
+
+# The channel bench at ss_hot with the tone at 1.25 times full scale
+# (1.0 V peak differential), outside CI.
+.PHONY: channel-overload
+
+channel-overload: netlists logic
+	signoff sim signoff/welcs.toml channel --corner ss_hot --samples 0 --at amp=1.0 \
+	    --out $(BUILD)/overload || true
+	@test -s $(BUILD)/overload/spec/channel/ss_hot*/post.log || { echo "channel-overload: no post.log"; exit 1; }
+	@mkdir -p $(RECORDS)
+	{ echo "# Channel at ss_hot, tone at 1.25 times full scale (amp = 1.0 V), schematic"; \
+	  cat $(BUILD)/overload/spec/channel/ss_hot*/post.log; } >$(RECORDS)/channel_overload.txt
+
+# ------------------------------------------------------------------
+# Charge-gain drift
+# ------------------------------------------------------------------
+
+# The chargegain bench over 0, 27 and 85 C at tt and ss (the slow corner's
+# supply, 1.7 V), outside CI. Each run prints the gain at every code.
+.PHONY: gain-drift
+
+gain-drift: netlists logic
+	signoff sim signoff/welcs.toml chargegain --corner tt,ss_hot --samples 0 --at temp=0,27,85 \
+	    --out $(BUILD)/drift || true
+	@test -s $(BUILD)/drift/spec/table.md || { echo "gain-drift: no table was written"; exit 1; }
+	@mkdir -p $(RECORDS)
+	{ echo "# Charge gain over temperature at tt and ss (1.7 V), schematic"; echo; \
+	  for log in $(BUILD)/drift/spec/chargegain/*/run.log; do \
+	    echo "## $$(basename $$(dirname $$log))"; grep -E '^(gain_code[0-7]|gain_best|best_code) = ' $$log; echo; \
+	  done; } >$(RECORDS)/gain_drift.txt
