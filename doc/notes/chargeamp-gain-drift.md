@@ -1,0 +1,21 @@
+# Charge gain drifts with temperature at the slow corner
+
+## What failed
+
+The chargegain bench was run at 0, 27 and 85 C at tt (1.8 V) and at ss (1.7 V, resistors and capacitors at
+their high corner), schematic, by `make gain-drift` (record benches/records/gain_drift.txt). At tt the gain at
+code 3 moves from -0.996 to -1.007 and -1.009, 1.3 % in all. At ss the gain at code 6 moves from -0.967 at 0 C
+to -1.018 at 27 C and -1.040 at 85 C, 7.3 %, against the plan's aim of 2 % for a part trimmed once. The best
+code itself moves from 6 to 5 at 85 C.
+
+## Cause
+
+The first-cut folded conveyor sets its gain partly through the output leak of design review R11, and its
+settling loss over the write is what moves with temperature (R9). At ss_cold the folding sources also run
+short of headroom, so the gain drops further at 0 C.
+
+## Fix
+
+None in the first-cut conveyor. The conveyor without folding (doc/notes/conveyor-rework/) sets the gain by
+mirror ratios and sizes the write for T/tau of at least 4 at ss_hot, which is the fix that R9 names. The drift
+stays open in signoff/pending until that conveyor is in the channel.
