@@ -125,3 +125,27 @@ gain-drift: netlists logic
 	  for log in $(BUILD)/drift/spec/chargegain/*/run.log; do \
 	    echo "## $$(basename $$(dirname $$log))"; grep -E '^(gain_code[0-7]|gain_best|best_code) = ' $$log; echo; \
 	  done; } >$(RECORDS)/gain_drift.txt
+
+# ------------------------------------------------------------------
+# Trim drift
+# ------------------------------------------------------------------
+
+# The chargegain bench at each process corner, at 27 C and 1.8 V where
+# the code is picked and at the four temperature and supply extremes,
+# outside CI. meas/trim_drift.py gives the drift at the picked code.
+.PHONY: trim-drift
+
+TRIM_DRIFT_CORNERS := tt,ss_hot,ff_hot
+
+trim-drift: netlists logic
+	signoff sim signoff/welcs.toml chargegain --corner $(TRIM_DRIFT_CORNERS) --samples 0 \
+	    --at temp=27 --at vdd=1.8 --out $(BUILD)/trim_drift/nominal || true
+	signoff sim signoff/welcs.toml chargegain --corner $(TRIM_DRIFT_CORNERS) --samples 0 \
+	    --at temp=0,85 --at vdd=1.7,1.9 --out $(BUILD)/trim_drift/extremes || true
+	@mkdir -p $(RECORDS)
+	{ echo "# Charge gain at the code picked at 27 C and 1.8 V, at the temperature and supply extremes,"; \
+	  echo "# schematic; ss and ff carry their resistor and capacitor corners"; echo; \
+	  $(PYTHON) meas/trim_drift.py $(BUILD)/trim_drift/nominal/spec/chargegain \
+	      $(BUILD)/trim_drift/extremes/spec/chargegain; \
+	} >$(RECORDS)/trim_drift.txt.new || { rm -f $(RECORDS)/trim_drift.txt.new; exit 1; }
+	mv $(RECORDS)/trim_drift.txt.new $(RECORDS)/trim_drift.txt
