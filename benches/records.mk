@@ -90,7 +90,10 @@ crossed: netlists logic
 	@test -s $(BUILD)/crossed/spec/table.md || { echo "crossed: no table was written"; exit 1; }
 	@mkdir -p $(RECORDS)
 	{ echo "# Block benches at the crossed corners of benches/crossed.toml, schematic"; echo; \
-	  cat $(BUILD)/crossed/spec/table.md; } >$(RECORDS)/crossed.md
+	  cat $(BUILD)/crossed/spec/table.md; echo; echo "Each row at each crossing:"; echo; echo '```'; \
+	  awk -F, 'NR > 1 { line[$$1] = line[$$1] sprintf(" %s=%.4g", $$2, $$3) } \
+	           END { for (row in line) print row ":" line[row] }' $(BUILD)/crossed/spec/values.csv | sort; \
+	  echo '```'; } >$(RECORDS)/crossed.md
 
 # ------------------------------------------------------------------
 # Overload
