@@ -23,12 +23,11 @@ comparator decided within 1.33 ns, the common-mode loop kept at least 94 degrees
 
 ## Cause
 
-The static SAR error at ss_cold_lowrc is the same full-scale difference between the memory cells and the CDAC
-that misses the row at ss_cold and ss_hot (doc/notes/cdac-bit-weights.md), made larger because the MIM's
-perimeter term at its low corner changes the ratio of the 1 um CDAC units to the memory cells' 72-unit banks
-differently from the area term. The CDAC MSB switch at ss_cold_lowrc sits 0.3 % over its limit, because the
-low resistor corner does not help the transistors and the slow, cold NMOS and PMOS both lose drive at 1.7 V.
-Loop noise and headroom belong to the first-cut folded conveyor, which misses them at the locked corners too.
+The static SAR error is the full-scale difference between the memory cells and the CDAC that already misses
+the row at ss_cold and ss_hot (doc/notes/cdac-bit-weights.md). It grows to 2.1 LSB when the capacitors sit at
+their low corner with slow transistors. The CDAC MSB switch reads 1.42 kOhm at ss_cold and 1.504 kOhm at
+ss_cold_lowrc, so the low passive corner costs it about 6 %. Neither difference was analysed further. Loop noise
+and headroom belong to the first-cut folded conveyor, which misses them at the locked corners too.
 
 ## Fix
 
