@@ -78,7 +78,7 @@ The blocks are listed below with the file that holds each.
 | welcs_memcell | xschem/welcs_memcell.sch | two capacitors of 72 unit MIM cells (190 fF at tt), write and read lvt transmission gates, interlock |
 | welcs_sampler | spice/welcs_sampler.spice | four channels of three memory cells |
 | welcs_cdac | xschem/welcs_cdac.sch, welcs_cdac_bit.sch, welcs_cdac_lsb.sch | floating capacitors of 64, 32, 16, 8, 4, 2, 1 and 1 unit MIM cells (2.645 fF each at tt), a bit slice each with its polarity latch, precharge and node switches, plate dummies on bits 3 to 0, node reset, trim-mode multiplexer |
-| welcs_comparator | xschem/welcs_comparator.sch | StrongARM with an NMOS input pair of four 10/0.5 units a side, clock gate, skewed return-to-zero outputs |
+| welcs_comparator | xschem/welcs_comparator.sch | StrongARM with an NMOS input pair of four 10/0.5 units a side, clock gate, skewed return-to-zero outputs to the CDAC, and a NOR latch that holds the last decision for the logic (dh) |
 | welcs_conveyor | xschem/welcs_conveyor.sch | folded class-AB current conveyor, cascoded output mirrors, three binary trim legs, input and output switches |
 | welcs_cmfb | xschem/welcs_cmfb.sch | switched-capacitor CMFB on the conveyor outputs |
 | welcs_resmem | xschem/welcs_resmem.sch | two a1 and three a2 pairs of 100 fF with write, read and reset switches |
