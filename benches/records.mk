@@ -152,3 +152,27 @@ trim-drift: netlists logic
 	      $(BUILD)/trim_drift/extremes/spec/chargegain; \
 	} >$(RECORDS)/trim_drift.txt.new || { rm -f $(RECORDS)/trim_drift.txt.new; exit 1; }
 	mv $(RECORDS)/trim_drift.txt.new $(RECORDS)/trim_drift.txt
+
+# ------------------------------------------------------------------
+# Whole-channel start-up
+# ------------------------------------------------------------------
+
+# The channel bench at tt from zero charge: every capacitor starts
+# uncharged (uic), the supply steps on at t = 0, rst_n is released at
+# 0.2 ns and every channel has a delay of 2. Outside CI.
+.PHONY: channel-startup
+
+channel-startup: $(RECORDS)/channel_startup.txt
+
+$(RECORD_RUNS)/startup/channel.txt: $(CHANNEL_INPUTS)
+	$(call channel_run,-e 's#^vvdd vdd 0 {vdd}#vvdd vdd 0 PWL(0 0 100p {vdd})#' \
+	    -e 's#d0=0 d1=2 d2=1 d3=3#d0=2 d1=2 d2=2 d3=2#' -e 's#trst=20n#trst=0.2n#' \
+	    -e 's#^\.tran 1n \(.*\)$$#.tran 1n \1 uic#')
+
+$(RECORDS)/channel_startup.txt: $(RECORD_RUNS)/startup/channel.txt meas/channel.py meas/waveforms.py
+	@mkdir -p $(@D)
+	{ echo "# Channel at tt from zero charge, supply on at 0, rst_n released at 0.2 ns, dsel = 2"; \
+	  $(PYTHON) meas/channel.py $(RECORD_RUNS)/startup; \
+	  $(call cpu_minutes,$(RECORD_RUNS)/startup/cpu.txt); \
+	} >$@.new || { rm -f $@.new; exit 1; }
+	mv $@.new $@
