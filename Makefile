@@ -71,4 +71,5 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/build.mk
+-include flow/flow.mk
 -include benches/records.mk

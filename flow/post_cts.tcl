@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------
+# post_cts.tcl   Timing repair once the clock tree is built
+# ------------------------------------------------------------------
+
+# ORFS unsets SDC_FILE by this step, so the constraints come in under
+# their own name and are read again with the tree in place.
+set ::clock_tree_built 1
+source $::env(WELCS_SDC)
+set_propagated_clock [all_clocks]
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------
+# welcs_logic.sdc   Timing constraints of the Welcs logic
+# ------------------------------------------------------------------
+
+set period 5.2083
+
+# ------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------
+
+create_clock -name clk -period $period [get_ports clk]
+set_input_transition 0.1 [get_ports clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------
+# Ports and loads
+# ------------------------------------------------------------------
+
+set decisions [get_ports {b[*] dp}]
+set static    [get_ports {rst_n dsel0[*] dsel1[*] dsel2[*] dsel3[*] tmode}]
+set outputs   [all_outputs]
+
+set_load 0.020 [concat $outputs $decisions]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [concat $decisions $static]
+
+# ------------------------------------------------------------------
+# Comparator decisions
+# ------------------------------------------------------------------
+
+# At the slow corner the gated comparator clock follows the rising edge by
+# 0.3 ns, the decision takes up to 2.0 ns (its limit at 1 mV), the SR latch
+# 0.3 ns and the CDAC bit latch 0.4 ns. dp is the SR latch output itself.
+set_input_delay -clock clk -max 3.0 [get_ports {b[*]}]
+set_input_delay -clock clk -max 2.6 [get_ports dp]
+
+# No hold credit is taken, because an overdriven decision can follow the
+# comparator clock at once.
+set_input_delay -clock clk -min 0.0 $decisions
+
+# ------------------------------------------------------------------
+# Control lines to the blocks
+# ------------------------------------------------------------------
+
+# Every control line must reach half supply within 1.8 ns of the edge that
+# launches it, the delay with which the channel bench verifies bit settling
+# and node order at the slow corner. Rising- and falling-edge registers both
+# drive the ports (nrst takes one of each), so the requirement is set half
+# a period ahead of both edges, which binds each line to the next edge.
+set settle 1.8
+set_output_delay -clock clk -max [expr {$period / 2 - $settle}] $outputs
+set_output_delay -clock clk -min 0.0 $outputs
+set_output_delay -clock clk -clock_fall -add_delay -max [expr {$period / 2 - $settle}] $outputs
+set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $outputs
+
+# ------------------------------------------------------------------
+# Static and asynchronous inputs
+# ------------------------------------------------------------------
+
+# dsel and tmode are held while the macro converts, and a change acts at a
+# later conversion. rst_n only clears the reset synchroniser, whose second
+# stage times the release.
+set_false_path -from $static
