@@ -24,22 +24,34 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and placement
 # ------------------------------------------------------------------
 
-export DIE_AREA          = 0 0 90 90
-export CORE_AREA         = 2.76 2.72 87.4 87.04
-export PLACE_DENSITY     = 0.75
+export DIE_AREA      = 0 0 90 90
+export CORE_AREA     = 2.76 2.72 87.4 87.04
+export PLACE_DENSITY = 0.75
+
+# buffer_ports picks the delay cell clkdlybuf4s15_1 unless a buffer is named.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # ------------------------------------------------------------------
-# Repair and routing
+# Clock tree, repair and routing
 # ------------------------------------------------------------------
 
-export HOLD_SLACK_MARGIN            = 0.05
-export SETUP_SLACK_MARGIN           = 0.05
-export SKIP_CTS_REPAIR_TIMING       = 1
+# The clock gates count as macro sinks. Without -no_insertion_delay the tree
+# delays the ungated registers and the falling-edge gate to match the gated
+# groups, and every control line leaves later. The stock clkbuf_16 drives
+# at most eleven pins here and took a third of the logic's power, while
+# clkbuf_8 and smaller gave the same latency.
+CLOCK_BUFFERS                 = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                                -buf_list "$(CLOCK_BUFFERS)" -root_buf sky130_fd_sc_hd__clkbuf_8
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(WELCS_ROOT)/flow/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.05
+export SETUP_SLACK_MARGIN     = 0.05
+
+# The platform sets this to 1 later, which keeps every cell at its
+# synthesised width, output buffers included.
 override export MATCH_CELL_FOOTPRINT = 0
-export CTS_ARGS                     = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-                                      -sink_clustering_size 30 -sink_clustering_max_diameter 100
-export POST_CTS_TCL                 = $(WELCS_ROOT)/flow/post_cts.tcl
-export SKIP_REPORT_METRICS          = 1
+
 export DETAILED_ROUTE_END_ITERATION = 10
+export SKIP_REPORT_METRICS          = 1
 export NUM_CORES                    = 1

@@ -2,9 +2,8 @@
 # post_cts.tcl   Timing repair once the clock tree is built
 # ------------------------------------------------------------------
 
-# ORFS unsets SDC_FILE by this step, so the constraints come in under
-# their own name and are read again with the tree in place.
-set ::clock_tree_built 1
+# ORFS unsets SDC_FILE by this step, so the constraints come in under a
+# name of their own. Reading them again drops the propagated clocks.
 source $::env(WELCS_SDC)
 set_propagated_clock [all_clocks]
 

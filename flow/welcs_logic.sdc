@@ -43,11 +43,13 @@ set_input_delay -clock clk -min 0.0 $decisions
 # Control lines to the blocks
 # ------------------------------------------------------------------
 
-# Every control line must reach half supply within 1.8 ns of the edge that
+# Every output must reach half supply within 1.8 ns of the edge that
 # launches it, the delay with which the channel bench verifies bit settling
 # and node order at the slow corner. Rising- and falling-edge registers both
 # drive the ports (nrst takes one of each), so the requirement is set half
 # a period ahead of both edges, which binds each line to the next edge.
+# Port delays count from the clock at the macro pin, which the blocks take
+# directly, and not from the mean arrival at the registers.
 set settle 1.8
 set_output_delay -clock clk -max [expr {$period / 2 - $settle}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs

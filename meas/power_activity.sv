@@ -36,7 +36,7 @@ module power_activity;
     // Comparator and CDAC bit latches
     // ------------------------------------------------------------------
 
-    // A new code is drawn at every P1. Each decision reaches dp 2.6 ns
+    // A new code is drawn at every P1. Each decision reaches dp 1.5 ns
     // after the rising edge of its bit phase and the bit latch 0.4 ns
     // later, dp returns to zero in the reset half, and the latches clear
     // while the CDAC precharges.
@@ -49,7 +49,7 @@ module power_activity;
         if (sel == 8'h80) target = 8'd64 + ($random(seed) & 8'd127);
         if (sel != 8'h00) begin
             decision = |(target & sel);
-            #2.5 dp = decision;
+            #1.4 dp = decision;
             #0.4 b = b | (sel & {8{decision}}) | (tmode && sel[0] ? {7'b0, tbit} : 8'h00);
         end
     end

@@ -126,3 +126,13 @@ def test_total_adds_the_logic_to_the_analog_power(tmp_path):
 def test_missing_deck_log_prints_nothing(tmp_path):
     code, values = run(tmp_path)
     assert code != 0 and not values
+
+
+def test_annotation_count_is_read():
+    report = "Annotated 0 pin activities.\ninput         146\nunannotated  1164\n"
+    assert power.annotated_pins(report) == 146
+
+
+def test_missing_annotation_report_fails():
+    with pytest.raises(power.BadInput):
+        power.annotated_pins((CASES / "power_report.txt").read_text())
