@@ -41,5 +41,10 @@ for corner in SLOW FAST; do
         || { tail -n 20 "${corner,,}.log"; exit 1; }
 done
 
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
 cp "$work/logs/sky130hd/welcs_logic/base/5_2_route.log" route.log
 /usr/bin/python3 "$root/meas/logic_flow.py" "$work/timing"
+/usr/bin/python3 "$root/meas/power.py" --routed "$work/timing"

@@ -157,12 +157,12 @@ def annotated_pins(report):
 
 STA_SCRIPT = """\
 read_liberty {liberty}
-read_verilog netlist.v
+read_verilog {netlist}
 link_design welcs_logic
 create_clock -name clk -period {period} [get_ports clk]
 set_load {load} [concat [all_inputs] [all_outputs]]
 set_input_transition 0.1 [all_inputs]
-
+{parasitics}
 proc annotate {{net activity duty}} {{
     foreach pin [get_pins -quiet -of_objects [get_nets -quiet $net]] {{
         if {{[get_property $pin direction] == "output"}} {{
@@ -200,12 +200,18 @@ def run(command, folder, log):
         raise BadInput(f"{command[0]} failed, see {folder / log}")
 
 
-def logic_mw(folder, settings):
+def logic_mw(folder, settings, routed=None):
+    """Logic power at tt, of a fresh synthesis or of the flow's routed netlist and parasitics in routed."""
     folder.mkdir(parents=True, exist_ok=True)
 
     # Synthesis
-    (folder / "synth.ys").write_text(YOSYS_SCRIPT.format(liberty=LIBERTY, sources=" ".join(map(str, SOURCES))))
-    run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.out")
+    if routed:
+        netlist = routed / "welcs_logic.v"
+        parasitics = f"set_propagated_clock [all_clocks]\nread_spef {routed / 'welcs_logic.spef'}\n"
+    else:
+        netlist, parasitics = folder / "netlist.v", ""
+        (folder / "synth.ys").write_text(YOSYS_SCRIPT.format(liberty=LIBERTY, sources=" ".join(map(str, SOURCES))))
+        run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.out")
 
     # Activity
     models = CELLS / "verilog"
@@ -220,7 +226,8 @@ def logic_mw(folder, settings):
     (folder / "activity.tcl").write_text(activity_tcl(signals, span))
 
     # Power
-    (folder / "power.tcl").write_text(STA_SCRIPT.format(liberty=LIBERTY, period=PERIOD_NS, load=LOAD_PF))
+    (folder / "power.tcl").write_text(STA_SCRIPT.format(liberty=LIBERTY, netlist=netlist, period=PERIOD_NS,
+                                                        load=LOAD_PF, parasitics=parasitics))
     run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "power.log")
     report = (folder / "power.log").read_text()
     annotated = annotated_pins(report)
@@ -230,16 +237,24 @@ def logic_mw(folder, settings):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    routed = len(argv) > 2 and argv[1] == "--routed"
+    folder = Path(argv[-1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
-        analog = analog_mw((folder / "run.log").read_text())
-        logic, annotated = logic_mw(folder / "logic_power", deck_settings(DECK.read_text()))
+        settings = deck_settings(DECK.read_text())
+        if routed:
+            logic, annotated = logic_mw(folder / "routed_power", settings, routed=folder)
+        else:
+            analog = analog_mw((folder / "run.log").read_text())
+            logic, annotated = logic_mw(folder / "logic_power", settings)
     except (BadInput, OSError) as error:
         print(f"power.py: {error}", file=sys.stderr)
         return 2
     print(f"recorded activity set on {annotated} pins, propagated to the rest")
-    print(f"logic_mw = {logic:.6g}")
-    print(f"total_mw = {analog + logic:.6g}")
+    if routed:
+        print(f"routed_logic_mw = {logic:.6g}")
+    else:
+        print(f"logic_mw = {logic:.6g}")
+        print(f"total_mw = {analog + logic:.6g}")
     return 0
 
 

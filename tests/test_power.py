@@ -128,6 +128,12 @@ def test_missing_deck_log_prints_nothing(tmp_path):
     assert code != 0 and not values
 
 
+def test_missing_routed_netlist_prints_nothing(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "meas/power.py"), "--routed", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
+
+
 def test_annotation_count_is_read():
     report = "Annotated 0 pin activities.\ninput         146\nunannotated  1164\n"
     assert power.annotated_pins(report) == 146
