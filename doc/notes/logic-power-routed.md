@@ -20,8 +20,8 @@ The table gives the routed logic's power by group at tt.
 ## Cause
 
 The synthesised netlist has no clock tree, no port or repair buffers and no wire capacitance. The routed
-clock tree holds 23 buffers for 112 registers, of which the six ahead of and next to the gates switch at the
-full 192 MHz, and the stock clkbuf_16 took 0.42 mW alone. The 64 output buffers (buf_6, sized up by setup
+clock tree holds 23 buffers for 112 registers, of which the three ahead of the gates switch at the full
+192 MHz, and the stock clkbuf_16 took 0.42 mW alone. The 64 output buffers (buf_6, sized up by setup
 repair on the late control lines) and 91 buf_2 of port and repair buffering take most of the rest.
 
 ## Fix
