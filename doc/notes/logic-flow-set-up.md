@@ -12,8 +12,8 @@ of 0.75, slightly over the 0.008 mm2 that the plan gives the logic.
 
 ## 2 Delay cells as port buffers
 
-buffer_ports put sky130_fd_sc_hd__clkdlybuf4s15_1 on every port, adding several hundred picoseconds to every
-output. BUFFER_PORTS_ARGS now names buf_2, which repair then sizes up.
+buffer_ports put the delay cell sky130_fd_sc_hd__clkdlybuf4s15_1 on every port. BUFFER_PORTS_ARGS now names
+buf_2, which repair then sizes up.
 
 ## 3 Falling-edge output delays lost
 
@@ -24,8 +24,8 @@ with -add_delay.
 
 ## 4 Run time
 
-One run takes 7.1 to 7.8 CPU-minutes on one thread, and the whole flow up to clock tree synthesis takes about
-40 s of that. Pin access runs twice, in global routing and again in detailed routing, at about 110 s each for
-605 pins, and detailed routing takes 1.5 to 2 minutes more. A first run that left two violations after its
-third pass spent a further 3.8 minutes on stubborn tiles. The detailed router is held to 10 iterations, so a
+One run takes 6.7 to 7.9 CPU-minutes on one thread (four runs), of which synthesis, placement and clock
+tree synthesis take about 40 s. Pin access runs twice, in global routing and again in detailed routing, at about 110 s each for
+605 pins, and detailed routing takes 1.5 to 2 minutes more. A first run that still had two violations after
+five passes spent a further 3.8 minutes on stubborn tiles. The detailed router is held to 10 iterations, so a
 run that does not converge ends with its violations counted.
