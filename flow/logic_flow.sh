@@ -19,7 +19,7 @@ mkdir -p "$work/timing"
 
 flow=(DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" WELCS_ROOT="$root")
 make -C "$FLOW_HOME" --no-print-directory "${flow[@]}" route >"$work/flow.log" 2>&1 \
-    || { tail -n 40 "$work/flow.log"; exit 1; }
+    || { tail -n 40 "$work/flow.log" >&2; exit 1; }
 
 # ------------------------------------------------------------------
 # Extraction and antenna check
@@ -28,7 +28,7 @@ make -C "$FLOW_HOME" --no-print-directory "${flow[@]}" route >"$work/flow.log" 2
 cd "$work/timing"
 RESULTS="$results" RCX_RULES="$platform/rcx_patterns.rules" \
     openroad -no_init -exit -threads 1 "$root/flow/extract.tcl" >extract.log 2>&1 \
-    || { tail -n 20 extract.log; exit 1; }
+    || { tail -n 20 extract.log >&2; exit 1; }
 
 # ------------------------------------------------------------------
 # Sign-off timing, one corner a session
@@ -38,7 +38,7 @@ for corner in SLOW FAST; do
     lib=$(make -s -C "$FLOW_HOME" "${flow[@]}" "print-${corner}_LIB_FILES" | sed 's/^[A-Z_]*: *//')
     LIBERTY="$lib" SDC="$root/flow/welcs_logic.sdc" \
         sta -no_init -no_splash -exit "$root/flow/timing.tcl" >"${corner,,}.log" 2>&1 \
-        || { tail -n 20 "${corner,,}.log"; exit 1; }
+        || { tail -n 20 "${corner,,}.log" >&2; exit 1; }
 done
 
 # ------------------------------------------------------------------
