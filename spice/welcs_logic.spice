@@ -3,29 +3,34 @@
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
-* Cell delays, ns
+* Delays of the routed logic, ns
 * ------------------------------------------------------------------
 
-* Each corner takes its delays from the sky130_fd_sc_hd Liberty of the
-* nearest slower corner, picked by the deck's vdd: tt_025C_1v80 at 1.8 V,
-* ss_100C_1v60 at 1.7 V (ss_cold and ss_hot), ff_100C_1v95 at 1.9 V.
-* Input slew 0.1 ns; the registers are clocked by the gate's edge.
+* Each corner takes its delays from OpenSTA on the routed logic of
+* `make logic-flow` (clock tree, clock gates, registers, port buffers and
+* extracted wires, 20 fF on every port), with the sky130_fd_sc_hd Liberty
+* of the nearest slower corner, picked by the deck's vdd: tt_025C_1v80 at
+* 1.8 V, ss_100C_1v60 at 1.7 V (ss_cold and ss_hot), ff_100C_1v95 at
+* 1.9 V. At ss the arrivals carry the 5 % late derate of the sign-off, so
+* the flow's SDC can hold every line to the delay that the channel was
+* simulated with. Times run from the launching clock edge at the macro pin
+* to the port crossing half the supply (rise, fall).
 *
-*   arc                                        tt            ss            ff
-*   buf_2 at 5 fF, A to X (rise, fall)         0.120 0.146   0.197 0.251   0.086 0.100
-*   clkinv_1 at 4.9 fF, A to Y (rise)          0.071         0.094         0.043
-*   dlclkp_4 at 80 fF, CLK to GCLK (rise)      0.322         0.586         0.219
-*   dfrtp_1 at 20 fF, CLK to Q (rise, fall)    0.493 0.500   0.960 1.025   0.318 0.326
-*   dfrtp_1 at 20 fF, 20 to 80 % (rise, fall)  0.185 0.115   0.296 0.223   0.134 0.096
-*   and2_1 at 20 fF, B to X (rise, fall)       0.250 0.252   0.472 0.520   0.166 0.172
+*   lines                                   tt          ss          ff
+*   sel, tbit                               1.17 1.23   2.31 2.43   0.82 0.85
+*   cin, rd, rd1, rd2, wr1, wr2, code,
+*   valid                                   1.28 1.31   2.48 2.58   0.89 0.91
+*   pre                                     1.51 1.38   3.05 2.71   1.01 0.96
+*   wr                                      1.46 1.29   2.93 2.53   0.97 0.91
+*   zrst, cmfb, rs1, rs2 (falling edge)     1.50 1.32   2.99 2.56   0.99 0.92
+*   en (falling edge)                       1.26 1.30   2.43 2.54   0.87 0.89
+*   nrst (rises on the rising edge,
+*   falls on the falling edge)              1.54 1.40   3.12 2.70   1.02 0.96
 *
-* dlclkp_4 at 80 fF stands for the largest register group (41 clock pins).
-* The bridges ramp over the full swing, so their edges are the 20 to 80 %
-* slews divided by 0.6. The co-simulation delay is the clock gate plus the
-* mean CLK to Q, less half the mean ramp, so that an output crosses vdd/2
-* when the register's would. Lines from the falling-edge group add the
-* clock inverter, and the node reset adds its AND gate. The reset
-* synchroniser (park) is not gated and comes out one clock gate late.
+* The co-simulation delay sets the rise of sel, and each group adds its
+* own buffer. The input bridge and half the output ramp (20 to 80 % slew
+* of a 20 fF load, over 0.6) lie in the path too. park (reset release)
+* keeps the base delay, a little later than routed.
 
 * Icarus reads a vector port most significant bit first, so every bus
 * below runs from its top bit down. Levels follow the deck's vdd parameter,
@@ -65,40 +70,123 @@ ain [clk rst_n dsel0_1 dsel0_0 dsel1_1 dsel1_0 dsel2_1 dsel2_0 dsel3_1 dsel3_0
 
 alogic [d_clk d_rst_n d_dsel0_1 d_dsel0_0 d_dsel1_1 d_dsel1_0 d_dsel2_1 d_dsel2_0
 + d_dsel3_1 d_dsel3_0 d_tmode d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_dp]
-+ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid
-+ d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_wr6 d_wr5 d_wr4 d_wr3 d_wr2 d_wr1 d_wr0
-+ d_rd11 d_rd10 d_rd9 d_rd8 d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0
-+ d_pre r_nrst d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
-+ r_en d_tbit d_cin r_zrst r_cmfb d_park
-+ d_wr1_1 d_wr1_0 d_rd1_1 d_rd1_0 r_rs1_1 r_rs1_0
-+ d_wr2_2 d_wr2_1 d_wr2_0 d_rd2_2 d_rd2_1 d_rd2_0 r_rs2_2 r_rs2_1 r_rs2_0]
++ [r_code7 r_code6 r_code5 r_code4 r_code3 r_code2 r_code1 r_code0 r_valid
++ r_wr11 r_wr10 r_wr9 r_wr8 r_wr7 r_wr6 r_wr5 r_wr4 r_wr3 r_wr2 r_wr1 r_wr0
++ r_rd11 r_rd10 r_rd9 r_rd8 r_rd7 r_rd6 r_rd5 r_rd4 r_rd3 r_rd2 r_rd1 r_rd0
++ r_pre r_nrst r_sel7 r_sel6 r_sel5 r_sel4 r_sel3 r_sel2 r_sel1 r_sel0
++ r_en r_tbit r_cin r_zrst r_cmfb d_park
++ r_wr1_1 r_wr1_0 r_rd1_1 r_rd1_0 r_rs1_1 r_rs1_0
++ r_wr2_2 r_wr2_1 r_wr2_0 r_rd2_2 r_rd2_1 r_rd2_0 r_rs2_2 r_rs2_1 r_rs2_0]
 + welcs_logic_rtl
 
 .model welcs_logic_rtl d_cosim
 + simulation = "ivlng"
 + sim_args   = ["$ROOT/build/logic/welcs_logic.vvp"]
-+ delay      = {slow ? 1362p : (fast ? 445p : 694p)}
++ delay      = {slow ? 1867p : (fast ? 600p : 876p)}
+
+* bit pointer and trim bit
+asel7    r_sel7   d_sel7   welcs_logic_pointer
+asel6    r_sel6   d_sel6   welcs_logic_pointer
+asel5    r_sel5   d_sel5   welcs_logic_pointer
+asel4    r_sel4   d_sel4   welcs_logic_pointer
+asel3    r_sel3   d_sel3   welcs_logic_pointer
+asel2    r_sel2   d_sel2   welcs_logic_pointer
+asel1    r_sel1   d_sel1   welcs_logic_pointer
+asel0    r_sel0   d_sel0   welcs_logic_pointer
+atbit    r_tbit   d_tbit   welcs_logic_pointer
+
+.model welcs_logic_pointer d_buffer
++ rise_delay = {slow ? 1p : (fast ? 20p : 30p)}
++ fall_delay = {slow ? 180p : (fast ? 80p : 140p)}
+
+* data and switch lines from reset-low registers
+acin     r_cin    d_cin    welcs_logic_data
+ard11    r_rd11   d_rd11   welcs_logic_data
+ard10    r_rd10   d_rd10   welcs_logic_data
+ard9     r_rd9    d_rd9    welcs_logic_data
+ard8     r_rd8    d_rd8    welcs_logic_data
+ard7     r_rd7    d_rd7    welcs_logic_data
+ard6     r_rd6    d_rd6    welcs_logic_data
+ard5     r_rd5    d_rd5    welcs_logic_data
+ard4     r_rd4    d_rd4    welcs_logic_data
+ard3     r_rd3    d_rd3    welcs_logic_data
+ard2     r_rd2    d_rd2    welcs_logic_data
+ard1     r_rd1    d_rd1    welcs_logic_data
+ard0     r_rd0    d_rd0    welcs_logic_data
+ard1_1   r_rd1_1  d_rd1_1  welcs_logic_data
+ard1_0   r_rd1_0  d_rd1_0  welcs_logic_data
+ard2_2   r_rd2_2  d_rd2_2  welcs_logic_data
+ard2_1   r_rd2_1  d_rd2_1  welcs_logic_data
+ard2_0   r_rd2_0  d_rd2_0  welcs_logic_data
+awr1_1   r_wr1_1  d_wr1_1  welcs_logic_data
+awr1_0   r_wr1_0  d_wr1_0  welcs_logic_data
+awr2_2   r_wr2_2  d_wr2_2  welcs_logic_data
+awr2_1   r_wr2_1  d_wr2_1  welcs_logic_data
+awr2_0   r_wr2_0  d_wr2_0  welcs_logic_data
+acode7   r_code7  d_code7  welcs_logic_data
+acode6   r_code6  d_code6  welcs_logic_data
+acode5   r_code5  d_code5  welcs_logic_data
+acode4   r_code4  d_code4  welcs_logic_data
+acode3   r_code3  d_code3  welcs_logic_data
+acode2   r_code2  d_code2  welcs_logic_data
+acode1   r_code1  d_code1  welcs_logic_data
+acode0   r_code0  d_code0  welcs_logic_data
+avalid   r_valid  d_valid  welcs_logic_data
+
+.model welcs_logic_data d_buffer
++ rise_delay = {slow ? 170p : (fast ? 90p : 130p)}
++ fall_delay = {slow ? 330p : (fast ? 140p : 220p)}
+
+* lines from reset-high registers
+apre    r_pre    d_pre    welcs_logic_precharge
+
+.model welcs_logic_precharge d_buffer
++ rise_delay = {slow ? 740p : (fast ? 210p : 360p)}
++ fall_delay = {slow ? 460p : (fast ? 190p : 290p)}
+
+awr11    r_wr11   d_wr11   welcs_logic_write
+awr10    r_wr10   d_wr10   welcs_logic_write
+awr9     r_wr9    d_wr9    welcs_logic_write
+awr8     r_wr8    d_wr8    welcs_logic_write
+awr7     r_wr7    d_wr7    welcs_logic_write
+awr6     r_wr6    d_wr6    welcs_logic_write
+awr5     r_wr5    d_wr5    welcs_logic_write
+awr4     r_wr4    d_wr4    welcs_logic_write
+awr3     r_wr3    d_wr3    welcs_logic_write
+awr2     r_wr2    d_wr2    welcs_logic_write
+awr1     r_wr1    d_wr1    welcs_logic_write
+awr0     r_wr0    d_wr0    welcs_logic_write
+
+.model welcs_logic_write d_buffer
++ rise_delay = {slow ? 620p : (fast ? 170p : 310p)}
++ fall_delay = {slow ? 280p : (fast ? 140p : 200p)}
 
 * falling-edge group, behind the clock inverter
-aen    r_en    d_en    welcs_logic_inverted
-azrst  r_zrst  d_zrst  welcs_logic_inverted
-acmfb  r_cmfb  d_cmfb  welcs_logic_inverted
-ars1_0 r_rs1_0 d_rs1_0 welcs_logic_inverted
-ars1_1 r_rs1_1 d_rs1_1 welcs_logic_inverted
-ars2_0 r_rs2_0 d_rs2_0 welcs_logic_inverted
-ars2_1 r_rs2_1 d_rs2_1 welcs_logic_inverted
-ars2_2 r_rs2_2 d_rs2_2 welcs_logic_inverted
+azrst    r_zrst   d_zrst   welcs_logic_falling
+acmfb    r_cmfb   d_cmfb   welcs_logic_falling
+ars1_1   r_rs1_1  d_rs1_1  welcs_logic_falling
+ars1_0   r_rs1_0  d_rs1_0  welcs_logic_falling
+ars2_2   r_rs2_2  d_rs2_2  welcs_logic_falling
+ars2_1   r_rs2_1  d_rs2_1  welcs_logic_falling
+ars2_0   r_rs2_0  d_rs2_0  welcs_logic_falling
 
-.model welcs_logic_inverted d_buffer
-+ rise_delay = {slow ? 94p : (fast ? 43p : 71p)}
-+ fall_delay = {slow ? 94p : (fast ? 43p : 71p)}
+.model welcs_logic_falling d_buffer
++ rise_delay = {slow ? 630p : (fast ? 180p : 320p)}
++ fall_delay = {slow ? 260p : (fast ? 140p : 200p)}
 
-* node reset, an AND of the two edge groups; it falls with the falling one
-anrst r_nrst d_nrst welcs_logic_and
+aen     r_en     d_en     welcs_logic_enable
+
+.model welcs_logic_enable d_buffer
++ rise_delay = {slow ? 70p : (fast ? 60p : 80p)}
++ fall_delay = {slow ? 240p : (fast ? 110p : 180p)}
+
+* node reset, an AND of the two edge groups: it rises with the rising
+* group and falls with the falling one
+anrst   r_nrst   d_nrst   welcs_logic_and
 
 .model welcs_logic_and d_buffer
-+ rise_delay = {slow ? 472p : (fast ? 166p : 250p)}
-+ fall_delay = {slow ? 614p : (fast ? 215p : 323p)}
++ rise_delay = {slow ? 810p : (fast ? 220p : 390p)}
++ fall_delay = {slow ? 400p : (fast ? 180p : 280p)}
 
 * ------------------------------------------------------------------
 * Outputs
