@@ -156,9 +156,7 @@ def annotated_pins(report):
 # ------------------------------------------------------------------
 
 STA_SCRIPT = """\
-read_liberty {liberty}
-read_verilog {netlist}
-link_design welcs_logic
+{design}
 create_clock -name clk -period {period} [get_ports clk]
 set_load {load} [concat [all_inputs] [all_outputs]]
 set_input_transition 0.1 [all_inputs]
@@ -181,18 +179,6 @@ report_activity_annotation
 report_power -digits 4
 """
 
-YOSYS_SCRIPT = """\
-read_liberty -lib {liberty}
-read_slang --top welcs_logic {sources}
-synth -top welcs_logic -flatten
-dfflibmap -liberty {liberty} -dont_use *lpflow* -dont_use *probe*
-abc -liberty {liberty} -dont_use *lpflow* -dont_use *probe*
-hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-opt_clean -purge
-write_verilog -noattr netlist.v
-"""
-
-
 def run(command, folder, log):
     with open(folder / log, "w") as stream:
         done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
@@ -200,18 +186,41 @@ def run(command, folder, log):
         raise BadInput(f"{command[0]} failed, see {folder / log}")
 
 
+PLACE_SCRIPT = """\
+read_liberty {liberty}
+read_db {odb}
+source {platform}/setRC.tcl
+estimate_parasitics -placement
+"""
+
+
+def place(folder):
+    """The logic through the stock flow up to its clock tree, in folder; the placed database."""
+    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    work = folder / "flow"
+    run(["make", "-C", flow, "--no-print-directory", f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
+         f"WORK_HOME={work}", f"WELCS_ROOT={ROOT}", "cts"], folder, "flow.log")
+    odb = work / "results/sky130hd/welcs_logic/base/4_cts.odb"
+    if not odb.is_file():
+        raise BadInput(f"the flow wrote no {odb}")
+    return odb, Path(flow) / "platforms/sky130hd"
+
+
 def logic_mw(folder, settings, routed=None):
-    """Logic power at tt, of a fresh synthesis or of the flow's routed netlist and parasitics in routed."""
+    """Logic power at tt: of the logic placed with its clock tree in folder, or of the flow's routed
+    netlist and parasitics in routed."""
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Synthesis
+    # Netlist
     if routed:
-        netlist = routed / "welcs_logic.v"
+        design = f"read_liberty {LIBERTY}\nread_verilog {routed / 'welcs_logic.v'}\nlink_design welcs_logic"
         parasitics = f"set_propagated_clock [all_clocks]\nread_spef {routed / 'welcs_logic.spef'}\n"
+        tool = ["sta", "-no_init", "-no_splash", "-exit", "power.tcl"]
     else:
-        netlist, parasitics = folder / "netlist.v", ""
-        (folder / "synth.ys").write_text(YOSYS_SCRIPT.format(liberty=LIBERTY, sources=" ".join(map(str, SOURCES))))
-        run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.out")
+        odb, platform = place(folder)
+        design = PLACE_SCRIPT.format(liberty=LIBERTY, odb=odb, platform=platform)
+        parasitics = "set_propagated_clock [all_clocks]\n"
+        tool = ["openroad", "-no_init", "-exit", "-threads", "1", "power.tcl"]
 
     # Activity
     models = CELLS / "verilog"
@@ -226,9 +235,9 @@ def logic_mw(folder, settings, routed=None):
     (folder / "activity.tcl").write_text(activity_tcl(signals, span))
 
     # Power
-    (folder / "power.tcl").write_text(STA_SCRIPT.format(liberty=LIBERTY, netlist=netlist, period=PERIOD_NS,
-                                                        load=LOAD_PF, parasitics=parasitics))
-    run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "power.log")
+    (folder / "power.tcl").write_text(STA_SCRIPT.format(design=design, period=PERIOD_NS, load=LOAD_PF,
+                                                        parasitics=parasitics))
+    run(tool, folder, "power.log")
     report = (folder / "power.log").read_text()
     annotated = annotated_pins(report)
     if annotated < 0.8 * len(signals):

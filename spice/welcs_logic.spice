@@ -11,21 +11,21 @@
 * extracted wires, 20 fF on every port), with the sky130_fd_sc_hd Liberty
 * of the nearest slower corner, picked by the deck's vdd: tt_025C_1v80 at
 * 1.8 V, ss_100C_1v60 at 1.7 V (ss_cold and ss_hot), ff_100C_1v95 at
-* 1.9 V. At ss the arrivals carry the 5 % late derate of the sign-off, so
-* the flow's SDC can hold every line to the delay that the channel was
-* simulated with. Times run from the launching clock edge at the macro pin
+* 1.9 V. At ss the arrivals carry the 5 % late derate of the sign-off and
+* 0.03 ns more, and the flow's SDC holds every line to these delays, so
+* the routed logic is timed against what the channel was simulated with. Times run from the launching clock edge at the macro pin
 * to the port crossing half the supply (rise, fall).
 *
 *   lines                                   tt          ss          ff
-*   sel, tbit                               1.17 1.23   2.31 2.43   0.82 0.85
+*   sel, tbit                               1.17 1.23   2.36 2.49   0.82 0.85
 *   cin, rd, rd1, rd2, wr1, wr2, code,
-*   valid                                   1.28 1.31   2.48 2.58   0.89 0.91
-*   pre                                     1.51 1.38   3.05 2.71   1.01 0.96
-*   wr                                      1.46 1.29   2.93 2.53   0.97 0.91
-*   zrst, cmfb, rs1, rs2 (falling edge)     1.50 1.32   2.99 2.56   0.99 0.92
-*   en (falling edge)                       1.26 1.30   2.43 2.54   0.87 0.89
+*   valid                                   1.28 1.31   2.54 2.64   0.89 0.91
+*   pre                                     1.51 1.38   3.08 2.74   1.01 0.96
+*   wr                                      1.46 1.29   2.96 2.56   0.97 0.91
+*   zrst, cmfb, rs1, rs2 (falling edge)     1.50 1.32   3.02 2.59   0.99 0.92
+*   en (falling edge)                       1.26 1.30   2.46 2.60   0.87 0.89
 *   nrst (rises on the rising edge,
-*   falls on the falling edge)              1.54 1.40   3.12 2.70   1.02 0.96
+*   falls on the falling edge)              1.54 1.40   3.22 2.73   1.02 0.96
 *
 * The co-simulation delay sets the rise of sel, and each group adds its
 * own buffer. The input bridge and half the output ramp (20 to 80 % slew
@@ -82,7 +82,7 @@ alogic [d_clk d_rst_n d_dsel0_1 d_dsel0_0 d_dsel1_1 d_dsel1_0 d_dsel2_1 d_dsel2_
 .model welcs_logic_rtl d_cosim
 + simulation = "ivlng"
 + sim_args   = ["$ROOT/build/logic/welcs_logic.vvp"]
-+ delay      = {slow ? 1867p : (fast ? 600p : 876p)}
++ delay      = {slow ? 1897p : (fast ? 600p : 876p)}
 
 * bit pointer and trim bit
 asel7    r_sel7   d_sel7   welcs_logic_pointer
@@ -96,8 +96,8 @@ asel0    r_sel0   d_sel0   welcs_logic_pointer
 atbit    r_tbit   d_tbit   welcs_logic_pointer
 
 .model welcs_logic_pointer d_buffer
-+ rise_delay = {slow ? 1p : (fast ? 20p : 30p)}
-+ fall_delay = {slow ? 180p : (fast ? 80p : 140p)}
++ rise_delay = {slow ? 20p : (fast ? 20p : 30p)}
++ fall_delay = {slow ? 210p : (fast ? 80p : 140p)}
 
 * data and switch lines from reset-low registers
 acin     r_cin    d_cin    welcs_logic_data
@@ -134,8 +134,8 @@ acode0   r_code0  d_code0  welcs_logic_data
 avalid   r_valid  d_valid  welcs_logic_data
 
 .model welcs_logic_data d_buffer
-+ rise_delay = {slow ? 170p : (fast ? 90p : 130p)}
-+ fall_delay = {slow ? 330p : (fast ? 140p : 220p)}
++ rise_delay = {slow ? 200p : (fast ? 90p : 130p)}
++ fall_delay = {slow ? 360p : (fast ? 140p : 220p)}
 
 * lines from reset-high registers
 apre    r_pre    d_pre    welcs_logic_precharge
@@ -178,14 +178,14 @@ aen     r_en     d_en     welcs_logic_enable
 
 .model welcs_logic_enable d_buffer
 + rise_delay = {slow ? 70p : (fast ? 60p : 80p)}
-+ fall_delay = {slow ? 240p : (fast ? 110p : 180p)}
++ fall_delay = {slow ? 270p : (fast ? 110p : 180p)}
 
 * node reset, an AND of the two edge groups: it rises with the rising
 * group and falls with the falling one
 anrst   r_nrst   d_nrst   welcs_logic_and
 
 .model welcs_logic_and d_buffer
-+ rise_delay = {slow ? 810p : (fast ? 220p : 390p)}
++ rise_delay = {slow ? 880p : (fast ? 220p : 390p)}
 + fall_delay = {slow ? 400p : (fast ? 180p : 280p)}
 
 * ------------------------------------------------------------------

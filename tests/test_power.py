@@ -2,7 +2,6 @@
 # test_power.py   Tests of the logic power and the power total
 # ------------------------------------------------------------------
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -114,7 +113,6 @@ def test_garbled_report_fails(change):
 # Whole script
 # ------------------------------------------------------------------
 
-@pytest.mark.skipif(not all(shutil.which(tool) for tool in ["yosys", "iverilog", "sta"]), reason="tools missing")
 def test_total_adds_the_logic_to_the_analog_power(tmp_path):
     (tmp_path / "run.log").write_text(LOG)
     code, values = run(tmp_path)

@@ -26,6 +26,10 @@ repair on the late control lines) and 91 buf_2 of port and repair buffering take
 
 ## Fix
 
-The flow builds its tree from clkbuf_8 and smaller, which saves 0.16 mW at the same latency. The power row
-still reads the synthesised netlist, so it does not see the remaining 0.56 mW. Fewer tree levels under each
-clock gate and unbuffered outputs, once the control lines meet their timing, are the next savings.
+The flow builds its tree from clkbuf_8 and smaller, which saves 0.16 mW at the same latency. The power
+bench's post script no longer reads a synthesised netlist of its own. It takes the logic through the stock
+flow up to the clock tree (about one CPU-minute), estimates wires from placement and applies the same recorded
+activity, so the power row sees the clock tree, the port and repair buffers and the gates. That gives
+1.057 mW for the logic at tt and 1.65 mW in all with the 0.596 mW of the analog blocks, over the 1.6 mW limit,
+and the row stays open in signoff/pending. Fewer tree levels under each clock gate and smaller output
+buffers are the next savings.
