@@ -30,14 +30,16 @@ not exist yet and its part stands in signoff/pending.
      - high
      - The comparator's decisions set the CDAC polarity latches directly. The bit pointer is registered a phase
        ahead, and the comparator clock is gated inside the comparator by an enable registered on the falling edge.
-     - channel bench, row bit_settling at every corner (exists, met); sar_static bench (exists); logic_setup with
-       the comparator ports' delays in the SDC (to come).
+     - channel bench, row bit_settling at every corner with the routed logic's delays (exists, met, 0.73 ns at
+       ss_cold); sar_static bench (exists); logic_flow bench, row logic_setup with the comparator ports' delays
+       and each control line's co-simulation delay in the SDC (exists, met).
    * - R2
      - Ungated registers at 192 MHz cost 0.3 to 1.2 mW, which breaks the 1.6 mW row.
      - high
      - Register groups sit behind sky130_fd_sc_hd__dlclkp clock gates, so that only the phase counter sees every
        edge.
-     - power row from OpenSTA and the logic bench's activity (to come).
+     - power bench, with the logic placed with its clock tree and recorded activity in OpenSTA (exists, open:
+       1.65 mW at tt, of which the logic takes 1.06 mW).
    * - R3
      - At ss_cold a conveyor follower whose drain sits on a diode-connected mirror has its drain below its source.
      - high
@@ -65,18 +67,21 @@ not exist yet and its part stands in signoff/pending.
      - medium
      - On code 0 or 255 the logic discards the residue pairs written in that conversion. They are not read and
        stay in reset until their next write. The transfer itself still runs.
-     - model bursts at +2 and +6 dBFS, and a channel run at ss_hot with 1.25 times full scale (to come).
+     - model bursts at +2 and +6 dBFS (to come); channel run at ss_hot with 1.25 times full scale,
+       `make channel-overload` (exists, recorded).
    * - R8
      - After power-up the first conversions read uncharged cells and an uncharged CMFB.
      - medium
      - In reset every memory cell tracks its input, the conveyor is parked and the CMFB is set to its nominal
        charge. valid stays low for HOLDOFF conversions after reset.
-     - startup block bench of the charge amplifier and bias from zero charge at every corner (exists).
+     - startup block bench of the charge amplifier and bias from zero charge at every corner (exists);
+       whole-channel start-up from zero charge at tt, `make channel-startup` (exists, recorded).
    * - R9
      - A fixed bias current moves the settling loss by 2.2 to 3.1 % over 0 to 85 C at a fixed trim code.
      - medium
      - The conveyor is sized for T/tau of at least 4 at ss_hot.
-     - chargegain at one code over 0, 27 and 85 C (to come).
+     - chargegain at every code over 0, 27 and 85 C at tt and ss, `make gain-drift` (exists, recorded: 1.3 % at
+       tt and 7.3 % at ss, against the 2 % aim).
    * - R10
      - The noise budget left out the reset and floating CDAC terms.
      - low
@@ -93,7 +98,8 @@ not exist yet and its part stands in signoff/pending.
      - high
      - Switch pairs inside a leaf are interlocked by cross-coupled gating of their drivers. Pairs in different
        leaves are kept apart by half a clock period in the logic.
-     - channel bench (exists); a bound on the routed skew of paired ports (to come with the flow).
+     - channel bench with the routed delay of each group of lines at each corner, rows node_order_writes and
+       node_order_reset (exist, met); a bound on the routed skew between single paired ports (to come).
    * - C3
      - In trim mode the last CDAC capacitor follows the comparator while the code carries the LFSR bit.
      - high
@@ -105,7 +111,8 @@ not exist yet and its part stands in signoff/pending.
      - medium
      - For each process corner the code is to be picked at 27 C and 1.8 V and its gain confirmed at the extremes,
        with at most 1 % drift.
-     - trim drift rows on the model and the extracted core (to come).
+     - chargegain at the code picked at 27 C and 1.8 V, at 0 and 85 C and 1.7 and 1.9 V for each process,
+       `make trim-drift` (exists, recorded: up to 17.5 % at ss, open).
    * - R11
      - The charge gain is set by the conveyor's output conductance (5 to 20 uS on 250 to 320 fF), because dump legs
        hold the output cascodes' sources at low impedance. Trim steps are 5.5 % and geometric, and the untrimmed
