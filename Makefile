@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all setup netlists logic signoff test unit channel clean
 
-all: netlists logic
+all: netlists logic model
 
 # ------------------------------------------------------------------
 # Set-up, main job and tests
@@ -72,3 +72,4 @@ clean:
 
 -include rtl/build.mk
 -include benches/records.mk
+-include model/model.mk

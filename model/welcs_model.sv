@@ -120,7 +120,7 @@ module welcs_model
         end
 
         // common mode of the node, which the comparator rejects
-        cm = gaussian(cm_noise, params.sampler_lsb / 2.0) + params.cm_gain * (cm_last + cm_before);
+        cm = gaussian(cm_noise, params.sampler_lsb / 2.0) - params.cm_gain * (cm_last + cm_before);
         cm_before = cm_last;
         cm_last   = cm;
 

@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------
+# model/model.mk   Channel model build, trim and overload records
+# ------------------------------------------------------------------
+
+MODEL_SOURCES := model/welcs_model_pkg.sv model/welcs_station_pkg.sv \
+                 model/welcs_model.sv model/welcs_station.sv
+MODEL_STATION := $(BUILD)/model/obj/welcs_station
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_RUNS     = $(BUILD)/signoff/welcs.sim.model/spec/model
+
+.PHONY: model model-records
+
+model: $(MODEL_STATION)
+
+# Plain -O2 for the C++; -march=native miscompiles on some hosts.
+$(MODEL_STATION): $(MODEL_SOURCES) model/model.mk
+	@mkdir -p $(@D)
+	verilator --binary -j 1 -O3 -CFLAGS -O2 --top-module welcs_station \
+	    -Mdir $(@D) -o welcs_station $(MODEL_SOURCES) >$(BUILD)/model/verilator.log
