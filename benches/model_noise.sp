@@ -1,16 +1,12 @@
-* loop-filter, comparator and sampler noise terms of the channel model
+* loop-filter noise of the channel model
 * ------------------------------------------------------------------
-* model_noise.sp   Noise and capacitance parameters of the model
+* model_noise.sp   Loop-filter noise estimate for the model
 * ------------------------------------------------------------------
 
 * ngspice has no periodic noise analysis, so both noise figures are
 * estimates. The charge amplifier is frozen in its transfer phase as in
 * the loop-noise bench, and its a1 plate noise is weighted by the
-* transfer window 4 sin^2(pi f T). The comparator is frozen at the start
-* of its evaluation: tail on, the input pair's drains held 0.3 V below
-* the supply through 10 kOhm, and the latch's outputs held at the supply
-* so that its positive feedback is open. Its input-referred density is
-* read later against the integration time from the comparator transient.
+* transfer window 4 sin^2(pi f T).
 *
 * Run from the model bench's folder with the corner's header and cells.
 .include header.spice
@@ -93,29 +89,13 @@ lzn   z_n   vcm   1G
 lctn  ctln  vcmn  1G
 lctp  ctlp  vcmp  1G
 
-* ------------------------------------------------------------------
-* Comparator at the start of evaluation
-* ------------------------------------------------------------------
-vcnp  cnp   0  0.9 AC 1
-vcnn  cnn   0  0.9
-xcn   cnp cnn hi hi cndp cndn vdd 0 welcs_comparator
-vcop  xcn.op  0  {vdd}
-vcon  xcn.on  0  {vdd}
-vcxh  cxh   0  {vdd-0.3}
-rcxp  cxh   xcn.xp  10k
-rcxn  cxh   xcn.xn  10k
-
 .control
 set num_threads=1
 set sqrnoise
-noise v(kt) vkt dec 1 1k 10k
-setplot noise1
-let kt = onoise_spectrum[0] / 4 / 500
-echo kt = $&kt > noise.txt
 
 * a1 plate difference, weighted by the transfer window
 noise v(xresmem.a1_0_p, xresmem.a1_0_n) vcms dec 40 1k 20g
-setplot noise3
+setplot noise1
 let f = frequency
 let window = 4 * sin(pi * f * 10.4167e-9) ^ 2
 let s = onoise_spectrum * window
@@ -123,15 +103,7 @@ let n = length(f)
 let df = f[1,n-1] - f[0,n-2]
 let mid = (s[1,n-1] + s[0,n-2]) / 2
 let a1_var = mean(mid * df) * (n - 1)
-echo a1_var = $&a1_var >> noise.txt
-
-* comparator input-referred density, mean over 50 to 500 MHz
-noise v(xcn.xp, xcn.xn) vcnp dec 20 10meg 1g
-setplot noise5
-let f = frequency
-let inside = (f >= 50e6) * (f <= 500e6)
-let comp_density = mean(inoise_spectrum * inside) / mean(inside)
-echo comp_density = $&comp_density >> noise.txt
+echo a1_var = $&a1_var > noise.txt
 
 .endc
 

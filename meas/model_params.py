@@ -232,11 +232,11 @@ def comparator_parameters(data):
 def parameters(table, noise, caps, decisions):
     gain = gain_parameters(table)
     node = node_parameters(caps)
-    terms = noise_parameters(noise["kt"], noise["a1_var"], caps, node)
+    terms = noise_parameters(caps["kt"], noise["a1_var"], caps, node)
     comparator = comparator_parameters(decisions)
-    if noise["comp_density"] <= 0:
+    if caps["comp_density"] <= 0:
         raise BadInput("the comparator's noise density is not positive")
-    comp_noise = math.sqrt(noise["comp_density"] / (2 * comparator["integration_s"]))
+    comp_noise = math.sqrt(caps["comp_density"] / (2 * comparator["integration_s"]))
     model = {f"gain{code}": value for code, value in enumerate(gain["gain"])}
     model.update(ratio=gain["ratio"], carry=gain["carry"], cm_gain=gain["cm_gain"])
     model.update({name: terms[name] for name in ("sampler_lsb", "cdac_lsb", "reset_lsb", "residue_lsb",
@@ -251,7 +251,7 @@ def parameters(table, noise, caps, decisions):
         c_bf_ff=node["bf"] * 1e15,
         node_lsb_first_mv=node["node_lsb_v"][7] * 1e3,
         node_lsb_last_mv=node["node_lsb_v"][0] * 1e3,
-        temperature_c=noise["kt"] / 1.380649e-23 - 273.15,
+        temperature_c=caps["kt"] / 1.380649e-23 - 273.15,
         loop_noise_estimate_uv=terms["loop_inband_v"] * 1e6,
         comp_noise_estimate_uv=comp_noise * 1e6,
         comp_offset_uv=comparator["offset_v"] * 1e6,
@@ -274,8 +274,9 @@ def main(argv):
     try:
         model, figures = parameters(
             read_gain_table(os.path.join(folder, "gain.txt")),
-            read_values(os.path.join(folder, "noise.txt"), ["kt", "a1_var", "comp_density"]),
-            read_values(os.path.join(folder, "caps.txt"), ["c_cell", "c_unit", "c_cdac", "c_res", "c_comp"]),
+            read_values(os.path.join(folder, "noise.txt"), ["a1_var"]),
+            read_values(os.path.join(folder, "caps.txt"), ["c_cell", "c_unit", "c_cdac", "c_res", "c_comp",
+                                                           "kt", "comp_density"]),
             read_decisions(os.path.join(folder, "decisions.txt")))
     except BadInput as error:
         print(f"model_params.py: {error}", file=sys.stderr)

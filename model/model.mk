@@ -17,3 +17,13 @@ $(MODEL_STATION): $(MODEL_SOURCES) model/model.mk
 	@mkdir -p $(@D)
 	verilator --binary -j 1 -O3 -CFLAGS -O2 --top-module welcs_station \
 	    -Mdir $(@D) -o welcs_station $(MODEL_SOURCES) >$(BUILD)/model/verilator.log
+
+# ------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------
+
+# The model bench at each corner, then the trim task without trim mode
+# and the overload bursts on the same parameters. Both records are
+# committed under benches/records/.
+model-records: $(MODEL_STATION) netlists
+	sh model/records.sh

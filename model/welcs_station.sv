@@ -42,17 +42,17 @@ module welcs_station;
         foreach (dsel[ch]) dsel[ch] = 2'd0;
     end
 
-    // One conversion of input v on every channel; the code is read after the edge
+    // One conversion of input v on every channel. Inputs change and codes
+    // are read at the falling edge, half a conversion from the model's edge.
     task automatic convert(real v);
         foreach (in_v[ch]) in_v[ch] = v;
-        @(posedge clk);
-        #1;
+        @(negedge clk);
     endtask
 
     task automatic restart();
+        @(negedge clk);
         rst_n = 1'b0;
-        @(posedge clk);
-        #1;
+        @(negedge clk);
         rst_n = 1'b1;
     endtask
 
@@ -62,6 +62,8 @@ module welcs_station;
 
     // With zero input, each code is captured for TRIM_RECORD conversions
     // through the band-pass, and the code of least in-band power is kept.
+    // The filter's output is squared at every fourth conversion only, which
+    // leaves 262,144 terms in each mean and a quarter of the filter's cost.
     task automatic trim_search(input bit trim_mode, output int picked, output real power [8]);
         bandpass_t filter;
         real       y, sum;
@@ -73,15 +75,18 @@ module welcs_station;
             filter = bandpass();
             for (int n = 0; n < SETTLE; n++) begin
                 convert(0.0);
-                y = bandpass_step(filter, real'(code) - MID_CODE);
+                bandpass_push(filter, real'(code) - MID_CODE);
             end
             sum = 0.0;
             for (int n = 0; n < TRIM_RECORD; n++) begin
                 convert(0.0);
-                y = bandpass_step(filter, real'(code) - MID_CODE);
-                sum += y * y;
+                bandpass_push(filter, real'(code) - MID_CODE);
+                if (n % 4 == 0) begin
+                    y = bandpass_output(filter);
+                    sum += y * y;
+                end
             end
-            power[candidate] = sum / TRIM_RECORD;
+            power[candidate] = sum / (TRIM_RECORD / 4);
             if (power[candidate] < power[picked]) picked = candidate;
         end
         tmode = 1'b0;
