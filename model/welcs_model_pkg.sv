@@ -59,6 +59,17 @@ package welcs_model_pkg;
         return p;
     endfunction
 
+    // Same parameters without noise, to set beside a noiseless transient
+    function automatic params_t silent(params_t p);
+        p.sampler_lsb  = 0.0;
+        p.cdac_lsb     = 0.0;
+        p.reset_lsb    = 0.0;
+        p.residue_lsb  = 0.0;
+        p.write_lsb    = 0.0;
+        p.comp_noise_v = 0.0;
+        return p;
+    endfunction
+
     // One "name value" pair a line; gain and node_lsb_v are read as gain0 .. gain7
     function automatic params_t read_params(string path);
         params_t p = ideal_params();

@@ -150,6 +150,37 @@ module welcs_station;
     endtask
 
     // ------------------------------------------------------------------
+    // Recorded input
+    // ------------------------------------------------------------------
+
+    // Each line of the input file holds the four channels' differential
+    // inputs at one conversion's sample instant. The model converts them
+    // from reset and writes its codes beside their conversion numbers.
+    task automatic replay(string inputs, string path, int code_picked, string delays);
+        int  source, sink, count;
+        real v [CHANNELS];
+        string header;
+        trim = 3'(code_picked);
+        foreach (dsel[ch]) dsel[ch] = 2'(delays.getc(ch) - "0");
+        source = $fopen(inputs, "r");
+        if (source == 0) $fatal(1, "cannot read %s", inputs);
+        sink = $fopen(path, "w");
+        if (sink == 0) $fatal(1, "cannot write %s", path);
+        void'($fgets(header, source));
+        $fdisplay(sink, "conversion code valid");
+        restart();
+        for (int n = 0; !$feof(source); n++) begin
+            count = $fscanf(source, "%f %f %f %f\n", v[0], v[1], v[2], v[3]);
+            if (count != 4) break;
+            foreach (in_v[ch]) in_v[ch] = v[ch];
+            @(negedge clk);
+            $fdisplay(sink, "%0d %0d %0d", n, code, valid);
+        end
+        $fclose(source);
+        $fclose(sink);
+    endtask
+
+    // ------------------------------------------------------------------
     // Runs
     // ------------------------------------------------------------------
 
@@ -181,6 +212,16 @@ module welcs_station;
             $display("recovery_plus2dbfs = %0d", recovery);
             overload(picked, 0.8 * 1.9953, recovery, bound);
             $display("recovery_plus6dbfs = %0d", recovery);
+        end
+
+        if (run == "replay") begin
+            string inputs, delays;
+            if (!$value$plusargs("inputs=%s", inputs)) inputs = "inputs.txt";
+            if (!$value$plusargs("codes=%s", path)) path = "model_codes.txt";
+            if (!$value$plusargs("trim=%d", picked)) picked = 4;
+            if (!$value$plusargs("dsel=%s", delays)) delays = "0000";
+            if ($test$plusargs("silent")) model.params = silent(model.params);
+            replay(inputs, path, picked, delays);
         end
 
         $finish;
