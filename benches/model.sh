@@ -12,7 +12,8 @@ rm -f codes.txt station.log
 . "$root/benches/model_blocks.sh"
 
 # trim task, then the tone record at its pick
-"$station" +model_params=params.txt +run=model +codes=codes.txt >station.log
+/usr/bin/time -a -o cpu.txt -f "station %U %S" \
+    "$station" +model_params=params.txt +run=model +codes=codes.txt >station.log
 grep ' = ' station.log
 picked=$(awk '$1 == "picked_code" { print $3 }' station.log)
 [ -n "$picked" ] || { echo "model.sh: the trim task picked no code" >&2; exit 1; }

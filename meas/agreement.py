@@ -44,7 +44,10 @@ def transistor_run(data):
     if len(rises) < 24:
         raise BadInput("fewer than two conversions of clock edges")
     period = float(np.median(np.diff(rises)))
-    instants = np.sort(np.concatenate([crossings(time, data[name], level, False) for name in WRITES]))
+    # In reset every cell tracks, so all three writes open together at the
+    # first sample instant, which counts once.
+    falls = np.sort(np.concatenate([crossings(time, data[name], level, False) for name in WRITES]))
+    instants = falls[np.concatenate([[True], np.diff(falls) > period / 2])]
     if len(instants) < COMPARED + 4:
         raise BadInput(f"only {len(instants)} sample instants were found")
     sources = np.array([[at(time, data[name], instant) for name in IDEALS] for instant in instants])

@@ -36,8 +36,10 @@ powers() {
 } >"$overload"
 
 for corner in tt ss_cold ss_hot ff_hot; do
-    signoff sim signoff/welcs.toml model --corner "$corner" >"$work/$corner.log" 2>&1
+    # a missed row makes signoff sim fail, which the record still shows
+    signoff sim signoff/welcs.toml model --corner "$corner" >"$work/$corner.log" 2>&1 || true
     folder=$runs/$corner
+    cp "$folder/cpu.txt" "$work/$corner.cpu.txt"
     [ -s "$folder/params.txt" ] || { echo "records.sh: no model parameters at $corner" >&2; exit 1; }
     cp "$folder/params.txt" "$work/$corner.params.txt"
     cp "$folder/station.log" "$work/$corner.tmode.log"

@@ -27,9 +27,12 @@ def channel_run(codes, delays=(0, 2, 1, 3), trim=4, conversions=12):
     data = {"time": time, "v(clk)": np.where(np.mod(time, PERIOD) < PERIOD / 2, 0.0, VDD)}
     instants = FIRST_SAMPLE + CONVERSION * np.arange(conversions)
     for cell in range(3):
-        wave = np.full_like(time, VDD)
+        # every cell tracks in reset and opens at the first sample instant,
+        # then tracks for one period before each of its own instants
+        wave = np.where(time < FIRST_SAMPLE, VDD, 0.0)
         for instant in instants[cell::3]:
-            wave[(time >= instant) & (time < instant + 11 * PERIOD)] = 0.0
+            if instant > FIRST_SAMPLE:
+                wave[(time >= instant - PERIOD) & (time < instant)] = VDD
         data[f"v(xdut.wr{cell})"] = wave
     for channel in range(4):
         data[f"v(ideal{channel})"] = channel + time / 1e-6
