@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------
 # model_params.py   Channel model parameters from the block runs
 # ------------------------------------------------------------------
-"""Reads what the model bench's block decks wrote in a run folder (gain.txt, noise.txt, caps.txt and
-decisions.txt), writes params.txt for the Verilator model and prints the parameters as figures.
+"""Reads what the model bench's block decks wrote in a run folder (gain.txt, noise.txt, caps.txt,
+compnoise.txt and decisions.txt), writes params.txt for the Verilator model and prints the parameters as figures.
 
 Charges are referred to the summed input in LSB of 6.25 mV. One LSB puts 3.125 mV on each side of the four
 memory cells that are read together (C_bf per side), and every other node capacitance only divides the node
@@ -275,8 +275,8 @@ def main(argv):
         model, figures = parameters(
             read_gain_table(os.path.join(folder, "gain.txt")),
             read_values(os.path.join(folder, "noise.txt"), ["a1_var"]),
-            read_values(os.path.join(folder, "caps.txt"), ["c_cell", "c_unit", "c_cdac", "c_res", "c_comp",
-                                                           "kt", "comp_density"]),
+            read_values(os.path.join(folder, "caps.txt"), ["c_cell", "c_unit", "c_cdac", "c_res", "c_comp"])
+            | read_values(os.path.join(folder, "compnoise.txt"), ["kt", "comp_density"]),
             read_decisions(os.path.join(folder, "decisions.txt")))
     except BadInput as error:
         print(f"model_params.py: {error}", file=sys.stderr)
