@@ -122,6 +122,12 @@ def gain_parameters(table):
     }
 
 
+def cm_pole_radius(gain):
+    """Largest pole radius of the node's common mode, cm(n) = x(n) - g (cm(n-1) + cm(n-2)), since the
+    residue memory returns common-mode charge on both paths with the same sign."""
+    return float(max(abs(np.roots([1.0, gain, gain]))))
+
+
 # ------------------------------------------------------------------
 # Capacitances and kT/C
 # ------------------------------------------------------------------
@@ -248,6 +254,7 @@ def parameters(table, noise, caps, decisions):
         residue_ratio=gain["ratio"],
         carry_pct=100 * gain["carry"],
         cm_gain=gain["cm_gain"],
+        cm_pole_radius=cm_pole_radius(gain["cm_gain"]),
         c_bf_ff=node["bf"] * 1e15,
         node_lsb_first_mv=node["node_lsb_v"][7] * 1e3,
         node_lsb_last_mv=node["node_lsb_v"][0] * 1e3,

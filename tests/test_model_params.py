@@ -53,6 +53,14 @@ def test_worst_common_mode_gain_in_either_order():
     assert model_params.gain_parameters(table)["cm_gain"] == pytest.approx(-0.4, rel=1e-6)
 
 
+def test_common_mode_pole_radius():
+    # z^2 + g z + g: a complex pair of radius sqrt(g) for 0 < g < 4
+    assert model_params.cm_pole_radius(0.62) == pytest.approx(math.sqrt(0.62))
+    assert model_params.cm_pole_radius(1.44) == pytest.approx(1.2)
+    # a negative gain gives two real poles, the larger (0.4 + sqrt(1.76)) / 2
+    assert model_params.cm_pole_radius(-0.4) == pytest.approx((0.4 + math.sqrt(1.76)) / 2)
+
+
 def test_step_without_charge_fails():
     table = model_params.read_gain_table(GAIN)
     table[2]["qr3"] = table[2]["qr2"]
