@@ -38,6 +38,7 @@ channel: setup all
 
 unit: setup all
 	$(MAKE) -s logic-test
+	$(MAKE) -s model-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all

@@ -27,3 +27,20 @@ $(MODEL_STATION): $(MODEL_SOURCES) model/model.mk
 # committed under benches/records/.
 model-records: $(MODEL_STATION) netlists
 	sh model/records.sh
+
+# ------------------------------------------------------------------
+# Self-check
+# ------------------------------------------------------------------
+
+MODEL_CHECK := $(BUILD)/model/check/tb_welcs_model
+
+.PHONY: model-test
+
+$(MODEL_CHECK): model/welcs_model_pkg.sv model/welcs_model.sv tests/model/tb_welcs_model.sv model/model.mk
+	@mkdir -p $(@D)
+	verilator --binary -j 1 -O3 -CFLAGS -O2 --top-module tb_welcs_model \
+	    -Mdir $(@D) -o tb_welcs_model model/welcs_model_pkg.sv model/welcs_model.sv \
+	    tests/model/tb_welcs_model.sv >$(BUILD)/model/check.log
+
+model-test: $(MODEL_CHECK)
+	$(MODEL_CHECK)
