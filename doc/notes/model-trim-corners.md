@@ -13,7 +13,9 @@ In trim mode the quantization error is white, and its in-band power through 1 + 
 G = -0.961 over 2.0 to 3.33 MHz. Loop-filter noise enters as G^2 and moves the least-power gain to about
 -0.945 at these corners. The first-cut conveyor's trim steps are 4.5 to 7 % and its gain range moves with
 the corner (-0.65 to -1.05 at ss_cold, -0.90 to -1.26 at ff_hot), so at ss_cold the codes on either side of
-the optimum give -0.911 and -0.977, with in-band powers 2 % apart, and at ff_hot no code lies below -0.90.
+the optimum give -0.911 and -0.977, with in-band powers 2 % apart. At ff_hot no code lies below -0.90, and
+codes 0 (-0.900) and 1 (-0.943) differ by 0.3 % in power, about the spread of a mean over 1,048,576
+conversions of band-limited noise.
 At ff_hot the loop-filter estimate is 368 uV in band (C_bf of 689 fF at the low capacitor corner) against the
 150 uV of the noise budget, and it alone takes the SNR below 58 dB.
 
