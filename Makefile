@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all setup netlists logic signoff test unit channel clean
 
-all: netlists logic
+all: netlists logic model
 
 # ------------------------------------------------------------------
 # Set-up, main job and tests
@@ -38,6 +38,7 @@ channel: setup all
 
 unit: setup all
 	$(MAKE) -s logic-test
+	$(MAKE) -s model-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
@@ -73,3 +74,4 @@ clean:
 -include rtl/build.mk
 -include flow/flow.mk
 -include benches/records.mk
+-include model/model.mk
