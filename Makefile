@@ -29,7 +29,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
-	@for tool in xschem ngspice iverilog signoff; do \
+	@for tool in xschem ngspice iverilog verilator yosys openroad sta signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 
 channel: setup all

@@ -159,20 +159,21 @@ trim-drift: netlists logic
 
 # The channel bench at tt from zero supply: the operating point is taken
 # with vdd at 0 V, so every capacitor that hangs on the supply or on the
-# logic's lines starts uncharged, the supply steps on at t = 0, rst_n is
-# released at 0.2 ns and every channel has a delay of 2. Outside CI.
-# (With uic, the co-simulated logic never leaves its initial state.)
+# logic's lines starts uncharged, the supply steps on at t = 0, and every
+# channel has a delay of 2. rst_n is released at 20 ns, after three clock
+# edges, because the co-simulated RTL sees no reset edge at t = 0 and its
+# registers stay unknown when released earlier (uic fails the same way).
 .PHONY: channel-startup
 
 channel-startup: $(RECORDS)/channel_startup.txt
 
 $(RECORD_RUNS)/startup/channel.txt: $(CHANNEL_INPUTS)
 	$(call channel_run,-e 's#^vvdd vdd 0 {vdd}#vvdd vdd 0 PWL(0 0 100p {vdd})#' \
-	    -e 's#d0=0 d1=2 d2=1 d3=3#d0=2 d1=2 d2=2 d3=2#' -e 's#trst=20n#trst=0.2n#')
+	    -e 's#d0=0 d1=2 d2=1 d3=3#d0=2 d1=2 d2=2 d3=2#')
 
 $(RECORDS)/channel_startup.txt: $(RECORD_RUNS)/startup/channel.txt meas/channel.py meas/waveforms.py
 	@mkdir -p $(@D)
-	{ echo "# Channel at tt from zero supply, supply on at 0, rst_n released at 0.2 ns, dsel = 2"; \
+	{ echo "# Channel at tt from zero supply, supply on at 0, rst_n released at 20 ns, dsel = 2"; \
 	  $(PYTHON) meas/channel.py $(RECORD_RUNS)/startup; \
 	  $(call cpu_minutes,$(RECORD_RUNS)/startup/cpu.txt); \
 	} >$@.new || { rm -f $@.new; exit 1; }
