@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all setup netlists logic signoff test unit channel clean
 
-all: netlists logic
+all: netlists logic layout
 
 # ------------------------------------------------------------------
 # Set-up, main job and tests
@@ -71,4 +71,5 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/build.mk
+-include layout/layout.mk
 -include benches/records.mk
