@@ -274,7 +274,7 @@ set group_gap 2.0
 set ring 0.5
 
 proc unit_half {u} {
-    if {[lindex $u 0] eq "cap"} { return [expr {[lindex $u 1] / 2.0 + 1.43}] }
+    if {[lindex $u 0] eq "cap"} { return [expr {[lindex $u 1] / 2.0 + 1.63}] }
     return [expr {[lindex $u 2] / 2.0 + 0.8}]
 }
 
@@ -329,6 +329,8 @@ proc plan_half {groups sign dir} {
                 lappend straps [list $d [expr {$cx - $sign * $so}] $sy sd [expr {$cx - $sign * $strip}] $sy]
                 lappend straps [list $s [expr {$cx + $sign * $so}] $sy sd [expr {$cx + $sign * $strip}] $sy]
                 lappend straps [list $gate $cx $gy gate $cx $py]
+                # the unused gate contact on the far side, widened to the least metal1 area
+                lappend items [list fill $cx [expr {-$py}] [expr {-$dir * ($w / 2.0 + $goff + 0.29)}]]
             }
             set x [expr {$x + $hw}]
         }
@@ -383,6 +385,11 @@ proc ring_band {diff cont x1 y1 x2 y2} {
 proc draw_row {items yc} {
     global ring
     foreach it $items {
+        if {[lindex $it 0] eq "fill"} {
+            lassign $it tag cx ya yb
+            rect metal1 [expr {$cx - 0.145}] [expr {$yc + $ya}] [expr {$cx + 0.145}] [expr {$yc + $yb}]
+            continue
+        }
         if {[lindex $it 0] eq "unit"} {
             lassign $it tag u cx
             if {[lindex $u 0] eq "cap"} {
@@ -420,7 +427,7 @@ proc draw_row {items yc} {
 proc draw_strap {x y0 yt kind ax ay} {
     switch $kind {
         sd {
-            rect metal1 $ax [expr {$ay - 0.13}] $x [expr {$ay + 0.13}]
+            rect metal1 $ax [expr {$ay - 0.19}] $x [expr {$ay + 0.19}]
         }
         gate {
             rect metal1 [expr {$x - 0.13}] $ay [expr {$x + 0.13}] $y0
