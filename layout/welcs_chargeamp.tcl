@@ -480,7 +480,7 @@ foreach net [array names count] {
 # ------------------------------------------------------------------
 
 set pitch_track 0.8
-set bank_gap 5.0
+set bank_gap 2.0
 set y 0.0
 array set spine_y {}
 set problems 0
@@ -521,6 +521,22 @@ proc spans_of {straps extra} {
     return $spans
 }
 
+# jumper place nearest the middle of a span, clear of every strap
+proc free_x {span taken} {
+    lassign $span a b
+    set mid [expr {($a + $b) / 2.0}]
+    for {set k 0} {$k < 2000} {incr k} {
+        foreach x [list [expr {$mid + $k * 0.05}] [expr {$mid - $k * 0.05}]] {
+            set clear 1
+            foreach t $taken {
+                if {abs($t - $x) < 0.8} { set clear 0; break }
+            }
+            if {$clear} { return $x }
+        }
+    }
+    error "no room for a jumper near $mid"
+}
+
 # Each bank has a channel for its N row below one for its P row, so the
 # straps of the two rows never meet.  A net in both rows joins its two
 # tracks at its spine, or else by a metal2 jumper in the spine field.
@@ -533,15 +549,17 @@ foreach plan $plans {
     set nets_n [lsort -unique [lmap s $sn {lindex $s 0}]]
     set nets_p [lsort -unique [lmap s $sp {lindex $s 0}]]
     set extra {}; set jumpers {}
-    set slot [expr {$axis - $field / 2.0 + 0.5}]
     foreach net [concat $nets_n $nets_p] {
         if {$count($net) > 1} { lappend extra [list $net $spine_x($net)] }
     }
+    set taken [lsort -real [lmap s [concat $sn $sp] {lindex $s 1}]]
+    set whole [spans_of [concat $sn $sp] {}]
     foreach net $nets_n {
         if {$count($net) == 1 && [lsearch $nets_p $net] >= 0} {
-            lappend extra [list $net $slot]
-            lappend jumpers [list $net $slot]
-            set slot [expr {$slot + 0.9}]
+            set x [free_x [dict get $whole $net] $taken]
+            lappend extra [list $net $x]
+            lappend jumpers [list $net $x]
+            lappend taken $x
         }
     }
     set spans_n [spans_of $sn [lmap e $extra {expr {[lsearch $nets_n [lindex $e 0]] >= 0 ? $e : [list {} 0]}}]]
@@ -585,6 +603,9 @@ foreach plan $plans {
         rect metal2 [expr {$x - 0.13}] $ty($yc0,$net) [expr {$x + 0.13}] $ty($yc1,$net)
     }
     set y [expr {$yp + $ep + $bank_gap}]
+    if {[lsearch {replica input} [lindex $plans [expr {[lsearch $plans $plan] + 1}] 0]] >= 0} {
+        set y [expr {$y + 2.5}]
+    }
 }
 
 # ------------------------------------------------------------------

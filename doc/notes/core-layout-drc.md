@@ -2,7 +2,7 @@
 
 ## What fails
 
-The first DRC-clean extraction of the drawn core still had about 10,000 Magic and 2,800 KLayout errors in
+The first layout of the drawn core to match its schematic still had about 10,000 Magic and 2,800 KLayout errors in
 three rules: metal1 spacing (m1.2), metal1 area (m1.6) and MIM capacitor spacing to unrelated metal3
 (capm.11).
 
