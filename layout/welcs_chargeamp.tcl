@@ -105,12 +105,14 @@ proc conveyor_side {s o} {
         T2 [list pl 1 0.5 z_$o tp2 apo_$s] D0 [list pl 1 0.5 vcm tpd0 apo_$s] \
         D1 [list pl 1 0.5 vcm tpd1 apo_$s] D2 [list pl 1 0.5 vcm tpd2 apo_$s]]]
     return [dict create \
-        mirror_n  [list [list sub vss $nmirror] \
+        nmos_n    [list [list sub vss $nmirror] \
                         [list sub vss [rep 10 [list nl 0.5 0.5 gnm_$s vcnm ani_$s]]]] \
-        mirror_p  [list [list nw vdd $pmirror] \
+        nmos_p    [list [list sub vss [list [list nl 1 0.15 z_$o zrst_g vcm]]] \
+                        [list sub vss $ncascode z_$o]] \
+        pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]]] \
+                        [list nw vdd $pcascode z_$o]] \
+        pmos_p    [list [list nw vdd $pmirror] \
                         [list nw vdd [rep 10 [list pl 1 0.5 gpm_$s vcpm api_$s]]]] \
-        cascode_n [list [list sub vss $ncascode]] \
-        cascode_p [list [list nw vdd $pcascode]] \
         input_n   [list [list dnw x_$s [concat [list [list nl 14 0.15 node_$s cin_g x_$s]] \
                                             [rep 5 [list nl 6 0.5 f1_$s gn x_$s]]]] \
                         [list sub vss [concat [rep 2 [list nl 2 0.25 gpm_$s vcnf f2_$s]] \
@@ -193,11 +195,9 @@ proc half {side parts} {
     return $r
 }
 lappend banks [list logic \
-    [list [list cap vss {{cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}}] \
-          [list sub vss [half 0 [list $cmfb_sw $cn $cg $cb $cin $cinn $cinb $cing]]] \
+    [list [list sub vss [half 0 [list $cmfb_sw $cn $cg $cb $cin $cinn $cinb $cing]]] \
           [list sub vss [half 0 [list $t0]]]] \
-    [list [list cap vss {{cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}}] \
-          [list sub vss [half 0 [list $zn $zg $zb $t1]]] \
+    [list [list sub vss [half 0 [list $zn $zg $zb $t1]]] \
           [list sub vss [half 0 [list $t2]]]] \
     [list [list nw vdd [half 1 [list $cmfb_sw $cn $cg $cb $cin $cinn $cinb $cing]]] \
           [list nw vdd [half 1 [list $t0]]]] \
@@ -206,22 +206,20 @@ lappend banks [list logic \
 
 # replica bias of the fold and the output resets
 lappend banks [list replica \
-    [list [list sub vss {{nl 1 0.15 z_n zrst_g vcm}}] \
-          [list sub vss {{n 0.84 2 s_re vbn vss} {nl 2 0.25 vrt vcnf s_re}}] \
+    [list [list sub vss {{n 0.84 2 s_re vbn vss} {nl 2 0.25 vrt vcnf s_re}}] \
           [list dnw vcm {{nl 6 0.5 gn gn vcm}}]] \
-    [list [list sub vss {{nl 1 0.15 z_p zrst_g vcm}}] \
-          [list sub vss {{nl 2 1 gp vrb vss} {nl 2 1 vrb vrb vss}}]] \
-    [list [list nw vdd {{pl 2 0.35 z_n zrst_gb vcm} {pl 4 1 vrt vrt vdd} {pl 4 1 gn vrt vdd}}] \
+    [list [list sub vss {{nl 2 1 gp vrb vss} {nl 2 1 vrb vrb vss}}]] \
+    [list [list nw vdd {{pl 4 1 vrt vrt vdd} {pl 4 1 gn vrt vdd}}] \
           [list nw vcm {{pl 16 0.5 gp gp vcm}}]] \
-    [list [list nw vdd {{pl 2 0.35 z_p zrst_gb vcm} {p 2.3 2 s_rg vbp vdd}}] \
+    [list [list nw vdd {{p 2.3 2 s_rg vbp vdd}}] \
           [list nw s_rg {{pl 6 0.35 vrb vcpf s_rg}}]]]
 
-foreach b {input mirror cascode} {
+foreach b {input nmos pmos} {
     lappend banks [list $b [dict get $P ${b}_n] [dict get $N ${b}_n] \
                            [dict get $P ${b}_p] [dict get $N ${b}_p]]
 }
 
-# residue memory pairs; a2 reads back crossed
+# residue memory pairs, N sides on the left beside z_n; a2 reads back crossed
 foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
                                 a2_0 2_0 node_n node_p  a2_1 2_1 node_n node_p
                                 a2_2 2_2 node_n node_p} {
@@ -230,13 +228,17 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set wr [pair_chain $q wr wr$port {rd rs}]
     set rd [pair_chain $q rd rd$port {wr rs}]
     set rs [pair_chain $q rs rs$port {wr rd}]
+    set cn [list [list cap 6.88 ${q}_n vss]]
+    set cp [list [list cap 6.88 ${q}_p vss]]
+    if {$q eq "a1_0"} {
+        lappend cn {cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}
+        lappend cp {cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}
+    }
     lappend banks [list $q \
-        [list [list sub vss [lindex $sp 0]] [list cap vss [list [list cap 6.88 ${q}_p vss]]] \
-              [list sub vss [half 0 [list $wr $rs]]]] \
-        [list [list sub vss [lindex $sn 0]] [list cap vss [list [list cap 6.88 ${q}_n vss]]] \
-              [list sub vss [half 0 [list $rd]]]] \
-        [list [list nw vdd [lindex $sp 1]] [list nw vdd [half 1 [list $wr $rs]]]] \
-        [list [list nw vdd [lindex $sn 1]] [list nw vdd [half 1 [list $rd]]]]]
+        [list [list sub vss [lindex $sn 0]] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
+        [list [list sub vss [lindex $sp 0]] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
+        [list [list nw vdd [lindex $sn 1]] [list nw vdd [half 1 [list $wr $rs]]]] \
+        [list [list nw vdd [lindex $sp 1]] [list nw vdd [half 1 [list $rd]]]]]
 }
 
 # ------------------------------------------------------------------
@@ -246,8 +248,7 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 set spine_center {vss vdd vcm vcnm vcpm vcnf vcpf vbn vbp gn gp cin_g cin_gb
                   zrst_g zrst_gb ctln ctlp tn0 tn1 tn2 tnd0 tnd1 tnd2
                   tp0 tp1 tp2 tpd0 tpd1 tpd2}
-set spine_pairs {{node_p node_n} {z_n z_p} {gnm_p gnm_n} {gpm_p gpm_n}
-                 {ano_p ano_n} {apo_p apo_n}}
+set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {} {} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
 set field [expr {$ncols * $pitch_spine + 2.0}]
@@ -259,8 +260,10 @@ foreach net $spine_center { set spine_x($net) [expr {$c0 + $k * $pitch_spine}]; 
 set k 0
 set e0 [expr {([llength $spine_center] + 1) * $pitch_spine / 2.0}]
 foreach pair $spine_pairs {
-    set spine_x([lindex $pair 0]) [expr {$axis - $e0 - $k * $pitch_spine}]
-    set spine_x([lindex $pair 1]) [expr {$axis + $e0 + $k * $pitch_spine}]
+    if {[llength $pair]} {
+        set spine_x([lindex $pair 0]) [expr {$axis - $e0 - $k * $pitch_spine}]
+        set spine_x([lindex $pair 1]) [expr {$axis + $e0 + $k * $pitch_spine}]
+    }
     incr k
 }
 
@@ -283,7 +286,7 @@ proc plan_half {groups sign dir} {
     set items {}; set straps {}; set ext 0.0
     set cursor [expr {$field / 2.0 + 1.0}]
     foreach g $groups {
-        lassign $g well body units
+        lassign $g well body units bus
         set wmax 0.0
         foreach u $units {
             set wu [lindex $u 1]
@@ -325,8 +328,9 @@ proc plan_half {groups sign dir} {
                 set sy [expr {$dir * ($w / 2.0 - 0.19)}]
                 set py [expr {$dir * ($w / 2.0 + $goff)}]
                 set gy [expr {$dir * ($w / 2.0 + $goff + 0.45)}]
-                # drain on the axis side
-                lappend straps [list $d [expr {$cx - $sign * $so}] $sy sd [expr {$cx - $sign * $strip}] $sy]
+                # drain on the axis side, or up to the group's metal4 bus
+                set kd [expr {$d eq $bus ? "bus" : "sd"}]
+                lappend straps [list $d [expr {$cx - $sign * $so}] $sy $kd [expr {$cx - $sign * $strip}] $sy]
                 lappend straps [list $s [expr {$cx + $sign * $so}] $sy sd [expr {$cx + $sign * $strip}] $sy]
                 lappend straps [list $gate $cx $gy gate $cx $py]
                 # the unused gate contact on the far side, widened to the least metal1 area
@@ -440,6 +444,13 @@ proc draw_strap {x y0 yt kind ax ay} {
             via3 $x $yt
             return
         }
+        bus {
+            rect metal1 $ax [expr {$ay - 0.19}] $x [expr {$ay + 0.19}]
+            via1 $x $y0
+            via2 $x $y0
+            via3 $x $y0
+            return
+        }
     }
     via1 $x $y0
     rect metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yt
@@ -486,7 +497,7 @@ array set spine_y {}
 set problems 0
 
 # tracks packed into levels by span, nets in order of their left end
-proc pack {spans} {
+proc pack_plain {spans} {
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
     set ends {}; set lv [dict create]
     foreach item $order {
@@ -506,6 +517,32 @@ proc pack {spans} {
     }
     list $lv [llength $ends]
 }
+
+# The residue nets get levels of their own, one apart, next to their row,
+# which keeps their straps short.
+proc pack {spans row} {
+    global sensitive
+    set plain [dict create]; set own {}
+    dict for {net span} $spans {
+        if {[lsearch $sensitive $net] >= 0 || [string match {a[12]_[012]_[pn]} $net]} {
+            lappend own $net
+        } else {
+            dict set plain $net $span
+        }
+    }
+    lassign [pack_plain $plain] lv m
+    set own [lsort $own]
+    set ns [llength $own]
+    set k 0
+    if {$row eq "n"} {
+        dict for {net level} $lv { dict set lv $net [expr {$level + 2 * $ns}] }
+        foreach net $own { dict set lv $net [expr {2 * $k}]; incr k }
+    } else {
+        foreach net $own { dict set lv $net [expr {$m + 2 * $ns - 1 - 2 * $k}]; incr k }
+    }
+    list $lv [expr {$m + 2 * $ns}]
+}
+set sensitive {z_p z_n node_p node_n}
 
 proc spans_of {straps extra} {
     set spans [dict create]
@@ -544,8 +581,12 @@ foreach plan $plans {
     lassign $plan name pn pp
     set en [expr {max([lindex $pn 0 2], [lindex $pn 1 2])}]
     set ep [expr {max([lindex $pp 0 2], [lindex $pp 1 2])}]
-    set sn [concat [lindex $pn 0 1] [lindex $pn 1 1]]
-    set sp [concat [lindex $pp 0 1] [lindex $pp 1 1]]
+    set sn {}; set sp {}; set buses {}
+    foreach {row s} [list n [concat [lindex $pn 0 1] [lindex $pn 1 1]] p [concat [lindex $pp 0 1] [lindex $pp 1 1]]] {
+        foreach st $s {
+            if {[lindex $st 3] eq "bus"} { lappend buses [list $row {*}$st] } else { lappend s$row $st }
+        }
+    }
     set nets_n [lsort -unique [lmap s $sn {lindex $s 0}]]
     set nets_p [lsort -unique [lmap s $sp {lindex $s 0}]]
     set extra {}; set jumpers {}
@@ -565,8 +606,8 @@ foreach plan $plans {
     set spans_n [spans_of $sn [lmap e $extra {expr {[lsearch $nets_n [lindex $e 0]] >= 0 ? $e : [list {} 0]}}]]
     set spans_p [spans_of $sp [lmap e $extra {expr {[lsearch $nets_p [lindex $e 0]] >= 0 ? $e : [list {} 0]}}]]
     dict unset spans_n {}; dict unset spans_p {}
-    lassign [pack $spans_n] lv_n nlev_n
-    lassign [pack $spans_p] lv_p nlev_p
+    lassign [pack $spans_n n] lv_n nlev_n
+    lassign [pack $spans_p p] lv_p nlev_p
 
     set yn [expr {$y + $en}]
     set yc0 [expr {$yn + $en + 1.0}]
@@ -596,6 +637,27 @@ foreach plan $plans {
         lassign $s net x dy kind ax ay
         draw_strap $x [expr {$yp + $dy}] $ty($yc1,$net) $kind $ax [expr {$yp + $ay}]
     }
+    # metal4 buses over their rows, joined to their spines
+    set ends [dict create]
+    foreach b $buses {
+        lassign $b row net x dy kind ax ay
+        set yr [expr {$row eq "n" ? $yn : $yp}]
+        draw_strap $x [expr {$yr + $dy}] 0 bus $ax [expr {$yr + $ay}]
+        set key [list $net [expr {$yr + $dy}]]
+        if {[dict exists $ends $key]} {
+            lassign [dict get $ends $key] a c
+            dict set ends $key [list [expr {min($a,$x)}] [expr {max($c,$x)}]]
+        } else {
+            dict set ends $key [list [expr {min($x,$spine_x($net))}] [expr {max($x,$spine_x($net))}]]
+        }
+    }
+    dict for {key span} $ends {
+        lassign $key net yb
+        lassign $span a c
+        rect metal4 [expr {$a - 0.23}] [expr {$yb - 0.23}] [expr {$c + 0.23}] [expr {$yb + 0.23}]
+        lappend spine_y($net) $yb
+    }
+
     foreach j $jumpers {
         lassign $j net x
         via2 $x $ty($yc0,$net)
