@@ -245,9 +245,11 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 # Spines on metal4, symmetric about the axis
 # ------------------------------------------------------------------
 
-set spine_center {vss vdd vcm vcnm vcpm vcnf vcpf vbn vbp gn gp cin_g cin_gb
-                  zrst_g zrst_gb ctln ctlp tn0 tn1 tn2 tnd0 tnd1 tnd2
-                  tp0 tp1 tp2 tpd0 tpd1 tpd2}
+# The CMFB's stored control lines sit between supplies, away from the
+# switch drivers, whose edges would otherwise move the outputs' common mode.
+set spine_center {zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
+                  tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
+                  vcm vdd {} ctln {} vss {} ctlp {} {}}
 set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {} {} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
@@ -256,7 +258,10 @@ set axis 0.0
 array set spine_x {}
 set k 0
 set c0 [expr {$axis - ([llength $spine_center] - 1) * $pitch_spine / 2.0}]
-foreach net $spine_center { set spine_x($net) [expr {$c0 + $k * $pitch_spine}]; incr k }
+foreach net $spine_center {
+    if {$net ne ""} { set spine_x($net) [expr {$c0 + $k * $pitch_spine}] }
+    incr k
+}
 set k 0
 set e0 [expr {([llength $spine_center] + 1) * $pitch_spine / 2.0}]
 foreach pair $spine_pairs {
@@ -542,7 +547,7 @@ proc pack {spans row} {
     }
     list $lv [expr {$m + 2 * $ns}]
 }
-set sensitive {z_p z_n node_p node_n}
+set sensitive {z_p z_n node_p node_n ctln ctlp}
 
 proc spans_of {straps extra} {
     set spans [dict create]
