@@ -314,8 +314,11 @@ proc plan_half {groups sign dir} {
             set x [expr {$x1 + 0.3}]
         }
 
-        # units outward from the axis
+        # units outward from the axis; every other unit is turned round, so
+        # that neighbours face each other drain to drain and source to source
+        set turn 1
         foreach u $units {
+            set turn [expr {-$turn}]
             set hw [unit_half $u]
             set x [expr {$x + $hw}]
             set cx [expr {$axis + $sign * $x}]
@@ -333,10 +336,11 @@ proc plan_half {groups sign dir} {
                 set sy [expr {$dir * ($w / 2.0 - 0.19)}]
                 set py [expr {$dir * ($w / 2.0 + $goff)}]
                 set gy [expr {$dir * ($w / 2.0 + $goff + 0.45)}]
-                # drain on the axis side, or up to the group's metal4 bus
+                # drain straps, or up to the group's metal4 bus
                 set kd [expr {$d eq $bus ? "bus" : "sd"}]
-                lappend straps [list $d [expr {$cx - $sign * $so}] $sy $kd [expr {$cx - $sign * $strip}] $sy]
-                lappend straps [list $s [expr {$cx + $sign * $so}] $sy sd [expr {$cx + $sign * $strip}] $sy]
+                set side [expr {$sign * $turn}]
+                lappend straps [list $d [expr {$cx + $side * $so}] $sy $kd [expr {$cx + $side * $strip}] $sy]
+                lappend straps [list $s [expr {$cx - $side * $so}] $sy sd [expr {$cx - $side * $strip}] $sy]
                 lappend straps [list $gate $cx $gy gate $cx $py]
                 # the unused gate contact on the far side, widened to the least metal1 area
                 lappend items [list fill $cx [expr {-$py}] [expr {-$dir * ($w / 2.0 + $goff + 0.29)}]]
@@ -454,6 +458,7 @@ proc draw_strap {x y0 yt kind ax ay} {
             via1 $x $y0
             via2 $x $y0
             via3 $x $y0
+            rect metal3 [expr {$x - 0.23}] [expr {$y0 - 0.3}] [expr {$x + 0.23}] [expr {$y0 + 0.3}]
             return
         }
     }
@@ -523,8 +528,8 @@ proc pack_plain {spans} {
     list $lv [llength $ends]
 }
 
-# The residue nets get levels of their own, one apart, next to their row,
-# which keeps their straps short.
+# The residue nets get levels apart from the rest, one level apart, next
+# to their row, which keeps their straps short.
 proc pack {spans row} {
     global sensitive
     set plain [dict create]; set own {}
@@ -536,16 +541,16 @@ proc pack {spans row} {
         }
     }
     lassign [pack_plain $plain] lv m
-    set own [lsort $own]
-    set ns [llength $own]
-    set k 0
+    set spans_own [dict create]
+    foreach net $own { dict set spans_own $net [dict get $spans $net] }
+    lassign [pack_plain $spans_own] lo k
     if {$row eq "n"} {
-        dict for {net level} $lv { dict set lv $net [expr {$level + 2 * $ns}] }
-        foreach net $own { dict set lv $net [expr {2 * $k}]; incr k }
+        dict for {net level} $lv { dict set lv $net [expr {$level + 2 * $k}] }
+        dict for {net level} $lo { dict set lv $net [expr {2 * $level}] }
     } else {
-        foreach net $own { dict set lv $net [expr {$m + 2 * $ns - 1 - 2 * $k}]; incr k }
+        dict for {net level} $lo { dict set lv $net [expr {$m + 2 * $k - 1 - 2 * $level}] }
     }
-    list $lv [expr {$m + 2 * $ns}]
+    list $lv [expr {$m + 2 * $k}]
 }
 set sensitive {z_p z_n node_p node_n ctln ctlp}
 
@@ -661,6 +666,19 @@ foreach plan $plans {
         lassign $span a c
         rect metal4 [expr {$a - 0.23}] [expr {$yb - 0.23}] [expr {$c + 0.23}] [expr {$yb + 0.23}]
         lappend spine_y($net) $yb
+        set on_metal4($net,$yb) 1
+    }
+
+    # drains that face each other share one metal3 pad
+    set xs {}
+    foreach b $buses { lappend xs [list [lindex $b 2] [expr {([lindex $b 0] eq "n" ? $yn : $yp) + [lindex $b 3]}]] }
+    set xs [lsort -real -index 0 $xs]
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        lassign [lindex $xs [expr {$k - 1}]] x0 y0
+        lassign [lindex $xs $k] x1 y1
+        if {abs($y1 - $y0) < 0.01 && $x1 - $x0 < 1.0} {
+            rect metal3 $x0 [expr {$y0 - 0.3}] $x1 [expr {$y0 + 0.3}]
+        }
     }
 
     foreach j $jumpers {
@@ -684,7 +702,9 @@ foreach net [array names spine_y] {
     set x $spine_x($net)
     rect metal4 [expr {$x - 0.23}] [expr {[lindex $ys 0] - 0.23}] \
                 [expr {$x + 0.23}] [expr {[lindex $ys end] + 0.23}]
-    foreach yt $ys { via3 $x $yt }
+    foreach yt $ys {
+        if {![info exists on_metal4($net,$yt)]} { via3 $x $yt }
+    }
 }
 set k 0
 foreach net $ports {
