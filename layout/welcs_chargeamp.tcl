@@ -506,13 +506,35 @@ set y 0.0
 array set spine_y {}
 set problems 0
 
-# tracks packed into levels by span, nets in order of their left end
+# Tracks packed into levels by span, in order of their left end.  A net and
+# its mirror image on the other half share a level, to keep the halves
+# wired alike.
+proc mirror {net} {
+    if {[string match *_p $net]} { return [string range $net 0 end-1]n }
+    if {[string match *_n $net]} { return [string range $net 0 end-1]p }
+    return ""
+}
+
 proc pack_plain {spans} {
-    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
-    set ends {}; set lv [dict create]
-    foreach item $order {
-        set net [lindex $item 0]
+    set items {}; set done {}
+    foreach net [lsort [dict keys $spans]] {
+        if {[lsearch $done $net] >= 0} continue
         lassign [dict get $spans $net] a b
+        set twin [mirror $net]
+        if {$twin ne "" && [dict exists $spans $twin] && [lsearch $done $twin] < 0} {
+            lassign [dict get $spans $twin] c d
+            if {$b + 1.0 < $c || $d + 1.0 < $a} {
+                lappend items [list [list $net $twin] [expr {min($a,$c)}] [expr {max($b,$d)}]]
+                lappend done $net $twin
+                continue
+            }
+        }
+        lappend items [list [list $net] $a $b]
+        lappend done $net
+    }
+    set ends {}; set lv [dict create]
+    foreach item [lsort -real -index 1 $items] {
+        lassign $item nets a b
         set placed -1
         for {set k 0} {$k < [llength $ends]} {incr k} {
             if {[lindex $ends $k] + 1.0 < $a} { set placed $k; break }
@@ -523,7 +545,7 @@ proc pack_plain {spans} {
         } else {
             lset ends $placed $b
         }
-        dict set lv $net $placed
+        foreach net $nets { dict set lv $net $placed }
     }
     list $lv [llength $ends]
 }
