@@ -45,7 +45,7 @@ def main(gds, output):
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    width = 900
+    width = 600
     view.save_image(output, width, int(width * box.height() / box.width()))
 
 
