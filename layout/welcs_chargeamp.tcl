@@ -277,7 +277,7 @@ foreach pair $spine_pairs {
 # Placement of one half row
 # ------------------------------------------------------------------
 # Returns {items straps extent}: items to draw relative to the row centre
-# line, straps as {net x dy metal}, extent the largest half height.
+# line, straps as {net x dy kind ax ay}, extent the largest half height.
 
 set group_gap 2.0
 set ring 0.5
@@ -380,18 +380,11 @@ proc plan_half {groups sign dir} {
 
 proc ring_band {diff cont x1 y1 x2 y2} {
     global ring
-    set h [expr {$ring / 2.0}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring}] $x1 [expr {$y2 - $ring}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $ring}] $y2 [expr {$x2 - $ring}] $y1 $x2 $y2] {
+    set sides [list $x1 $y1 $x2 [expr {$y1 + $ring}]  $x1 [expr {$y2 - $ring}] $x2 $y2 \
+                    $x1 $y1 [expr {$x1 + $ring}] $y2  [expr {$x2 - $ring}] $y1 $x2 $y2]
+    foreach {a b c d} $sides {
         rect $diff $a $b $c $d
-    }
-    set m [expr {$h - 0.165}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring}] $x1 [expr {$y2 - $ring}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $ring}] $y2 [expr {$x2 - $ring}] $y1 $x2 $y2] {
         rect locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring}] $x1 [expr {$y2 - $ring}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $ring}] $y2 [expr {$x2 - $ring}] $y1 $x2 $y2] {
         rect $cont [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
     }
 }
