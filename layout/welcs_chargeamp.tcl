@@ -245,12 +245,11 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 # Spines on metal4, symmetric about the axis
 # ------------------------------------------------------------------
 
-# The switch drivers' spines sit in the middle with supplies between them
-# and the CMFB's stored control lines, whose coupling would move the outputs'
-# common mode; static biases and trim lines flank the mirror-gate spines.
-set spine_center {gn vbn vcnf vcnm tn0 tnd0 tn1 tnd1 tn2 tnd2 zrst_g cin_g {} vss {}
-                  ctln {} vcm {} ctlp {} vdd {} cin_gb zrst_gb tpd2 tp2 tpd1 tp1 tpd0 tp0
-                  vcpm vcpf vbp gp}
+# The CMFB's stored control lines sit between supplies, away from the
+# switch drivers, whose edges would otherwise move the outputs' common mode.
+set spine_center {zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
+                  tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
+                  vcm vdd {} ctln {} vss {} ctlp {} {}}
 set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {} {} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
