@@ -168,7 +168,7 @@ proc pair_switches {q s read} {
 }
 
 # ------------------------------------------------------------------
-# Banks, bottom to top: {name left_n right_n left_p right_p centre_n centre_p}
+# Banks, bottom to top: {name left_n right_n left_p right_p}
 # ------------------------------------------------------------------
 
 set P [conveyor_side p n]
@@ -235,12 +235,10 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
         lappend cp {cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}
     }
     lappend banks [list $q \
-        [list [list sub vss [lindex $sn 0]] [list cap vss $cn]] \
-        [list [list sub vss [lindex $sp 0]] [list cap vss $cp]] \
-        [list [list nw vdd [lindex $sn 1]]] \
-        [list [list nw vdd [lindex $sp 1]]] \
-        [list [list sub vss [half 0 [list $wr $rd $rs]]]] \
-        [list [list nw vdd [half 1 [list $wr $rd $rs]]]]]
+        [list [list sub vss [lindex $sn 0]] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
+        [list [list sub vss [lindex $sp 0]] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
+        [list [list nw vdd [lindex $sn 1]] [list nw vdd [half 1 [list $wr $rs]]]] \
+        [list [list nw vdd [lindex $sp 1]] [list nw vdd [half 1 [list $rd]]]]]
 }
 
 # ------------------------------------------------------------------
@@ -288,10 +286,10 @@ proc unit_half {u} {
     return [expr {[lindex $u 2] / 2.0 + 0.8}]
 }
 
-proc plan_half {groups sign dir {start ""}} {
+proc plan_half {groups sign dir} {
     global field group_gap ring axis
     set items {}; set straps {}; set ext 0.0
-    set cursor [expr {$start eq "" ? $field / 2.0 + 1.0 : $start}]
+    set cursor [expr {$field / 2.0 + 1.0}]
     foreach g $groups {
         lassign $g well body units bus
         set wmax 0.0
@@ -372,7 +370,7 @@ proc plan_half {groups sign dir {start ""}} {
         set ext [expr {max($ext, $hin + ($well eq "cap" ? 0.0 : $ring) + $pad)}]
         set cursor [expr {$x2 + $group_gap}]
     }
-    list $items $straps $ext [expr {$cursor - $group_gap}]
+    list $items $straps $ext
 }
 
 # ------------------------------------------------------------------
@@ -469,16 +467,9 @@ proc draw_strap {x y0 yt kind ax ay} {
 set plans {}
 array set channels_of {}
 foreach bank $banks {
-    lassign $bank name ln rn lp rp cn cp
+    lassign $bank name ln rn lp rp
     set pn [list [plan_half $ln -1 1] [plan_half $rn 1 1]]
     set pp [list [plan_half $lp -1 -1] [plan_half $rp 1 -1]]
-    # groups centred on the axis, under the spines
-    foreach {groups dir} [list $cn 1 $cp -1] {
-        if {![llength $groups]} continue
-        set width [lindex [plan_half $groups 1 $dir 0.0] 3]
-        set plan [plan_half $groups 1 $dir [expr {-$width / 2.0}]]
-        if {$dir > 0} { lappend pn $plan } else { lappend pp $plan }
-    }
     lappend plans [list $name $pn $pp]
     foreach h [concat $pn $pp] {
         foreach s [lindex $h 1] { set channels_of([lindex $s 0],$name) 1 }
@@ -613,10 +604,10 @@ proc free_x {span taken} {
 # tracks at its spine, or else by a metal2 jumper in the spine field.
 foreach plan $plans {
     lassign $plan name pn pp
-    set en [tcl::mathfunc::max {*}[lmap h $pn {lindex $h 2}]]
-    set ep [tcl::mathfunc::max {*}[lmap h $pp {lindex $h 2}]]
+    set en [expr {max([lindex $pn 0 2], [lindex $pn 1 2])}]
+    set ep [expr {max([lindex $pp 0 2], [lindex $pp 1 2])}]
     set sn {}; set sp {}; set buses {}
-    foreach {row s} [list n [concat {*}[lmap h $pn {lindex $h 1}]] p [concat {*}[lmap h $pp {lindex $h 1}]]] {
+    foreach {row s} [list n [concat [lindex $pn 0 1] [lindex $pn 1 1]] p [concat [lindex $pp 0 1] [lindex $pp 1 1]]] {
         foreach st $s {
             if {[lindex $st 3] eq "bus"} { lappend buses [list $row {*}$st] } else { lappend s$row $st }
         }
@@ -647,8 +638,8 @@ foreach plan $plans {
     set yc0 [expr {$yn + $en + 1.0}]
     set yc1 [expr {$yc0 + $nlev_n * $pitch_track}]
     set yp [expr {$yc1 + $nlev_p * $pitch_track + 1.0 + $ep}]
-    draw_row [concat {*}[lmap h $pn {lindex $h 0}]] $yn
-    draw_row [concat {*}[lmap h $pp {lindex $h 0}]] $yp
+    draw_row [concat [lindex $pn 0 0] [lindex $pn 1 0]] $yn
+    draw_row [concat [lindex $pp 0 0] [lindex $pp 1 0]] $yp
 
     # tracks
     foreach {spans lv base} [list $spans_n $lv_n $yc0 $spans_p $lv_p $yc1] {
