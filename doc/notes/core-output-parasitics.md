@@ -23,10 +23,18 @@ The outputs no longer run in the channels. Each cascode row's drains climb to a 
 which meets the output's spine, and the spines of z_p and z_n stand outermost in the spine field with
 three empty columns to the node spines. Mirror and cascode rows of one polarity share a bank, the output
 resets sit beside the cascodes, the residue nets take levels apart from the rest, and neighbouring
-cascode units face drain to drain. Each output now has about 85 fF. The remaining wiring is mostly the
+cascode units face drain to drain. Each output now has about 90 fF. The remaining wiring is mostly the
 two spines, which must climb through the five residue memory banks, and the buses over the 100 um
 cascode rows. A further cut needs the residue switches and capacitors gathered into fewer banks beside
 the cascodes.
 
 The first-cut conveyor leaves little room for any of this: its gain at the best code on the schematic is
 -0.967 at ss_cold, so 2 fF more on each output takes that corner out of the -1.04 to -0.96 range.
+
+The final layout meets -1.04 to -0.96 at its best code at every corner (see the note on the charge-gain
+bench under extraction), but part of that gain comes from its slow switch edges. With the wiring
+capacitance of the residue pairs' gate lines (40 to 80 fF each) left out of the extracted netlist, the
+gain at tt falls from -0.883 to -0.715 at code 0 and the charge returned from two zero residues falls
+from 0.43 to -0.09 fC. The write switches then close and open about 2 ns later than on the schematic,
+and the outputs' 90 fF is what the gain loses without that shift. Any change to those lines or their
+drivers moves the gain by several per cent.
