@@ -21,6 +21,7 @@ z_p and z_n then carry 89.8 and 90.7 fF, and the gain at tt came back to -0.883 
 to 7, close to the schematic's -0.857 to -1.252. The returned charge with zero residues is still about
 0.4 fC, and the carry-over reads 12 to 23 % over the corners against 0.004 % on the schematic (open).
 On an earlier extraction, removing only the capacitance of the switch-driver lines (the residue pairs'
-gate lines, cin_g, zrst_g, the CMFB and trim drivers) took the carry-over from about 2 % to 0.5 %, so
-the slow gate edges of those lines (40 to 80 fF each, driven by 0.42/0.84 um inverters) are the first
-suspect.
+gate lines, cin_g, zrst_g, the CMFB and trim drivers) took the carry-over from about 2 % to 0.5 %, and
+on the final layout the carry-over at tt reads about 10 % without the wiring of the residue pairs' gate
+lines and 3.7 to 5.5 % without that of the outputs and residue plates. Both the slow gate edges of those
+lines (40 to 80 fF each, driven by 0.42/0.84 um inverters) and the outputs' wiring take part.
