@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all setup netlists logic signoff test unit channel clean
 
-all: netlists logic model
+all: netlists logic model layout
 
 # ------------------------------------------------------------------
 # Set-up, main job and tests
@@ -73,5 +73,6 @@ clean:
 
 -include rtl/build.mk
 -include flow/flow.mk
+-include layout/layout.mk
 -include benches/records.mk
 -include model/model.mk
