@@ -41,10 +41,11 @@ unit: setup all
 	$(MAKE) -s model-test
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ runs whole, even after one fails.
 signoff: setup all
-	signoff run signoff/welcs.toml
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: unit signoff
 

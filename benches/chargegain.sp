@@ -125,7 +125,8 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 * rd3 - rd2 = G (qr2 - qr1) and rd4 + 2 rd3 - rd2 = c (rd3 - rd2).
 * The headroom figure is the least |Vds| - |Vdsat| of the conveyor's
 * signal devices over P9 to P11 of conversions 2 and 3; it reads the
-* schematic's device names.
+* schematic's device names, so it is left out where the configuration sets
+* welcs_extracted (the drawn core's extraction renumbers the devices).
 
 .control
 set num_threads=1
@@ -138,74 +139,76 @@ while k < 8
   alterparam code = $&k
   reset
   save i(vamp) i(vamn) i(vdd)
-  save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]
-  save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  if $?welcs_extracted = 0
+    save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]
+    save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]
+    save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
   tran 0.2n 333.3312n
   let idiff = (i(vamp) - i(vamn)) / 2
   meas tran rd2 integ idiff from=187.2988n to=208.2320n
@@ -217,314 +220,316 @@ while k < 8
   let carry[k] = 100 * (rd4 + 2 * rd3 - rd2) / (rd3 - rd2)
   meas tran iavg avg i(vdd) from=187.4988n to=249.9984n
   let idd[k] = -iavg
-  let worst = 10
-  let marg = abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
+  if $?welcs_extracted = 0
+    let worst = 10
+    let marg = abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let marg = abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    meas tran mm min marg from=234.3735n to=244.7901n
+    if mm < worst
+      let worst = mm
+    end
+    meas tran mm min marg from=296.8731n to=307.2897n
+    if mm < worst
+      let worst = mm
+    end
+    let margin[k] = worst
   end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let marg = abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  meas tran mm min marg from=234.3735n to=244.7901n
-  if mm < worst
-    let worst = mm
-  end
-  meas tran mm min marg from=296.8731n to=307.2897n
-  if mm < worst
-    let worst = mm
-  end
-  let margin[k] = worst
   let k = k + 1
 end
 
@@ -547,8 +552,10 @@ while k < 8
 end
 let carried = abs(carry[best])
 echo carryover_pct = $&carried
-let v = 1000 * vecmin(margin)
-echo vds_margin_mv = $&v
+if $?welcs_extracted = 0
+  let v = 1000 * vecmin(margin)
+  echo vds_margin_mv = $&v
+end
 let supply = 1e6 * mean(idd)
 echo supply_ua = $&supply
 .endc
