@@ -56,19 +56,22 @@ not exist yet and its part stands in signoff/pending.
      - With zero input the loop idles in tones, and the least-power trim code lies up to 16 % from -1.
      - high
      - In trim mode the logic replaces the last decision with a bit of a 15-bit LFSR.
-     - trim task on the model at every corner (to come).
+     - trim task on the model at every corner, run by the model bench, row trim_model (exists, open at ss_cold
+       and ff_hot); `make model-records` records the picks with and without trim mode (exists, recorded).
    * - R6
      - Charge left on the conveyor output's parasitics carries 20 % of each residue into the next.
      - medium
      - The conveyor outputs are shorted to vcm from P11 until P8 falls.
-     - chargegain bench, row carryover (exists, met at every corner); model_agreement (to come).
+     - chargegain bench, row carryover (exists, met at every corner on the schematic); core_carryover on the
+       drawn core (exists, open: 12 to 23 %); agreement bench, row model_agreement (exists, met).
    * - R7
      - While the code saturates, the stored residue grows without bound.
      - medium
      - On code 0 or 255 the logic discards the residue pairs written in that conversion. They are not read and
        stay in reset until their next write. The transfer itself still runs.
-     - model bursts at +2 and +6 dBFS (to come); channel run at ss_hot with 1.25 times full scale,
-       `make channel-overload` (exists, recorded).
+     - model bursts at +2 and +6 dBFS, `make model-records` (exists, recorded: recovery within 0 conversions at
+       every corner); channel run at ss_hot with 1.25 times full scale, `make channel-overload` (exists,
+       recorded).
    * - R8
      - After power-up the first conversions read uncharged cells and an uncharged CMFB.
      - medium
@@ -86,7 +89,8 @@ not exist yet and its part stands in signoff/pending.
      - The noise budget left out the reset and floating CDAC terms.
      - low
      - The terms are in the budget, and the loop filter aims at 150 uV.
-     - lfnoise at every corner (exists, open: 196 to 305 uV); model SNR (to come).
+     - lfnoise at every corner (exists, open: 196 to 305 uV); model bench, row snr with every budget term
+       (exists, open at ff_hot).
    * - C1
      - A residue returned with the wrong sign or in the wrong conversion still passes every code-error row.
      - high
@@ -172,7 +176,8 @@ not exist yet and its part stands in signoff/pending.
      - The co-simulation used typical delays at every corner and none for the clock gates.
      - medium
      - Delays at each corner from the nearest slower Liberty corner, clock gates included.
-     - channel bench, row bit_settling at every corner (exists, met).
+     - channel bench, row bit_settling at every corner (exists, met); the delays now come from the routed logic
+       at each corner, and the flow's SDC holds every line to them (logic_setup, exists, met).
    * - R20
      - At the P11 rise the node reset closed while the write switches and cin were on, and in trim mode the
        saturation test saw tbit.
@@ -180,7 +185,8 @@ not exist yet and its part stands in signoff/pending.
      - Write switches open first, cin next, and the node reset closes last, by driver delays. The saturation test
        reads the comparator's own last decision.
      - channel bench, rows node_order_writes and node_order_reset (exist); logic testbench trim-mode saturation
-       cases (exist). The held decision that trim-mode saturation needs is open.
+       cases (exist); the comparator's held output dh, row comparator_held at every corner (exists, met), and the
+       logic bench's trim-mode saturation on ideal blocks (exists, met).
    * - R21
      - CI needed about 457 CPU-minutes, and the start-up deck could not print a settle time above 0.9 us.
      - high
@@ -209,7 +215,8 @@ not exist yet and its part stands in signoff/pending.
      - Opening the write at the P10 fall halves the write window.
      - high
      - The write keeps P9 and P10 whole, and the order at the P11 rise comes from driver delays.
-     - channel bench, row node_order_writes (exists); chargegain at one code over 0, 27 and 85 C (to come).
+     - channel bench, row node_order_writes (exists); chargegain at every code over 0, 27 and 85 C,
+       `make gain-drift` (exists, recorded).
    * - R26
      - The NMOS input device gets 0.1 V on a diode-connected mirror at ss_cold.
      - high
