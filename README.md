@@ -72,21 +72,35 @@ and took 29.8 and 32.1 minutes on 8 cores, 203 and 218 CPU-minutes with the unit
 
 ## Use
 
-The project needs these tools on the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, the SKY130 kit
-under $PDK_ROOT (sky130A), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
-`signoff run` means signed off. `SIGNOFF OPEN` means that every check that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, Verilator 5,
+Yosys with its slang front end, the stock OpenROAD flow under $FLOW_HOME with OpenROAD and OpenSTA, Magic and
+netgen (which `signoff` runs itself), the SKY130 kit under $PDK_ROOT (sky130A), and `signoff`, the project's
+sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
+that every check that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine (they install the Debian packages that the scripts import):
 
 | Command | What it does |
 |---|---|
 | `make channel` | builds the netlists and the logic, runs the whole channel at the typical corner and prints its codes and figures |
-| `make test` | builds everything from source, runs the unit tests and the logic testbench, then `signoff run signoff/welcs.toml` on the whole configuration, and prints signoff/pending |
+| `make test` | builds everything from source (netlists, logic, model, layout), runs the unit tests, the logic testbench and the model's self-check, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make test` is what CI runs. Its run time is tabled in doc/notes/ci-run-time.md. Longer records are make targets
-whose results are committed under benches/records/: `make channel-reference` (the channel at reltol 1e-4 against
-the bench's options), `make channel-long` (32 conversions at tt) and `make crossed` (each block's short benches at
-the crossed corners of benches/crossed.toml).
+whose results are committed under benches/records/, failures too.
+
+| Target | Record |
+|---|---|
+| `make channel-reference` | the channel at tt with reltol 1e-4, against the bench's options |
+| `make channel-long` | the channel at tt over 32 conversions |
+| `make channel-startup` | the channel at tt from zero supply |
+| `make channel-overload` | the channel at ss_hot with a tone at 1.25 times full scale |
+| `make crossed` | each block's short benches at the crossed corners of benches/crossed.toml |
+| `make gain-drift` | the charge gain at every trim code over 0, 27 and 85 C at tt and ss |
+| `make trim-drift` | the gain at the code picked at 27 C and 1.8 V, at the temperature and supply extremes |
+| `make model-records` | the trim task at every corner with and without trim mode, and the overload bursts |
+
+`make logic-flow` takes the logic through the stock OpenROAD flow, and `make layout` draws the charge amplifier
+core in Magic; both run inside the sign-off too.
 
 ## Layout of the repository
 
@@ -95,8 +109,11 @@ the crossed corners of benches/crossed.toml).
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | the SPICE levels above the leaves, and the logic's co-simulation wrapper |
 | rtl/ | the logic in SystemVerilog, and its make fragment |
-| benches/ | ngspice testbenches |
+| flow/ | the logic's OpenROAD flow script, its settings and SDC |
+| layout/ | the Magic script of the charge amplifier core |
+| model/ | the real-number channel model, its test station with the trim task, and their make fragment |
+| benches/ | ngspice testbenches, the model and agreement benches, the logic bench, and the recorded long runs |
 | meas/ | measurement scripts that turn bench output into figures |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests, logic testbenches, planted faults and their cases |
-| doc/ | datasheet, design review and design notes |
+| signoff/ | the sign-off configurations, the copies of the locked limits, and the pending list |
+| tests/ | unit tests, logic and model testbenches, planted faults and their cases |
+| doc/ | datasheet, design review, design notes and the plots with their generators |
