@@ -35,10 +35,12 @@ the lines that reset high. The bit-pointer note gives 0.42 ns of bit-settling ma
 
 ## Fix
 
-None in the flow, and logic_setup is not met. The flow keeps the clock tree from being padded to the gated
-groups (-no_insertion_delay, 0.3 to 0.6 ns better on the falling-edge group) and uses clkbuf_8 and smaller
-(0.05 ns better than clkbuf_16). Leaving the ports unbuffered gained only 0.1 to 0.2 ns at the clock-tree
-stage and was not kept. The remaining options lie in the logic and the channel: the lines of the bit loop
-(sel, en) driven from registers that their gate clocks without a tree, registers that reset low in place of
-dfstp, and the co-simulation's delays taken from the routed logic so that the channel shows what the blocks
-actually tolerate.
+The co-simulation now takes its delays from the routed logic (the logic subcircuit's table): for each group
+of lines and each corner, the crossing time that OpenSTA gives on the routed netlist with extracted wires, at
+ss with the 5 % late derate and 0.03 ns more. The SDC holds each group of outputs to exactly that delay at the
+slow corner, so the flow's slack and the channel's simulation rest on the same numbers. With those delays the
+channel meets its rows at every corner (bit_settling 0.73 ns at ss_cold, down from 1.04 ns), and the flow ends
+at +0.004 ns of setup slack and +0.105 ns of hold. The lines now reach the blocks 2.4 to 3.2 ns after their
+edge at ss, so the node reset lasts about 2.2 ns instead of the 2.6 ns that the ron_reset row assumes, and the
+comparator enable rises about 0.2 ns before P1. The flow keeps the clock tree from being padded to the gated
+groups (-no_insertion_delay) and uses clkbuf_8 and smaller.
