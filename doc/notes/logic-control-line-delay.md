@@ -42,5 +42,5 @@ slow corner, so the flow's slack and the channel's simulation rest on the same n
 channel meets its rows at every corner (bit_settling 0.73 ns at ss_cold, down from 1.04 ns), and the flow ends
 at +0.004 ns of setup slack and +0.105 ns of hold. The lines now reach the blocks 2.4 to 3.2 ns after their
 edge at ss, so the node reset lasts about 2.2 ns instead of the 2.6 ns that the ron_reset row assumes, and the
-comparator enable rises about 0.2 ns before P1. The flow keeps the clock tree from being padded to the gated
+comparator enable rises 0.14 ns before the P1 rise. The flow keeps the clock tree from being padded to the gated
 groups (-no_insertion_delay) and uses clkbuf_8 and smaller.
