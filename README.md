@@ -24,51 +24,46 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 
 ## Results
 
-The figures below come from one `signoff run signoff/welcs.toml` (the CI run) on the schematic, with the limits of
-the specification and the project's own rows. Nothing is extracted or modelled yet. "Worst" is the worst value over
-the corners tt, ss_cold, ss_hot and ff_hot, or over the mismatch samples. Rows that are not met, and parts that are
-not built, are listed in signoff/pending.
+The figures below come from the CI run of commit 0c2d716 (`make test` in a clean clone), which runs `signoff
+run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml. Transistor rows were simulated on the schematic
+netlists, except the drawn core's own rows, which ran on its extraction. Model rows come from the real-number
+model with parameters from block simulations at the same corner. "Worst" is over the corners tt, ss_cold,
+ss_hot and ff_hot, or over the mismatch samples. The datasheet (section 5) gives every row with its margin, and
+signoff/pending gives the reason for every row that is missed.
 
-The table lists every row of the specification that has a bench, then the project's own rows.
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, code error | at most 2.0 LSB rms | 0.47 | tt | schematic | met |
+| function_corners, code error | at most 2.0 LSB rms | 0.92 | ff_hot | schematic | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.80 | tt, sample 2 of 4 | schematic | met |
+| gain_corners, charge gain at the best code | -1.04 to -0.96 | -0.967 | ss_cold | schematic | met |
+| gain_mismatch | -1.04 to -0.96 | -0.940 (and -1.047) | tt, samples 8 and 4 of 12 | schematic | missed |
+| loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | schematic | missed |
+| cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | schematic | met |
+| startup, block bench | at most 2.0 us | 2.07 | tt | schematic | missed |
+| comparator_decision | at most 2.0 ns | 1.33 | ss_cold | schematic | met |
+| snr | at least 58 dB | 57.05 | ff_hot | model | missed |
+| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 (and -0.911) | ff_hot (and ss_cold) | model | missed |
+| trim_confirmed | -1.08 to -0.92 | -0.899 (and -0.911) | ff_hot (and ss_cold) | schematic | missed |
+| model_agreement | at most 1.0 LSB rms | 0.35 | tt | model and schematic | met |
+| power | at most 1.6 mW | 1.65 | tt | schematic and OpenSTA | missed |
+| logic_bench, failures / checked | 0 / at least 1000 | 0 / 1190 | RTL | RTL | met |
+| logic_reset, unknown outputs | 0 | 0 | RTL | RTL | met |
+| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0, 0.004, 0.105 | slow and fast Liberty | routed | met |
+| core_gain, drawn core | -1.04 to -0.96 | -1.021 | ss_cold | extracted | met |
+| core_carryover, drawn core (project row) | at most 1 % | 23.0 | tt | extracted | missed |
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt, code error | at most 2.0 LSB rms | 0.36 | tt | met |
-| function_corners, code error | at most 2.0 LSB rms | 1.03 | ff_hot | met |
-| function_mismatch, code error | at most 2.0 LSB rms | 0.91 | tt, sample 2 of 4 | met |
-| comparator_decision | at most 2.0 ns | 1.32 | ss_cold | met |
-| gain_corners, charge gain at best code | -1.04 to -0.96 | -0.967 | ss_cold | met |
-| gain_mismatch | -1.04 to -0.96 | -0.940 (and -1.047) | tt, samples 8 and 4 of 12 | missed |
-| loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | missed |
-| cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | met |
-| startup, block bench | at most 2.0 us | 2.07 | tt | missed |
-| power | at most 1.6 mW | analog part 0.60 mW, logic not estimated yet | tt | not measured |
-| logic_reset, unknown outputs | 0 | 0 | RTL | met |
-| bit_settling, margin to the next comparator edge | at least 0 ns | 1.04 | ss_cold | met |
-| node_order_writes, writes open before cin | at least 0 ns | 0.137 | tt | met |
-| node_order_reset, cin open before the node reset closes | at least 0 ns | 0.323 | ff_hot | met |
-| shaping_z1, weight of the residue of n-1 | -1.12 to -0.88 | -0.798 (and -1.127) | ss_cold (and ff_hot) | missed |
-| shaping_z2, weight of the residue of n-2 | 0.88 to 1.12 | 0.789 (and 1.126) | ss_cold (and ff_hot) | missed |
-| comparator_offset, sigma at the node | at most 1.6 mV | 1.18 | tt, sample 2 of 2 | met |
-| sar_static_code, static bit loop | at most 1.0 LSB | 1.1 | ss_cold, ss_hot | missed |
-| tmode_bit, trim-mode bit in the code | 0 errors | 0 | every corner | met |
-| tmode_code | at most 1.5 LSB | 1.2 | every corner | met |
-| cdac_precharge_gap | at least 0 ns | 0.49 | ff_hot | met |
-| ron_memcell, ron_cdac, ron_reset | 4.0, 1.5, 3.0 kOhm | 3.06, 1.42, 2.31 | ss_cold | met |
-| carryover | at most 1 % | 0.83 | ff_hot | met |
-| conveyor_headroom | at least 50 mV | -138 | ff_hot | missed |
+The stretch rows are missed: snr_stretch (57.05 against 60 dB) and power_stretch (1.65 against 1.1 mW).
 
-The channel converts with 0.36 LSB rms of code error at tt and at most 1.03 LSB rms over the corners and the
-four mismatch samples. The residue weights that the shaping bench fits on transistors are -1.070 and +1.071 at tt,
-so the loop applies NTF = 1 - z^-1 + z^-2. They follow the first-cut conveyor's charge gain at the bench's fixed
-trim code, which leaves ss_cold (-0.80) and ff_hot (-1.13) outside the trim range. The rows still missed belong to
-the first-cut folded conveyor (noise, headroom, start-up at tt, gain in two mismatch samples) and to the CDAC's
-full scale against the memory cells at the slow corners. A conveyor without folding has been drawn and run on its
-block benches (doc/notes/conveyor-rework/), but it is not yet in the channel, because its rows are not closed and
-its charge-gain bench does not fit the CI budget. SNR, trim and model rows are not built. signoff/pending gives the
-reason for every open row, and doc/notes/ the design failures met so far. Two CI runs of this table gave the same figures
-and took 29.8 and 32.1 minutes on 8 cores, 203 and 218 CPU-minutes with the unit tests, which is over the
-200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
+The channel converts on transistors at every corner and in the mismatch run with at most 0.92 LSB rms of code
+error, the model agrees with the transistor codes within 0.35 LSB rms, and the logic is routed with no violation
+and no negative slack. The rows still missed belong to the first-cut folded conveyor (gain spread, noise,
+headroom, start-up at tt, and through its coarse trim steps the model's trim pick and SNR at ff_hot), to the
+memory cells' full scale against the CDAC at the slow corners (sar_static_code), and to the logic's power. The
+drawn core passes DRC, LVS and core_gain, but its extraction carries 12 to 23 % of each residue into the next,
+so the channel configuration still simulates the schematic leaves. A conveyor without folding has been drawn and
+run on its block benches (doc/notes/conveyor-rework/), but it is not in the channel. The run took 40.0 minutes on 8 cores
+and 255 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
 
 ## Use
 

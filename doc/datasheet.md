@@ -83,42 +83,199 @@ The blocks are listed below with the file that holds each.
 | welcs_cmfb | xschem/welcs_cmfb.sch | switched-capacitor CMFB on the conveyor outputs |
 | welcs_resmem | xschem/welcs_resmem.sch | two a1 and three a2 pairs of 100 fF with write, read and reset switches |
 | welcs_bias | xschem/welcs_bias.sch | cascode bias generator from ibias |
-| welcs_chargeamp | spice/welcs_chargeamp.spice | conveyor, CMFB and residue memory |
-| welcs_logic | rtl/welcs_logic.sv | phase sequencer, bit pointer, pointers, code register, LFSR |
+| welcs_chargeamp | spice/welcs_chargeamp.spice, layout/welcs_chargeamp.tcl | conveyor, CMFB and residue memory, drawn in Magic as the charge amplifier core |
+| welcs_logic | rtl/welcs_logic.sv, flow/ | phase sequencer, bit pointer, pointers, code register, LFSR, placed and routed on sky130_fd_sc_hd |
 | welcs_channel | spice/welcs_channel.spice | the macro top |
 
 ## 5 Performance
 
-Every figure here is from the schematic netlists, run by `signoff run signoff/welcs.toml` or, where named,
-by `signoff sim` at one corner. The rows of the specification and their status at every corner are in the
-README's table of results, and the open ones in signoff/pending.
+Every figure in this section comes from the CI run of commit 0c2d716 (`make test` in a clean clone, which runs
+`signoff run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml), unless another run is named. Rows on
+transistors were simulated on the schematic netlists, except core_gain and core_carryover, which were simulated
+on the drawn core's extraction. The channel configuration does not simulate the drawn core yet (section 9).
+Model rows come from the real-number model with parameters from block simulations at the same corner.
 
-The typical-corner characteristics are listed below.
+The table lists every row of the specification and of the project with its worst value over the corners tt,
+ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the limit (negative where missed).
 
-| Characteristic | Value | Bench |
-|---|---|---|
-| Code error, 20 conversions at -6 dBFS, four delayed channels | 0.36 LSB rms | channel |
-| Least bit-settling margin to the next comparator edge | 1.96 ns | channel |
-| Residue weights of conversions n-1 and n-2, zero input in trim mode | -1.070, +1.071 | shaping |
-| Analog supply power, -6 dBFS input | 0.60 mW | power |
-| Comparator decision time at 1 mV (ss_cold) | 1.32 ns | comparator |
-| Comparator offset sigma at the node, two samples of sixteen instances | 1.03 and 1.18 mV | comparator |
-| Charge gain at trim codes 0 to 7 | -0.857, -0.904, -0.954, -1.007, -1.064, -1.124, -1.186, -1.252 | chargegain |
-| Residue carry-over | below 0.01 % | chargegain |
-| Loop-filter noise, input-referred, 2.0 to 3.33 MHz (.noise estimate) | 242 uV | lfnoise |
-| Common-mode loop unity gain and phase margin | 21.8 MHz, 97.6 deg | cmfb_loop |
-| Static SAR code error over six inputs | 0.2 LSB | sar_static |
+| Row | Limit | Worst | Where | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt, code error | at most 2.0 LSB rms | 0.47 | tt | 1.53 | schematic | met |
+| function_corners, code error | at most 2.0 LSB rms | 0.92 | ff_hot | 1.08 | schematic | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.80 | tt, sample 2 of 4 | 1.20 | schematic | met |
+| gain_corners, charge gain at the best code | -1.04 to -0.96 | -0.967 | ss_cold | 0.007 | schematic | met |
+| gain_mismatch | -1.04 to -0.96 | -0.940 | tt, sample 8 of 12 | -0.020 | schematic | missed |
+| loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | -105 | schematic | missed |
+| cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | 50.8 | schematic | met |
+| startup, block bench | at most 2.0 us | 2.07 | tt | -0.07 | schematic | missed |
+| comparator_decision | at most 2.0 ns | 1.33 | ss_cold | 0.67 | schematic | met |
+| snr | at least 58 dB | 57.05 | ff_hot | -0.95 | model | missed |
+| snr_stretch | at least 60 dB | 57.05 | ff_hot | -2.95 | model | missed (stretch) |
+| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 | ff_hot | -0.021 | model | missed |
+| trim_confirmed | -1.08 to -0.92 | -0.899 | ff_hot | -0.021 | schematic | missed |
+| model_agreement | at most 1.0 LSB rms | 0.35 | tt | 0.65 | model and schematic | met |
+| power | at most 1.6 mW | 1.65 | tt | -0.05 | schematic and OpenSTA | missed |
+| power_stretch | at most 1.1 mW | 1.65 | tt | -0.55 | schematic and OpenSTA | missed (stretch) |
+| logic_bench, failures | 0 | 0 | RTL | 0 | RTL | met |
+| logic_bench_checks | at least 1000 | 1190 | RTL | 190 | RTL | met |
+| logic_reset, unknown outputs | 0 | 0 | RTL | 0 | RTL | met |
+| logic_route, violations | 0 | 0 | routed | 0 | routed | met |
+| logic_setup | at least 0 ns | 0.004 | slow, ss_100C_1v60 | 0.004 | routed | met |
+| logic_hold | at least 0 ns | 0.105 | fast, ff_n40C_1v95 | 0.105 | routed | met |
+| core_gain, drawn core | -1.04 to -0.96 | -1.021 | ss_cold | 0.019 | extracted | met |
+| core_carryover, drawn core | at most 1 % | 23.0 | tt | -22.0 | extracted | missed |
+| bit_settling | at least 0 ns | 0.74 | ss_cold | 0.74 | schematic | met |
+| node_order_writes | at least 0 ns | 0.137 | tt | 0.137 | schematic | met |
+| node_order_reset | at least 0 ns | 0.240 | ff_hot | 0.240 | schematic | met |
+| shaping_z1 | -1.12 to -0.88 | -0.783 (and -1.127) | ss_cold (and ff_hot) | -0.097 | schematic | missed |
+| shaping_z2 | 0.88 to 1.12 | 0.779 (and 1.128) | ss_cold (and ff_hot) | -0.101 | schematic | missed |
+| comparator_held | 0 | 0 | every corner | 0 | schematic | met |
+| comparator_offset, sigma at the node | at most 1.6 mV | 1.17 | tt, sample 1 of 2 | 0.43 | schematic | met |
+| sar_static_code | at most 1.0 LSB | 1.1 | ss_cold, ss_hot | -0.1 | schematic | missed |
+| tmode_bit | 0 | 0 | every corner | 0 | schematic | met |
+| tmode_code | at most 1.5 LSB | 1.2 | every corner | 0.3 | schematic | met |
+| cdac_precharge_gap | at least 0 ns | 0.49 | ff_hot | 0.49 | schematic | met |
+| ron_memcell | at most 4.0 kOhm | 3.06 | ss_cold | 0.94 | schematic | met |
+| ron_cdac | at most 1.5 kOhm | 1.42 | ss_cold | 0.08 | schematic | met |
+| ron_reset | at most 3.0 kOhm | 2.31 | ss_cold | 0.69 | schematic | met |
+| carryover | at most 1 % | 0.83 | ff_hot | 0.17 | schematic | met |
+| conveyor_headroom | at least 50 mV | -138 | ff_hot | -188 | schematic | missed |
+
+Every missed row is on signoff/pending with its reason. The misses on transistors belong to the first-cut
+folded conveyor (gain spread, noise, headroom, the shaping weights at the bench's fixed trim code 4, start-up
+at tt) and to the memory cells' full scale against the CDAC at the slow corners. The model's misses at ss_cold
+and ff_hot follow from the same conveyor's trim range and noise.
 
 The figure below shows the 20 codes of the typical-corner channel run against the ideal summed input, and the
 error of each. It was made by doc/plots/plot_channel.py from that run's channel.txt.
 
 ![Channel codes at tt](plots/channel_tt.png)
 
-The loop-filter noise is an estimate from .noise on a linear reduction of the write phase, as ngspice has no
-periodic noise analysis. Its operating point converged only through ngspice's transient fallback, so a node of
-that reduction may be unsettled.
+## 6 Charge gain and trim
 
-The charge gain at the trim codes was taken from the chargegain runs of the same sign-off. Over the four
-corners the best code moves from 2 (ff_hot) to 6 (ss_cold), so the untrimmed gain spreads from about -0.81 to
--1.07 at a mid code.
+The charge gain at each trim code, from the chargegain bench of the CI run (schematic), is listed below.
+Codes 3 and 4 straddle the untrimmed gain, halfway along the trim range.
 
+| Corner | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Best code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.857 | -0.904 | -0.954 | -1.007 | -1.064 | -1.124 | -1.186 | -1.252 | 3 |
+| ss_cold | -0.630 | -0.674 | -0.722 | -0.783 | -0.833 | -0.897 | -0.967 | -1.046 | 6 |
+| ss_hot | -0.766 | -0.806 | -0.848 | -0.892 | -0.939 | -0.988 | -1.040 | -1.094 | 5 |
+| ff_hot | -0.906 | -0.950 | -0.997 | -1.045 | -1.096 | -1.150 | -1.206 | -1.265 | 2 |
+
+The untrimmed gain thus spreads from about -0.81 (ss_cold) to -1.07 (ff_hot), and the steps are 4.5 to 7 % and
+geometric, against the 3.5 % of the specification.
+
+![Charge gain against trim code](plots/gain_codes.png)
+
+The trim task runs on the model at each corner in trim mode with zero input, captures 1,048,576 conversions a
+code, filters them to 2.0 to 3.33 MHz and keeps the code of least in-band power. Its picks in the CI run, and
+those of `make model-records` without trim mode (benches/records/model_trim.txt), are given below.
+
+| Corner | Picked code | Gain at the pick | SNR at the pick, dB | Pick without trim mode |
+|---|---|---|---|---|
+| tt | 2 | -0.951 | 59.10 | 0 (-0.855) |
+| ss_cold | 5 | -0.911 | 60.73 | 0 (-0.651) |
+| ss_hot | 4 | -0.941 | 59.61 | 0 (-0.770) |
+| ff_hot | 0 | -0.899 | 57.05 | 0 (-0.900) |
+
+Without trim mode the loop idles in tones, and the least in-band power always falls on code 0, far from -1.
+In trim mode the pick lands near -0.945, where the white quantization error and the loop-filter noise balance.
+The first-cut conveyor's coarse steps leave ss_cold and ff_hot outside -1.08 to -0.92 (doc/notes/
+model-trim-corners.md).
+
+The gain drifts with temperature and supply at a fixed code. `make gain-drift` gives 1.3 % over 0 to 85 C at tt
+and 7.3 % at ss (benches/records/gain_drift.txt), and `make trim-drift` gives up to -17.5 % at ss, 1.7 V and
+0 C for the code picked at 27 C and 1.8 V (benches/records/trim_drift.txt), so a code picked once does not
+hold over the supply range with this conveyor.
+
+## 7 Noise
+
+The model bench estimates each noise source at each corner from block simulations (.noise estimates are
+labelled as such, because ngspice has no periodic noise analysis). The table gives them referred to the input
+and integrated over 2.0 to 3.33 MHz at tt, taking the per-conversion terms as white and flat in band (a sixth
+of their power), and the shaped ones through the model.
+
+| Source | In band at tt, uV rms | Basis |
+|---|---|---|
+| Quantization, 8 bits, shaped | 191 | LSB 6.25 mV through NTF = 1 - z^-1 + z^-2 |
+| Loop filter (.noise estimate) | 257 | model bench, 368 uV at ff_hot and 186 uV at ss_cold |
+| Sampler kT/C | 40 | 0.0155 LSB rms a conversion |
+| CDAC precharge kT/C | 35 | 0.0136 LSB rms a conversion |
+| Node reset and residue writes | 21 | 0.0058 and 0.0057 LSB rms a conversion |
+| Comparator (.noise estimate), shaped | 66 | 0.29 mV rms at the node, 0.10 LSB at the last decision, 1.1 % of its power in band |
+| Root sum of squares | 332 | |
+| Model | 314 | SNR of 59.1 dB at -6 dBFS, each term shaped as the loop shapes it |
+
+The loop filter dominates. The first-cut folded conveyor's folding sources reach its output directly
+(doc/notes/chargeamp-folding-loss.md), which is why loop_noise misses and the SNR falls to 57.05 dB at ff_hot.
+
+The output spectrum of the model at tt at the picked code, Hann window, 65,536 conversions, is shown below.
+It was made by doc/plots/plot_spectrum.py from the CI run's codes.txt at tt.
+
+![Model spectrum at tt](plots/model_spectrum_tt.png)
+
+## 8 Power
+
+The power bench measures the analog supply over four conversions of the whole channel at -6 dBFS (schematic),
+and places the logic with its clock tree through the stock flow for an OpenSTA estimate with the recorded
+activity of its own testbench, ports loaded with 20 fF. The charge amplifier's share comes from the chargegain
+bench's supply current. Figures are at tt from the CI run.
+
+| Part | Power, mW |
+|---|---|
+| Charge amplifier with its bias (chargegain, 239 uA) | 0.43 |
+| Other analog blocks (sampler drivers, CDAC, comparator) | 0.16 |
+| Analog total (power bench) | 0.594 |
+| Logic, registers | 0.37 |
+| Logic, clock network | 0.33 |
+| Logic, other gates and port buffers | 0.35 |
+| Logic total (OpenSTA, placed) | 1.057 |
+| Total | 1.651 |
+
+The logic takes twice the 0.25 mW of the plan's budget. The flow's routed netlist gives 1.077 mW with the same
+activity (logic_flow bench), and doc/notes/logic-power-routed.md lists where it goes.
+
+## 9 Charge amplifier core and area
+
+The charge amplifier core (conveyor, CMFB, trim legs and residue memory) is drawn by layout/welcs_chargeamp.tcl
+with the kit's device generators: interdigitated output-mirror and trim-leg rows with dummies at their ends,
+halves mirrored about one axis, and a tap ring around each group. signoff/welcs_chargeamp.toml checks it with
+Magic's and KLayout's DRC (no errors), LVS (406 devices and 35 ports match) and the chargegain bench on its
+capacitance extraction. Its figures from the CI run are below.
+
+| Corner | Best code | Gain at the best code | Carry-over | Supply |
+|---|---|---|---|---|
+| tt | 3 | -1.001 | 23.0 % | 288 uA |
+| ss_cold | 7 | -1.021 | 11.6 % | 297 uA |
+| ss_hot | 6 | -1.008 | 12.0 % | 279 uA |
+| ff_hot | 2 | -0.987 | 19.8 % | 267 uA |
+
+core_gain is met at every corner, but the extraction carries 12 to 23 % of each residue into the next, against
+1 % on the schematic. About 90 fF of wiring on each conveyor output and the slow residue-switch gate lines leave
+charge behind the output reset (doc/notes/core-output-parasitics.md). For that reason the channel configuration
+still simulates the schematic leaves, and the rows that the specification judges on extracted transistors are met
+on the schematic only.
+
+The areas are listed below. The core's comes from the layout, the logic's from the flow, and the rest is an
+estimate that says so.
+
+| Part | Area | Source |
+|---|---|---|
+| Charge amplifier core | 0.105 mm2 (104,642 um2, 6.3 pF of wiring) | drawn, from signoff |
+| Logic | 90 x 90 um, 0.0081 mm2 | placed and routed |
+| Memory cells, CDAC, comparator, bias | about 0.02 mm2 | estimate from the capacitor units (12 x 144 and 255 x 2 units of 1 um with 1 um spacing) and the devices |
+
+The drawn core is 17 times the 0.006 mm2 of the plan's area budget. Its wiring channels and one ring per device
+group take most of it.
+
+![Charge amplifier core layout](plots/chargeamp_layout.png)
+
+## 10 Logic implementation
+
+The logic runs through the stock OpenROAD flow on sky130_fd_sc_hd at 192 MHz on a 90 x 90 um die (flow/), with a
+clock tree of clkbuf_8 and smaller that is not padded to the gated groups. Its SDC holds each group of control
+lines to the delay with which the channel co-simulates it at the slow corner, and loads every port with 20 fF.
+The routed logic has no routing violation, 0.004 ns of setup slack at ss_100C_1v60 and 0.105 ns of hold slack at
+ff_n40C_1v95, both with a 5 % derate. The lines reach the blocks 2.4 to 3.2 ns after their edge at the slow
+corner, 1.2 to 1.5 ns at tt and 0.8 to 1.0 ns at ff_hot, so at ss the node reset lasts about 2.2 ns.

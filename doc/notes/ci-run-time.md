@@ -7,26 +7,29 @@ within its 120-minute limit on 2.
 
 ## 1 Measured run
 
-The table gives the CPU time of each bench in one whole CI run on 8 cores, read from the simulator processes
-every 20 s (short runs are undercounted by up to 20 s each). The channel's four corners took 17.3 to 18.2
-CPU-minutes each and its mismatch samples 8.2 to 8.6, because a sample stops after the eight codes that its
-row needs.
+The table gives the CPU time of each bench in one whole CI run of commit 0c2d716 on 8 cores, read from the
+processes every 20 s (short runs are undercounted by up to 20 s each). The whole run took 40.0 minutes and
+254.7 CPU-minutes by the shell's own count, builds, unit tests and both configurations included.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| channel | 4 corners, 4 samples | 103.2 |
-| shaping | 4 corners | 35.6 |
-| chargegain | 4 corners, 12 samples | 30.5 |
-| sar_static | 4 corners | 8.6 |
-| power | tt | 3.7 |
-| comparator | ss_cold, 2 samples at tt | 3.6 |
-| startup | 4 corners | 2.9 |
-| switch_ron | 4 corners | 2.1 |
-| cdac_timing | 4 corners | 0.9 |
-| comparator fault | ss_cold | 0.9 |
-| lfnoise, cmfb_loop, logic_reset | 4 corners each | under 1 |
-| Whole CI run, unit tests and builds included | | 203 (29.8 minutes on 8 cores) |
-| A second whole CI run of the same sources, same figures | | 218 (32.1 minutes on 8 cores) |
+| channel | 4 corners, 4 samples | 100.3 |
+| shaping | 4 corners | 33.2 |
+| chargegain | 4 corners, 12 samples | 26.5 |
+| chargegain on the drawn core (welcs_chargeamp) | 4 corners | 19.1 |
+| agreement | tt | 10.3 |
+| comparator | ss_cold, 2 samples at tt and the project row at every corner | 8.6 |
+| sar_static | 4 corners | 8.3 |
+| faults | comparator at ss_cold, logic bench, model at 4 corners | 6.8 |
+| logic_flow | the flow and its timing | 5.1 |
+| model | 4 corners | 5.0 |
+| power | tt, the logic placed in its post script | 3.3 |
+| startup | 4 corners | 3.1 |
+| switch_ron, cdac_timing, lfnoise, cmfb_loop, logic bench and reset, DRC, LVS | | under 3 |
+| Whole CI run | | 254.7 (40.0 minutes on 8 cores) |
+
+An earlier run of commit 493a76f, before the model, the flow, the logic bench and the drawn core, took 203
+CPU-minutes and 29.8 minutes.
 
 ## 2 Typical-corner costs
 
@@ -36,16 +39,22 @@ One run of each long bench at tt alone, on one thread, took the times below.
 |---|---|---|
 | channel bench | 20 conversions after the hold-off | 16.8 |
 | shaping bench | 8 conversions after the hold-off | 8.6 |
-| power bench | 8 conversions | 3.6 |
-| chargegain | 8 trim codes | 1.8 |
+| agreement | 12 conversions and the model | 9.1 |
+| logic_flow | synthesis to routing and timing | 6.7 to 7.9 |
+| chargegain on the drawn core's extraction | 8 trim codes | 4.1 |
+| power bench | 8 conversions and the placed logic | 4.1 |
+| chargegain on the schematic | 8 trim codes | 1.8 to 2.3 |
+| model | block runs and the model | 1.6 |
 | startup block bench | 2.5 us | 1.2 |
 | channel reference, reltol 1e-4 (make channel-reference) | 20 conversions | 43.1 |
 | channel, 32 conversions (make channel-long) | 32 conversions | 31.6 |
+| channel from zero supply (make channel-startup) | 20 conversions | 14.4 |
 
 ## 3 Open
 
-The run is over the 200 CPU-minute limit by 3 to 18 CPU-minutes, and its wall time on 8 cores moves with the
-order in which the benches are started (the shaping bench started last in the second run). The channel is about 1,000 BSIM4 devices (memory cells 312, CDAC
-268, residue memory 240, conveyor 140), and device evaluation takes about 80 % of its time. The residue memory's
-interlocked drivers and the memory cells' own drivers are the next place to save devices, and the conveyor
-without folding must not raise the channel's cost when it replaces the first cut.
+The run is 55 CPU-minutes and 10 minutes over its budget. The whole-channel transients (channel, shaping,
+agreement and power) take 147 CPU-minutes. The channel is about 1,000 BSIM4 devices (memory cells 312, CDAC
+268, residue memory 240, conveyor 140), and device evaluation takes about 80 % of its time. The residue
+memory's interlocked drivers and the memory cells' own drivers are the next place to save devices, and the
+drawn core's extraction doubles the cost of every bench that holds it, which the channel configuration will
+meet once the core is simulated there.
