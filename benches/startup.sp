@@ -103,13 +103,17 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 
 .option klu method=trap
 
+* The CMFB control lines ramp by about 5 mV/ns while they are sampled, so
+* the step is held to 0.1 ns: at 0.5 ns the interpolated samples scattered
+* by 2 mV around a settled line and read as a late settle.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rst_n wr1_0 wr1_1 xdut.z_p xdut.z_n xdut.ctln xdut.ctlp vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp
 save xdut.xconveyor.gn xdut.xconveyor.gp
-tran 0.5n 2.5u 0 0.5n uic
+tran 0.5n 2.5u 0 0.1n uic
 wrdata startup.txt v(rst_n) v(wr1_0) v(wr1_1) v(xdut.z_p) v(xdut.z_n) v(xdut.ctln) v(xdut.ctlp) v(vbn) v(vbp) v(vcnf) v(vcpf) v(vcnm) v(vcpm) v(vcmn) v(vcmp) v(xdut.xconveyor.gn) v(xdut.xconveyor.gp)
 .endc
 
