@@ -16,5 +16,5 @@ apart. ctlp ramps by about 5 mV/ns during the write, so a sample interpolated ac
 
 ## Fix
 
-The step is held to 0.1 ns. The same bench then settles in 0.26 us at every corner, and every line stays within
-0.01 mV of its final value from 0.3 us on. The bench costs about 2.5 CPU-minutes a corner in place of 0.7.
+The step is held to 0.1 ns. The same bench then settles in 0.26 us at every corner, and at tt ctlp, ctln, z_p
+and vcmp stay within 0.01 mV of their final values from 0.3 us on. The bench costs about 2.5 CPU-minutes a corner in place of 0.7.
