@@ -44,8 +44,8 @@ not exist yet and its part stands in signoff/pending.
      - At ss_cold a conveyor follower whose drain sits on a diode-connected mirror has its drain below its source.
      - high
      - Folded conveyor, with each follower's drain on a low-impedance node at least 0.2 V beyond its source.
-     - chargegain bench, row conveyor_headroom (exists, open: -138 to -7 mV); gain_corners (met) and startup
-       (open) at every corner.
+     - chargegain bench, row conveyor_headroom (exists, open: -138 to -7 mV); gain_corners and startup at every
+       corner (exist, met).
    * - R4
      - At ss_cold a standard-threshold transmission gate passing 0.9 V is off.
      - high
@@ -145,8 +145,9 @@ not exist yet and its part stands in signoff/pending.
        start-up never settles.
      - high
      - Each residue on one floating MIM from p plate to n plate, so the memory holds no common mode.
-     - chargegain prints the residue path's common-mode gain, and the block startup bench runs 2.5 us at every
-       corner (startup exists; the floating residue capacitors come with the conveyor without folding, to come).
+     - the model bench prints the residue path's common-mode gain and its pole radius at every corner (exists:
+       0.54 to 0.88, and 1.39 at ff_hot), and the block startup bench runs 2.5 us at every corner (exists, met);
+       the floating residue capacitors come with the conveyor without folding (to come).
    * - R15
      - Comparator offset sigma of 10.9 mV at the node gives code offsets of -6.7 to +9.5 LSB in the mismatch run.
      - high
