@@ -24,7 +24,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 
 ## Results
 
-The figures below come from the CI run of commit 0c2d716 (`make test` in a clean clone), which runs `signoff
+The figures below come from the CI run of commit 286c1ff (`make test` in a clean clone), which runs `signoff
 run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml. Transistor rows were simulated on the schematic
 netlists, except the drawn core's own rows, which ran on its extraction. Model rows come from the real-number
 model with parameters from block simulations at the same corner. "Worst" is over the corners tt, ss_cold,
@@ -40,7 +40,7 @@ signoff/pending gives the reason for every row that is missed.
 | gain_mismatch | -1.04 to -0.96 | -0.940 (and -1.047) | tt, samples 8 and 4 of 12 | schematic | missed |
 | loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | schematic | missed |
 | cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | schematic | met |
-| startup, block bench | at most 2.0 us | 2.07 | tt | schematic | missed |
+| startup, block bench | at most 2.0 us | 0.26 | every corner | schematic | met |
 | comparator_decision | at most 2.0 ns | 1.33 | ss_cold | schematic | met |
 | snr | at least 58 dB | 57.05 | ff_hot | model | missed |
 | trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 (and -0.911) | ff_hot (and ss_cold) | model | missed |
@@ -58,12 +58,12 @@ The stretch rows are missed: snr_stretch (57.05 against 60 dB) and power_stretch
 The channel converts on transistors at every corner and in the mismatch run with at most 0.92 LSB rms of code
 error, the model agrees with the transistor codes within 0.35 LSB rms, and the logic is routed with no violation
 and no negative slack. The rows still missed belong to the first-cut folded conveyor (gain spread, noise,
-headroom, start-up at tt, and through its coarse trim steps the model's trim pick and SNR at ff_hot), to the
-memory cells' full scale against the CDAC at the slow corners (sar_static_code), and to the logic's power. The
-drawn core passes DRC, LVS and core_gain, but its extraction carries 12 to 23 % of each residue into the next,
-so the channel configuration still simulates the schematic leaves. A conveyor without folding has been drawn and
-run on its block benches (doc/notes/conveyor-rework/), but it is not in the channel. The run took 40.0 minutes on 8 cores
-and 255 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
+headroom, and through its coarse trim steps the model's trim pick and SNR at ff_hot), to the memory cells' full
+scale against the CDAC at the slow corners (sar_static_code), and to the logic's power. The drawn core passes
+DRC, LVS and core_gain, but its extraction carries 12 to 23 % of each residue into the next, so the channel
+configuration still simulates the schematic leaves. A conveyor without folding has been drawn and run on its
+block benches (doc/notes/conveyor-rework/), but it is not in the channel. The run took 47.6 minutes on 8 cores
+and 284 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
 
 ## Use
 

@@ -89,7 +89,7 @@ The blocks are listed below with the file that holds each.
 
 ## 5 Performance
 
-Every figure in this section comes from the CI run of commit 0c2d716 (`make test` in a clean clone, which runs
+Every figure in this section comes from the CI run of commit 286c1ff (`make test` in a clean clone, which runs
 `signoff run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml), unless another run is named. Rows on
 transistors were simulated on the schematic netlists, except core_gain and core_carryover, which were simulated
 on the drawn core's extraction. The channel configuration does not simulate the drawn core yet (section 9).
@@ -107,7 +107,7 @@ ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the 
 | gain_mismatch | -1.04 to -0.96 | -0.940 | tt, sample 8 of 12 | -0.020 | schematic | missed |
 | loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | -105 | schematic | missed |
 | cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | 50.8 | schematic | met |
-| startup, block bench | at most 2.0 us | 2.07 | tt | -0.07 | schematic | missed |
+| startup, block bench | at most 2.0 us | 0.26 | every corner | 1.74 | schematic | met |
 | comparator_decision | at most 2.0 ns | 1.33 | ss_cold | 0.67 | schematic | met |
 | snr | at least 58 dB | 57.05 | ff_hot | -0.95 | model | missed |
 | snr_stretch | at least 60 dB | 57.05 | ff_hot | -2.95 | model | missed (stretch) |
@@ -142,9 +142,9 @@ ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the 
 | conveyor_headroom | at least 50 mV | -138 | ff_hot | -188 | schematic | missed |
 
 Every missed row is on signoff/pending with its reason. The misses on transistors belong to the first-cut
-folded conveyor (gain spread, noise, headroom, the shaping weights at the bench's fixed trim code 4, start-up
-at tt) and to the memory cells' full scale against the CDAC at the slow corners. The model's misses at ss_cold
-and ff_hot follow from the same conveyor's trim range and noise.
+folded conveyor (gain spread, noise, headroom, the shaping weights at the bench's fixed trim code 4) and to the
+memory cells' full scale against the CDAC at the slow corners. The model's misses at ss_cold and ff_hot follow
+from the same conveyor's trim range and noise.
 
 The figure below shows the 20 codes of the typical-corner channel run against the ideal summed input, and the
 error of each. It was made by doc/plots/plot_channel.py from that run's channel.txt.
