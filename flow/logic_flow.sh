@@ -31,7 +31,7 @@ RESULTS="$results" RCX_RULES="$platform/rcx_patterns.rules" \
     || { tail -n 20 extract.log >&2; exit 1; }
 
 # ------------------------------------------------------------------
-# Sign-off timing, one corner a session
+# Sign-off timing, one corner an OpenSTA run
 # ------------------------------------------------------------------
 
 for corner in SLOW FAST; do

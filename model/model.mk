@@ -12,7 +12,7 @@ MODEL_RUNS     = $(BUILD)/signoff/welcs.sim.model/spec/model
 
 model: $(MODEL_STATION)
 
-# Plain -O2 for the C++; -march=native miscompiles on some hosts.
+# Plain -O2 for the C++, with no tuning for the host, which miscompiles on some.
 $(MODEL_STATION): $(MODEL_SOURCES) model/model.mk
 	@mkdir -p $(@D)
 	verilator --binary -j 1 -O3 -CFLAGS -O2 --top-module welcs_station \

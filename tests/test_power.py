@@ -10,6 +10,50 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
+
+# A short record of a clock, a two-bit bus and a gated clock one scope down, in the form Icarus writes
+ACTIVITY = """\
+$timescale
+	1ps
+$end
+$scope module power_activity $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 2 " sel [1:0] $end
+$var parameter 3 # HOLDOFF $end
+$scope module gate_conv $end
+$var wire 1 $ gated_clk $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b100 #
+$end
+#0
+$dumpvars
+0!
+b01 "
+0$
+$end
+#2604
+1!
+1$
+#5208
+0!
+b10 "
+0$
+#7812
+1!
+#10416
+0!
+b00 "
+#13020
+1!
+#15624
+0!
+"""
 sys.path.insert(0, str(ROOT / "meas"))
 import power  # noqa: E402
 
@@ -66,7 +110,7 @@ def test_deck_without_tmode_fails():
 # ------------------------------------------------------------------
 
 def test_vcd_transitions_and_duty():
-    signals, span = power.read_vcd((CASES / "power_activity.vcd").read_text())
+    signals, span = power.read_vcd(ACTIVITY)
     assert span == 15624
     assert set(signals) == {"clk", "sel[1]", "sel[0]"}
     assert signals["clk"] == (6, pytest.approx(0.5))
@@ -75,20 +119,20 @@ def test_vcd_transitions_and_duty():
 
 
 def test_activity_is_per_clock_period():
-    signals, span = power.read_vcd((CASES / "power_activity.vcd").read_text())
+    signals, span = power.read_vcd(ACTIVITY)
     lines = dict(line.split(" ", 1) for line in power.activity_tcl(signals, span).replace("annotate ", "").splitlines())
     assert [float(value) for value in lines["{clk}"].split()] == pytest.approx([2.0, 0.5], rel=1e-3)
     assert [float(value) for value in lines["{sel[1]}"].split()] == pytest.approx([2 / 3, 1 / 3], rel=1e-3)
 
 
 def test_vcd_without_definitions_fails():
-    text = (CASES / "power_activity.vcd").read_text()
+    text = ACTIVITY
     with pytest.raises(power.BadInput):
         power.read_vcd(text[:text.index("$enddefinitions")])
 
 
 def test_vcd_shorter_than_the_record_fails():
-    text = (CASES / "power_activity.vcd").read_text()
+    text = ACTIVITY
     with pytest.raises(power.BadInput):
         power.read_vcd(text[:text.index("#10416")], least_ps=15000)
 
