@@ -153,7 +153,7 @@ error of each. It was made by doc/plots/plot_channel.py from that run's channel.
 
 ## 6 Charge gain and trim
 
-The charge gain at each trim code, from the chargegain bench of the CI run (schematic), is listed below.
+The charge gain at each trim code, from the chargegain bench of the CI run of commit 286c1ff (schematic), is listed below.
 Codes 3 and 4 straddle the untrimmed gain, halfway along the trim range.
 
 | Corner | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Best code |
@@ -169,7 +169,7 @@ geometric, against the 3.5 % of the specification.
 ![Charge gain against trim code](plots/gain_codes.png)
 
 The trim task runs on the model at each corner in trim mode with zero input, captures 1,048,576 conversions a
-code, filters them to 2.0 to 3.33 MHz and keeps the code of least in-band power. Its picks in the CI run, and
+code, filters them to 2.0 to 3.33 MHz and keeps the code of least in-band power. Its picks in the CI run of commit 286c1ff (model), and
 those of `make model-records` without trim mode (benches/records/model_trim.txt), are given below.
 
 | Corner | Picked code | Gain at the pick | SNR at the pick, dB | Pick without trim mode |
@@ -191,8 +191,9 @@ hold over the supply range with this conveyor.
 
 ## 7 Noise
 
-The model bench estimates each noise source at each corner from block simulations (.noise estimates are
-labelled as such, because ngspice has no periodic noise analysis). The table gives them referred to the input
+The model bench estimates each noise source at each corner from block simulations on the schematic (.noise
+estimates are labelled as such, because ngspice has no periodic noise analysis). The figures are from the CI
+run of commit 286c1ff. The table gives them referred to the input
 and integrated over 2.0 to 3.33 MHz at tt, taking the per-conversion terms as white and flat in band (a sixth
 of their power), and the shaped ones through the model.
 
@@ -211,7 +212,7 @@ The loop filter dominates. The first-cut folded conveyor's folding sources reach
 (doc/notes/chargeamp-folding-loss.md), which is why loop_noise misses and the SNR falls to 57.05 dB at ff_hot.
 
 The output spectrum of the model at tt at the picked code, Hann window, 65,536 conversions, is shown below.
-It was made by doc/plots/plot_spectrum.py from the CI run's codes.txt at tt.
+It was made by doc/plots/plot_spectrum.py from the codes.txt of that CI run at tt (model).
 
 ![Model spectrum at tt](plots/model_spectrum_tt.png)
 
@@ -220,7 +221,7 @@ It was made by doc/plots/plot_spectrum.py from the CI run's codes.txt at tt.
 The power bench measures the analog supply over four conversions of the whole channel at -6 dBFS (schematic),
 and places the logic with its clock tree through the stock flow for an OpenSTA estimate with the recorded
 activity of its own testbench, ports loaded with 20 fF. The charge amplifier's share comes from the chargegain
-bench's supply current. Figures are at tt from the CI run.
+bench's supply current. Figures are at tt from the CI run of commit 286c1ff (schematic and OpenSTA).
 
 | Part | Power, mW |
 |---|---|
@@ -242,7 +243,7 @@ The charge amplifier core (conveyor, CMFB, trim legs and residue memory) is draw
 with the kit's device generators: interdigitated output-mirror and trim-leg rows with dummies at their ends,
 halves mirrored about one axis, and a tap ring around each group. signoff/welcs_chargeamp.toml checks it with
 Magic's and KLayout's DRC (no errors), LVS (406 devices and 35 ports match) and the chargegain bench on its
-capacitance extraction. Its figures from the CI run are below.
+capacitance extraction. Its figures from the CI run of commit 286c1ff (extracted) are below.
 
 | Corner | Best code | Gain at the best code | Carry-over | Supply |
 |---|---|---|---|---|
@@ -276,6 +277,7 @@ group take most of it.
 The logic runs through the stock OpenROAD flow on sky130_fd_sc_hd at 192 MHz on a 90 x 90 um die (flow/), with a
 clock tree of clkbuf_8 and smaller that is not padded to the gated groups. Its SDC holds each group of control
 lines to the delay with which the channel co-simulates it at the slow corner, and loads every port with 20 fF.
-The routed logic has no routing violation, 0.004 ns of setup slack at ss_100C_1v60 and 0.105 ns of hold slack at
-ff_n40C_1v95, both with a 5 % derate. The lines reach the blocks 2.4 to 3.2 ns after their edge at the slow
-corner, 1.2 to 1.5 ns at tt and 0.8 to 1.0 ns at ff_hot, so at ss the node reset lasts about 2.2 ns.
+In the logic_flow bench of the CI run of commit 286c1ff, the routed logic has no routing violation, 0.004 ns
+of setup slack at ss_100C_1v60 and 0.105 ns of hold slack at ff_n40C_1v95, both with a 5 % derate. OpenSTA on
+that routed netlist puts the lines at the blocks 2.4 to 3.2 ns after their edge at the slow corner, 1.2 to 1.5
+ns at tt and 0.8 to 1.0 ns at ff_hot (the logic subcircuit's table), so at ss the node reset lasts about 2.2 ns.
