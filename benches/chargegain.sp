@@ -121,443 +121,114 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 * the node is held at vcm while the pairs written one and two
 * conversions before are read, so the ammeters count the charge they
 * return (rdN); in P4 to P8 they count the residue put on the node
-* (qrN). With G the charge gain, o the offset and c the carry-over,
-* rd3 - rd2 = G (qr2 - qr1) and rd4 + 2 rd3 - rd2 = c (rd3 - rd2).
-* The headroom figure is the least |Vds| - |Vdsat| of the conveyor's
-* signal devices over P9 to P11 of conversions 2 and 3; it reads the
-* schematic's device names, so it is left out where the configuration sets
-* welcs_extracted (the drawn core's extraction renumbers the devices).
+* (qrN). Each run appends one row of these charges, the mean supply
+* current and the least |Vds| - |Vdsat| of the conveyor's signal devices
+* over P9 to P11 of conversions 2 and 3 to chargegain.txt, and
+* meas/chargegain.py takes the gain, carry-over and headroom from them.
+* The headroom reads the schematic's device names, so it is left out
+* where the configuration sets welcs_extracted (the drawn core's
+* extraction renumbers the devices).
+*
+* The nominal schematic runs all eight codes, for the gain against code.
+* A mismatch sample or the extracted core needs only the best code, so
+* it runs a bisection for the first code whose gain reaches -1 (the
+* trim legs only add output units, so the gain grows with the code):
+* four runs or fewer, and the post script checks that the runs bracket
+* the pick.
+.csparam mismatch = {MC_MM_SWITCH}
 
 .control
 set num_threads=1
-let gains = vector(8)
-let carry = vector(8)
-let margin = vector(8)
-let idd = vector(8)
+set devices = ( xmfpn.msky130_fd_pr__nfet_01v8_lvt xmfpp.msky130_fd_pr__pfet_01v8_lvt
++ xmtp.msky130_fd_pr__pfet_01v8 xmbp.msky130_fd_pr__nfet_01v8 xmcpp.msky130_fd_pr__pfet_01v8_lvt
++ xmcpn.msky130_fd_pr__nfet_01v8_lvt xmnpi.msky130_fd_pr__nfet_01v8 xmnpic.msky130_fd_pr__nfet_01v8_lvt
++ xmnpo.msky130_fd_pr__nfet_01v8 xmnpm.msky130_fd_pr__nfet_01v8 xmnpc.msky130_fd_pr__nfet_01v8_lvt
++ xmppi.msky130_fd_pr__pfet_01v8_lvt xmppic.msky130_fd_pr__pfet_01v8_lvt xmppo.msky130_fd_pr__pfet_01v8_lvt
++ xmppm.msky130_fd_pr__pfet_01v8_lvt xmppc.msky130_fd_pr__pfet_01v8_lvt xmfnn.msky130_fd_pr__nfet_01v8_lvt
++ xmfnp.msky130_fd_pr__pfet_01v8_lvt xmtn.msky130_fd_pr__pfet_01v8 xmbn.msky130_fd_pr__nfet_01v8
++ xmcnp.msky130_fd_pr__pfet_01v8_lvt xmcnn.msky130_fd_pr__nfet_01v8_lvt xmnni.msky130_fd_pr__nfet_01v8
++ xmnnic.msky130_fd_pr__nfet_01v8_lvt xmnno.msky130_fd_pr__nfet_01v8 xmnnm.msky130_fd_pr__nfet_01v8
++ xmnnc.msky130_fd_pr__nfet_01v8_lvt xmpni.msky130_fd_pr__pfet_01v8_lvt xmpnic.msky130_fd_pr__pfet_01v8_lvt
++ xmpno.msky130_fd_pr__pfet_01v8_lvt xmpnm.msky130_fd_pr__pfet_01v8_lvt xmpnc.msky130_fd_pr__pfet_01v8_lvt
++ xmrt.msky130_fd_pr__pfet_01v8_lvt xmrb.msky130_fd_pr__nfet_01v8_lvt )
+
+* all codes, or a bisection over 0 to 8
+let search = 0
+if mismatch > 0.5
+  let search = 1
+end
+if $?welcs_extracted
+  let search = 1
+end
+let low = 0
+let high = 8
 let k = 0
-while k < 8
+if search > 0.5
+  let k = 4
+end
+
+echo code rd2 rd3 rd4 qr1 qr2 idd margin > chargegain.txt
+let going = 1
+while going > 0.5
   alterparam code = $&k
   reset
   save i(vamp) i(vamn) i(vdd)
   if $?welcs_extracted = 0
-    save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]
-    save @m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]
-    save @m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    foreach device $devices
+      save @m.xdut.xconveyor.{$device}[vds] @m.xdut.xconveyor.{$device}[vdsat]
+    end
   end
   tran 0.2n 333.3312n
+
   let idiff = (i(vamp) - i(vamn)) / 2
   meas tran rd2 integ idiff from=187.2988n to=208.2320n
   meas tran rd3 integ idiff from=249.7984n to=270.7316n
   meas tran rd4 integ idiff from=312.2980n to=333.2312n
   meas tran qr1 integ idiff from=145.7324n to=169.1697n
   meas tran qr2 integ idiff from=208.2320n to=231.6694n
-  let gains[k] = (rd3 - rd2) / (qr2 - qr1)
-  let carry[k] = 100 * (rd4 + 2 * rd3 - rd2) / (rd3 - rd2)
   meas tran iavg avg i(vdd) from=187.4988n to=249.9984n
-  let idd[k] = -iavg
-  if $?welcs_extracted = 0
-    let worst = 10
-    let marg = abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcpn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpi.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpo.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnpm.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnpc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmfnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnni.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnic.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnno.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xconveyor.xmnnm.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmnnc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpni.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnic.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpno.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmpnc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let marg = abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xconveyor.xmrb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    meas tran mm min marg from=234.3735n to=244.7901n
-    if mm < worst
-      let worst = mm
-    end
-    meas tran mm min marg from=296.8731n to=307.2897n
-    if mm < worst
-      let worst = mm
-    end
-    let margin[k] = worst
-  end
-  let k = k + 1
-end
+  let idd = -iavg
 
-let best = 0
-let k = 1
-while k < 8
-  if abs(gains[k] + 1) < abs(gains[best] + 1)
-    let best = k
+  * least headroom, P9 to P11 of conversions 2 and 3
+  let worst = 10
+  if $?welcs_extracted = 0
+    foreach device $devices
+      let marg = abs(@m.xdut.xconveyor.{$device}[vds]) - abs(@m.xdut.xconveyor.{$device}[vdsat])
+      meas tran mm min marg from=234.3735n to=244.7901n
+      if mm < worst
+        let worst = mm
+      end
+      meas tran mm min marg from=296.8731n to=307.2897n
+      if mm < worst
+        let worst = mm
+      end
+    end
   end
-  let k = k + 1
+  if $?welcs_extracted = 0
+    echo $&k $&rd2 $&rd3 $&rd4 $&qr1 $&qr2 $&idd $&worst >> chargegain.txt
+  else
+    echo $&k $&rd2 $&rd3 $&rd4 $&qr1 $&qr2 $&idd none >> chargegain.txt
+  end
+
+  * next code; the gain here only steers the bisection
+  if search > 0.5
+    let gain = (rd3 - rd2) / (qr2 - qr1)
+    if gain <= -1
+      let high = k
+    else
+      let low = k + 1
+    end
+    let k = floor((low + high) / 2)
+    if low >= high
+      let going = 0
+    end
+  else
+    let k = k + 1
+    if k > 7
+      let going = 0
+    end
+  end
 end
-let gain_best = gains[best]
-echo gain_best = $&gain_best
-echo best_code = $&best
-let k = 0
-while k < 8
-  let g = gains[k]
-  echo gain_code$&k = $&g
-  let k = k + 1
-end
-let carried = abs(carry[best])
-echo carryover_pct = $&carried
-if $?welcs_extracted = 0
-  let v = 1000 * vecmin(margin)
-  echo vds_margin_mv = $&v
-end
-let supply = 1e6 * mean(idd)
-echo supply_ua = $&supply
 .endc
 
 .end

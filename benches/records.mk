@@ -125,7 +125,7 @@ gain-drift: netlists logic
 	@test -s $(BUILD)/drift/spec/table.md || { echo "gain-drift: no table was written"; exit 1; }
 	@mkdir -p $(RECORDS)
 	{ echo "# Charge gain over temperature at tt and ss (1.7 V), schematic"; echo; \
-	  for log in $(BUILD)/drift/spec/chargegain/*/run.log; do \
+	  for log in $(BUILD)/drift/spec/chargegain/*/post.log; do \
 	    echo "## $$(basename $$(dirname $$log))"; grep -E '^(gain_code[0-7]|gain_best|best_code) = ' $$log; echo; \
 	  done; } >$(RECORDS)/gain_drift.txt
 

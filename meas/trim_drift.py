@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------
 # trim_drift.py   Drift of the trimmed gain over temperature and supply
 # ------------------------------------------------------------------
-"""Reads the chargegain run logs of `make trim-drift` and prints, for each process corner, the code picked at
+"""Reads the chargegain post-script logs of `make trim-drift` and prints, for each process corner, the code picked at
 27 C and 1.8 V and the drift of the gain at that code at every other condition.
 
 Each run folder below the folders named on the command line is CORNER_temp_T_vdd_V (signoff's name for a run
 with --at temp and --at vdd), and its
-run.log holds the lines gain_code0 = ... to gain_code7 = .... The pick is the code whose gain lies nearest -1,
+post.log holds the lines gain_code0 = ... to gain_code7 = .... The pick is the code whose gain lies nearest -1,
 as the chargegain bench's gain_best. The drift is the gain at the picked code over the gain at the pick's own
 condition, less one, in percent, and the worst drift of a corner is the one of largest size, sign kept.
 """
@@ -60,7 +60,7 @@ def read_runs(folders):
                 continue
             vdd = float(match.group("vdd") or match.group("vdd2"))
             temp = float(match.group("temp") or match.group("temp2"))
-            gains = read_gains(os.path.join(folder, name, "run.log"))
+            gains = read_gains(os.path.join(folder, name, "post.log"))
             runs.setdefault(match.group("corner"), {})[(vdd, temp)] = gains
     if not runs:
         raise BadInput(f"{', '.join(folders)} hold no run folder named CORNER_temp_T_vdd_V")

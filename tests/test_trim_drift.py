@@ -24,7 +24,7 @@ def write_run(folder, corner, vdd, temp, values, drop=None):
     run = folder / f"{corner}_temp_{temp:.1f}_vdd_{vdd:g}"
     run.mkdir(parents=True)
     lines = [f"gain_code{code} = {value:.6g}" for code, value in enumerate(values) if code != drop]
-    (run / "run.log").write_text("\n".join(["gain_best = -1"] + lines) + "\n")
+    (run / "post.log").write_text("\n".join(["gain_best = -1"] + lines) + "\n")
 
 
 def run(*folders):
@@ -92,7 +92,7 @@ def test_missing_code(tmp_path):
 def test_garbled_gain(tmp_path):
     write_run(tmp_path, "tt", 1.8, 27, gains(-1.0))
     write_run(tmp_path, "tt", 1.7, 0, gains(-1.0))
-    log = tmp_path / "tt_temp_0.0_vdd_1.7" / "run.log"
+    log = tmp_path / "tt_temp_0.0_vdd_1.7" / "post.log"
     log.write_text(log.read_text().replace("gain_code2 = ", "gain_code2 = x"))
     assert run(tmp_path).returncode != 0
 

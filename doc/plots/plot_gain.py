@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------
 # plot_gain.py   Charge gain against trim code at each corner
 # ------------------------------------------------------------------
-"""Writes a PNG of the charge gain at codes 0 to 7 from chargegain run logs, one line a corner.
+"""Writes a PNG of the charge gain at codes 0 to 7 from the chargegain post-script logs (post.log), one line a corner.
 
 Usage: plot_gain.py OUTPUT_PNG TITLE CORNER=RUN_LOG [CORNER=RUN_LOG ...]
 """
