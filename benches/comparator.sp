@@ -194,55 +194,66 @@ xo15 q15 m15 clko eno dp15 dn15 dh15 vdd 0 welcs_comparator
 * ------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------
+* A corner run times the decisions; a mismatch sample only bisects the
+* sixteen instances' trip points, since its one row is the offset.
+.csparam mismatch = {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-* Vectors that the bisection keeps live in the constant plot, so each
-* run's plot is destroyed once read.
-let count = 16
-let low = vector(count)*0 - 8m
-let high = vector(count)*0 + 8m
-let middle = vector(count)*0
-let step = 0
-let k = 0
-save v(clk) v(dp) v(dn) v(dh) v(vdd)
-tran 5p 22n
-wrdata decision.txt v(clk) v(dp) v(dn) v(dh) v(vdd)
-destroy all
 
-* Bisection of each instance's trip point over +/-8 mV, nine steps
-save v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5)
-save v(dp6) v(dn6) v(dp7) v(dn7) v(dp8) v(dn8) v(dp9) v(dn9) v(dp10) v(dn10) v(dp11) v(dn11)
-save v(dp12) v(dn12) v(dp13) v(dn13) v(dp14) v(dn14) v(dp15) v(dn15)
-while step < 9
-  let k = 0
-  while k < count
-    let middle[k] = (low[k] + high[k])/2
-    alter vp$&k dc = 0.9 + middle[k]/2
-    alter vn$&k dc = 0.9 - middle[k]/2
-    let k = k + 1
-  end
-  tran 10p 2.4n
-  let k = 0
-  while k < count
-    if v(dp$&k)[length(time) - 1] > v(dn$&k)[length(time) - 1]
-      let high[k] = middle[k]
-    else
-      let low[k] = middle[k]
-    end
-    let k = k + 1
-  end
+if mismatch < 0.5
+  echo corner > kind.txt
+  save v(clk) v(dp) v(dn) v(dh) v(vdd)
+  tran 5p 22n
+  wrdata decision.txt v(clk) v(dp) v(dn) v(dh) v(vdd)
   destroy all
-  let step = step + 1
-end
-echo "instance trip_mv" > offsets.txt
-let k = 0
-while k < count
-  let trip = (low[k] + high[k])*500
-  echo $&k $&trip >> offsets.txt
-  let k = k + 1
+else
+  echo sample > kind.txt
+
+  * Vectors that the bisection keeps live in the constant plot, so each
+  * run's plot is destroyed once read.
+  let count = 16
+  let low = vector(count)*0 - 8m
+  let high = vector(count)*0 + 8m
+  let middle = vector(count)*0
+  let step = 0
+  let k = 0
+
+  * Bisection of each instance's trip point over +/-8 mV, nine steps
+  save v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5)
+  save v(dp6) v(dn6) v(dp7) v(dn7) v(dp8) v(dn8) v(dp9) v(dn9) v(dp10) v(dn10) v(dp11) v(dn11)
+  save v(dp12) v(dn12) v(dp13) v(dn13) v(dp14) v(dn14) v(dp15) v(dn15)
+  while step < 9
+    let k = 0
+    while k < count
+      let middle[k] = (low[k] + high[k])/2
+      alter vp$&k dc = 0.9 + middle[k]/2
+      alter vn$&k dc = 0.9 - middle[k]/2
+      let k = k + 1
+    end
+    tran 10p 2.4n
+    let k = 0
+    while k < count
+      if v(dp$&k)[length(time) - 1] > v(dn$&k)[length(time) - 1]
+        let high[k] = middle[k]
+      else
+        let low[k] = middle[k]
+      end
+      let k = k + 1
+    end
+    destroy all
+    let step = step + 1
+  end
+  echo "instance trip_mv" > offsets.txt
+  let k = 0
+  while k < count
+    let trip = (low[k] + high[k])*500
+    echo $&k $&trip >> offsets.txt
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -101,11 +101,12 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 + wr1_0 wr1_1 rd1_0 rd1_1 rs1_0 rs1_1 wr2_0 wr2_1 wr2_2 rd2_0 rd2_1 rd2_2 rs2_0 rs2_1 rs2_2
 + vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp vdd 0 welcs_chargeamp
 
-.option klu method=trap
+.option klu method=gear
 
-* The CMFB control lines ramp by about 5 mV/ns while they are sampled, so
-* the step is held to 0.1 ns: at 0.5 ns the interpolated samples scattered
-* by 2 mV around a settled line and read as a late settle.
+* Gear integration: with the trapezoidal rule and 0.5 ns steps the CMFB
+* control lines scattered by 2 mV around their settled level at single
+* samples and read as a late settle, even with time points forced 25 ps
+* apart around each sample. Gear at 0.5 ns holds them within 0.2 mV.
 
 .control
 set num_threads=1
@@ -113,7 +114,7 @@ set wr_singlescale
 set wr_vecnames
 save rst_n wr1_0 wr1_1 xdut.z_p xdut.z_n xdut.ctln xdut.ctlp vbn vbp vcnf vcpf vcnm vcpm vcmn vcmp
 save xdut.xconveyor.gn xdut.xconveyor.gp
-tran 0.5n 2.5u 0 0.1n uic
+tran 0.5n 2.5u 0 0.5n uic
 wrdata startup.txt v(rst_n) v(wr1_0) v(wr1_1) v(xdut.z_p) v(xdut.z_n) v(xdut.ctln) v(xdut.ctlp) v(vbn) v(vbp) v(vcnf) v(vcpf) v(vcnm) v(vcpm) v(vcmn) v(vcmp) v(xdut.xconveyor.gn) v(xdut.xconveyor.gp)
 .endc
 

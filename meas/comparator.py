@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
 # comparator.py   Decision time and offset of the comparator bench
 # ------------------------------------------------------------------
-"""Reads decision.txt and offsets.txt that benches/comparator.sp writes, and prints the comparator figures.
+"""Reads what benches/comparator.sp writes and prints the comparator figures. kind.txt names the run: a corner
+run writes decision.txt and a mismatch sample writes offsets.txt.
 
 The decision time runs from the clock's rise through half the supply to the first output (dp or dn) that rises
 through half the supply before the clock falls again. It is taken at the clock rises named in EDGES, whose input
@@ -11,8 +12,8 @@ before the clock falls is given the length of the high half, a lower bound, and 
 The held output dh must still show each of those decisions just before the next clock rise, after the reset
 half has returned dp and dn to zero (high for dp, low for dn). Each edge where it does not counts in held_wrong.
 
-The offset is the spread of the instances' trip points. With the kit's mismatch off every instance trips at the
-same input, so a spread below SAME means there is no mismatch in the run and no offset figure is printed.
+The offset is the spread of the instances' trip points. With the kit's mismatch on, the trip points of a sample
+must differ by more than SAME, or the run is not a mismatch sample and fails.
 """
 
 import os
@@ -105,29 +106,40 @@ def figures_offset(trips):
     return values
 
 
-def figures(data, trips):
+def figures(data):
     results = decisions(data)
-    values = {
+    return {
         "decision_neg_ns": results[3][0],
         "decision_pos_ns": results[4][0],
         "decision_ns": max(delay for delay, _ in results.values()),
         "decision_wrong": sum(not right for _, right in results.values()),
         "held_wrong": held_wrong(data),
     }
-    values.update(figures_offset(trips))
-    return values
+
+
+def read_kind(path):
+    try:
+        with open(path) as stream:
+            kind = stream.read().split()
+    except OSError as error:
+        raise BadInput(f"cannot read {path}: {error}") from None
+    if kind not in (["corner"], ["sample"]):
+        raise BadInput(f"{path} names no run kind (corner or sample)")
+    return kind[0]
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        values = figures(read(os.path.join(folder, "decision.txt"), NEEDED),
-                         read_trips(os.path.join(folder, "offsets.txt")))
+        if read_kind(os.path.join(folder, "kind.txt")) == "corner":
+            values = figures(read(os.path.join(folder, "decision.txt"), NEEDED))
+        else:
+            values = figures_offset(read_trips(os.path.join(folder, "offsets.txt")))
+            if "offset_sigma_mv" not in values:
+                raise BadInput("every instance of a mismatch sample trips at the same input")
     except BadInput as error:
         print(f"comparator.py: {error}", file=sys.stderr)
         return 2
-    if "offset_sigma_mv" not in values:
-        print("every instance trips at the same input: the kit's mismatch is off in this run, so no offset figure")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

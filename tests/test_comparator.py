@@ -59,6 +59,10 @@ def trips(path, values):
     return path
 
 
+def kind(folder, name):
+    (folder / "kind.txt").write_text(name + "\n")
+
+
 def run(folder):
     return subprocess.run([sys.executable, str(ROOT / "meas" / "comparator.py"), str(folder)],
                           capture_output=True, text=True)
@@ -67,8 +71,7 @@ def run(folder):
 # Known answers
 
 def test_decision_times(tmp_path):
-    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt"), comparator.NEEDED),
-                                comparator.read_trips(TRIPS))
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt"), comparator.NEEDED))
     assert values["decision_neg_ns"] == pytest.approx(1.2, abs=0.01)
     assert values["decision_pos_ns"] == pytest.approx(0.8, abs=0.01)
     assert values["decision_ns"] == pytest.approx(1.2, abs=0.01)
@@ -77,14 +80,12 @@ def test_decision_times(tmp_path):
 
 @pytest.mark.parametrize("negative,positive", [(1.5e-9, 0.6e-9), (0.6e-9, 1.5e-9)])
 def test_worst_edge_in_both_orders(tmp_path, negative, positive):
-    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", negative, positive), comparator.NEEDED),
-                                comparator.read_trips(TRIPS))
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", negative, positive), comparator.NEEDED))
     assert values["decision_ns"] == pytest.approx(1.5, abs=0.01)
 
 
 def test_wrong_sign_counted(tmp_path):
-    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", swap=True), comparator.NEEDED),
-                                comparator.read_trips(TRIPS))
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", swap=True), comparator.NEEDED))
     assert values["decision_wrong"] == 2
 
 
@@ -113,14 +114,13 @@ def test_missing_files(tmp_path):
 
 
 def test_missing_column(tmp_path):
+    kind(tmp_path, "corner")
     waves(tmp_path / "decision.txt", drop="v(dn)")
-    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
     assert run(tmp_path).returncode != 0
 
 
 def test_no_decision_gives_the_window(tmp_path):
-    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", negative=4e-9), comparator.NEEDED),
-                                comparator.read_trips(TRIPS))
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt", negative=4e-9), comparator.NEEDED))
     assert values["decision_neg_ns"] == pytest.approx(PERIOD / 2 * 1e9, abs=0.01)
     assert values["decision_ns"] == pytest.approx(PERIOD / 2 * 1e9, abs=0.01)
     assert values["decision_wrong"] == 1
@@ -133,12 +133,12 @@ def test_clock_never_rises(tmp_path):
     for row in rows:
         row[1] = "0"
     path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
-    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
+    kind(tmp_path, "corner")
     assert run(tmp_path).returncode != 0
 
 
 def test_garbled_trip(tmp_path):
-    waves(tmp_path / "decision.txt")
+    kind(tmp_path, "sample")
     lines = TRIPS.read_text().splitlines()
     lines[5] = "4 nan"
     (tmp_path / "offsets.txt").write_text("\n".join(lines) + "\n")
@@ -146,14 +146,13 @@ def test_garbled_trip(tmp_path):
 
 
 def test_too_few_instances(tmp_path):
-    waves(tmp_path / "decision.txt")
+    kind(tmp_path, "sample")
     trips(tmp_path / "offsets.txt", [0.1, -0.2, 0.3])
     assert run(tmp_path).returncode != 0
 
 
 def test_held_decisions(tmp_path):
-    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt"), comparator.NEEDED),
-                                comparator.read_trips(TRIPS))
+    values = comparator.figures(comparator.read(waves(tmp_path / "d.txt"), comparator.NEEDED))
     assert values["held_wrong"] == 0
 
 
@@ -173,10 +172,40 @@ def test_held_needs_a_later_rise(tmp_path):
         comparator.held_wrong(data)
 
 
-def test_whole_script(tmp_path):
+def test_whole_script_corner(tmp_path):
+    kind(tmp_path, "corner")
     waves(tmp_path / "decision.txt")
+    result = run(tmp_path)
+    assert result.returncode == 0
+    assert "decision_ns = 1.2" in result.stdout
+    assert "held_wrong = 0" in result.stdout
+    assert "offset" not in result.stdout
+
+
+def test_whole_script_sample(tmp_path):
+    kind(tmp_path, "sample")
     (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
     result = run(tmp_path)
     assert result.returncode == 0
     assert "offset_sigma_mv = 1" in result.stdout
-    assert "decision_ns = 1.2" in result.stdout
+    assert "decision" not in result.stdout
+
+
+def test_sample_without_mismatch_fails(tmp_path):
+    kind(tmp_path, "sample")
+    trips(tmp_path / "offsets.txt", [0.015625] * 13 + [-0.015625] * 3)
+    assert run(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("text", ["", "both\n", "corner sample\n"])
+def test_unknown_kind_fails(tmp_path, text):
+    (tmp_path / "kind.txt").write_text(text)
+    waves(tmp_path / "decision.txt")
+    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
+    assert run(tmp_path).returncode != 0
+
+
+def test_corner_without_its_waves_fails(tmp_path):
+    kind(tmp_path, "corner")
+    (tmp_path / "offsets.txt").write_text(TRIPS.read_text())
+    assert run(tmp_path).returncode != 0
