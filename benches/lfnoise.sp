@@ -12,14 +12,11 @@
 * circuit. They are open circuits at every frequency that matters.
 *
 * The residue is the charge that a1 holds when its write switch opens,
-* which integrates the conveyor's noise over the transfer time T. Its
-* variance is the a1 plate difference's noise density weighted by
-* 4 sin^2(pi f T). The per-conversion noise passes the loop filter
-* -z^-1 + z^-2, so its in-band share over 2.0 to 3.33 MHz at 16 MS/s is
-* (2/fs) times the integral of 2 - 2 cos(2 pi f/fs). The kT/C of the
-* output reset and of each pair's write switch are added by formula.
-* A charge q on each side of a1 equals an input of 2 q / C_bf, with
-* C_bf = 792 fF (four 198 fF memory cells per side).
+* which integrates the conveyor's noise over the time that z floats, from
+* the output reset's opening (P8 fall) to the write's opening (P11 rise).
+* The deck writes the a1 plate difference's noise density and a
+* thermometer's (two 1 kohm resistors in parallel), and meas/lfnoise.py
+* turns them into the in-band input-referred noise.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/welcs_conveyor.spice
@@ -108,48 +105,18 @@ lctp  ctlp  vcmp  1G
 .control
 set num_threads=1
 set sqrnoise
+set wr_singlescale
+set wr_vecnames
+
+* thermometer, then the a1 plate difference; meas/lfnoise.py weights the
+* spectrum by the float time of z and adds the kT/C terms
 noise v(kt) vkt dec 1 1k 10k
 setplot noise1
-let kt = onoise_spectrum[0] / 4 / 500
+let thermometer = onoise_spectrum[0]
+echo thermometer_v2hz $&thermometer > thermometer.txt
 noise v(xresmem.a1_0_p, xresmem.a1_0_n) vcms dec 40 1k 20g
 setplot noise3
-let f = frequency
-let tt = 10.4167e-9
-let w = 4 * sin(pi * f * tt) ^ 2
-let s = onoise_spectrum * w
-let n = length(f)
-let df = f[1,n-1] - f[0,n-2]
-let mid = (s[1,n-1] + s[0,n-2]) / 2
-let var = mean(mid * df) * (n - 1)
-
-* kit devices make noise: density at 1 MHz (index 120 of the sweep)
-let s1m = onoise_spectrum[120]
-
-let kt = noise1.kt
-let ca = 100e-15
-let ctot = 260e-15
-let cbf = 792e-15
-let fs = 16e6
-let share = (2 / fs) * (2 * (3.3333e6 - 2e6) - (fs / pi) * (sin(2 * pi * 3.3333e6 / fs) - sin(2 * pi * 2e6 / fs)))
-let flat = (2 / fs) * (3.3333e6 - 2e6) * 2
-
-* conveyor: a1 differential charge per side is ca * dv / 2
-let qconv = ca * sqrt(var) / 2
-let qreset = sqrt(kt * ca * ca / ctot / 2)
-let qwrite = sqrt(kt * ca / 2)
-let vconv = 2 * qconv / cbf * sqrt(share)
-let vreset = 2 * qreset / cbf * sqrt(share)
-let vwrite = 2 * qwrite / cbf * sqrt(flat)
-let total = 1e6 * sqrt(vconv ^ 2 + vreset ^ 2 + vwrite ^ 2)
-let uvconv = 1e6 * vconv
-let uvreset = 1e6 * vreset
-let uvwrite = 1e6 * vwrite
-let density = 1e9 * sqrt(s1m)
-echo conveyor_uv = $&uvconv
-echo reset_uv = $&uvreset
-echo write_uv = $&uvwrite
-echo density_nv_1mhz = $&density
-echo inband_uv = $&total
+wrdata spectrum.txt onoise_spectrum
 .endc
 
 .end

@@ -5,8 +5,8 @@
 
 * ngspice has no periodic noise analysis, so both noise figures are
 * estimates. The charge amplifier is frozen in its transfer phase as in
-* the loop-noise bench, and its a1 plate noise is weighted by the
-* transfer window 4 sin^2(pi f T).
+* the loop-noise bench, and its a1 plate noise is weighted by
+* 4 sin^2(pi f T), with T the 13.02 ns that z floats (P8 fall to P11 rise).
 *
 * Run from the model bench's folder with the corner's header and cells.
 .include header.spice
@@ -93,11 +93,11 @@ lctp  ctlp  vcmp  1G
 set num_threads=1
 set sqrnoise
 
-* a1 plate difference, weighted by the transfer window
+* a1 plate difference, weighted by the float time of z
 noise v(xresmem.a1_0_p, xresmem.a1_0_n) vcms dec 40 1k 20g
 setplot noise1
 let f = frequency
-let window = 4 * sin(pi * f * 10.4167e-9) ^ 2
+let window = 4 * sin(pi * f * 13.0208e-9) ^ 2
 let s = onoise_spectrum * window
 let n = length(f)
 let df = f[1,n-1] - f[0,n-2]
