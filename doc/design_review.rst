@@ -138,8 +138,8 @@ not exist yet and its part stands in signoff/pending.
      - high
      - No folding, input devices and mirrors at a third of the current behind auxiliary amplifiers, and the noise
        integrated over the whole float time.
-     - lfnoise, row loop_noise at every corner (exists, open on the first-cut conveyor); integration over the
-       whole float time comes with the conveyor without folding (to come).
+     - lfnoise, row loop_noise at every corner, integrated over the 13.02 ns that z floats, P8 fall to P11 rise
+       (exists, open on the first-cut conveyor), and the model's noise deck with the same window.
    * - R14
      - The residue path's common-mode gain is +0.62, so the common mode rings with a 3.2-conversion period and
        start-up never settles.
@@ -204,8 +204,8 @@ not exist yet and its part stands in signoff/pending.
      - Deck arithmetic fed locked rows untested.
      - medium
      - The arithmetic moved into meas/ scripts.
-     - tests of meas/comparator.py, sar_static.py, switch_ron.py and channel.py (exist); chargegain's arithmetic
-       moves with the conveyor without folding (to come).
+     - tests of meas/comparator.py, sar_static.py, switch_ron.py, channel.py, chargegain.py and lfnoise.py
+       (exist).
    * - R24
      - A 1 um CDAC unit beside large memory-cell squares moves the full scale by +8 % at ss and -14 % at ff_hot,
        through the MIM perimeter term.
@@ -227,7 +227,8 @@ not exist yet and its part stands in signoff/pending.
    * - R27
      - The CI budget does not close by itself.
      - medium
-     - A budget per bench from a measured typical run, codes swept in one run, short records for samples.
+     - A budget per bench from a measured typical run, codes swept in one run, short records for samples, a
+       bisection of the trim code where only the best code is judged, and no run that no row of its kind reads.
      - run-time table in doc/notes/ci-run-time.md (exists).
    * - R28
      - No Liberty corner of the cell library matches ss_cold, ss_hot or ff_hot.
