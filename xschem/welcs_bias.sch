@@ -77,8 +77,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=MB1 L=2 W=0.84 nf=1 mult=1 ad=0
 N 200 300 220 300 {lab=vss}
 C {lab_pin.sym} 220 300 0 1 {name=l9 lab=vss}
 N 200 330 200 360 {lab=vss}
-T {MB2: folding source unit, MB2C: folding cascode unit,
-so vbp copies into the conveyor sources} 120 -140 0 0 0.2 0.2 {}
+T {MB2 is a folding source unit and MB2C a folding
+cascode unit, so vbp copies into the conveyor sources} 120 -140 0 0 0.2 0.2 {}
 T {5 uA, half of MB0} 140 400 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 380 0 0 0 {name=MB4 L=2 W=2.3 nf=1 mult=1 ad=0.667 pd=5.18 as=0.667 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

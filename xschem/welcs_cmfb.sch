@@ -115,7 +115,7 @@ N 20 450 70 450 {lab=ctln}
 N 70 450 120 450 {lab=ctln}
 N 120 450 120 430 {lab=ctln}
 N 70 450 70 500 {lab=ctln}
-T {lvt gate, 0.84/0.35 with 0.42/0.15: little charge left on ctln when it opens} -80 300 0 0 0.2 0.2 {}
+T {lvt gate of 0.84/0.35 and 0.42/0.15, small to leave little charge on ctln} -80 300 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 400 2 1 {name=MSPn L=0.15 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 340 400 360 400 {lab=vss}
@@ -156,7 +156,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 120 560 2 0 {name=CNN model=cap_mim_m3_1 W=1.4
 N 120 590 120 610 {lab=zn}
 C {lab_pin.sym} 120 610 0 1 {name=l35 lab=zn}
 T {1.4 um square, about 5 fF from each output} -80 700 0 0 0.2 0.2 {}
-T {wire estimate: 2 fF on each control line} -80 730 0 0 0.2 0.2 {}
+T {wire estimate of 2 fF on each control line} -80 730 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 560 2 0 {name=CPN model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 N 340 590 340 610 {lab=zn}
