@@ -158,7 +158,8 @@ not exist yet and its part stands in signoff/pending.
      - The CDAC was sized without the MIM's 25 nm edge shrink, so the worst static error is 1.06 LSB at tt near
        mid-scale and 1.6 to 2.8 LSB at the capacitor corners.
      - high
-     - Every bit built from one unit cell shared with the memory cells and residue capacitors.
+     - Every bit built from one unit cell shared with the memory cells (the residue capacitors are still single
+       squares, listed as residue_unit_caps in signoff/pending).
      - sar_static with both ends, mid-scale and the bit-6 step at every corner, row sar_static_code (exists, open
        at ss_cold and ss_hot); cdac_charge prints the charge of each bit (exists).
    * - R17
@@ -210,7 +211,8 @@ not exist yet and its part stands in signoff/pending.
      - A 1 um CDAC unit beside large memory-cell squares moves the full scale by +8 % at ss and -14 % at ff_hot,
        through the MIM perimeter term.
      - high
-     - Memory cells, CDAC and residue capacitors from one unit, memory-cell capacitors of 72 units.
+     - Memory cells and CDAC from one unit, memory-cell capacitors of 72 units (residue capacitors to come, listed
+       as residue_unit_caps).
      - sar_static and the function rows at every corner (exist).
    * - R25
      - Opening the write at the P10 fall halves the write window.

@@ -1,19 +1,20 @@
-# Trim legs drawn as one instance with mult (open)
+# Trim legs drawn as one instance with mult
 
-## What fails
+## What failed
 
-The conveyor's trim and dump legs of 2 and 4 units are each one instance with mult = 2 or 4. Copies made with m
-or mult share one mismatch draw in the kit's models, so the mismatch run treats a 4-unit leg as one device
-scaled by four, and its spread of the trim steps is not the spread that separate units would give. The
+The conveyor's trim and dump legs of 2 and 4 units were each one instance with mult = 2 or 4. Copies made
+with m or mult share one mismatch draw in the kit's models, so the mismatch run treated a 4-unit leg as one
+device scaled by four, and its spread of the trim steps was not the spread that separate units give. The
 architecture asks for binary trim devices as separate instances.
 
 ## Cause
 
-The generator gives every ratioed device of the conveyor as a multiple of one unit instance, which keeps the
-ratios within one model bin (see the note on current ratios broken by model bins). The trim legs took the
-same form.
+The first-cut conveyor gave every ratioed device as a multiple of one unit instance, which keeps the ratios
+within one model bin (see the note on current ratios broken by model bins). The trim legs took the same form.
 
 ## Fix
 
-None yet. Each leg is to be written as 1, 2 or 4 separate unit instances in xschem/generate/welcs_conveyor.py,
-after which chargegain's mismatch run (gain_mismatch) must be repeated.
+Each 2- and 4-unit leg (MPPT1, MPPT2, MPPD1, MPPD2 and their NMOS and n-side counterparts) is now an instance
+array of unit devices in xschem/welcs_conveyor.sch, for example MPPT2[3:0], so every unit draws its own
+mismatch. The drawn core's LVS still matches, since the layout already drew each unit. The gain_mismatch
+samples were run again on the split legs (chargegain at tt, 12 samples, schematic).
