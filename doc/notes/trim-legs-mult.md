@@ -16,5 +16,5 @@ within one model bin (see the note on current ratios broken by model bins). The 
 
 Each 2- and 4-unit leg (MPPT1, MPPT2, MPPD1, MPPD2 and their NMOS and n-side counterparts) is now an instance
 array of unit devices in xschem/welcs_conveyor.sch, for example MPPT2[3:0], so every unit draws its own
-mismatch. The drawn core's LVS still matches, since the layout already drew each unit. The gain_mismatch
+mismatch. The drawn core's LVS still matches, because netgen compares parallel units as one device. The gain_mismatch
 samples were run again on the split legs (chargegain at tt, 12 samples, schematic).
