@@ -6,8 +6,9 @@ the best code, its carry-over, the least headroom and the mean supply current.
 
 The residues of conversions 0 to 3 are 0, 0, +step and -step, put on the node as the charges qr0 to qr3 and
 read back as rd2 to rd4. With G the charge gain and c the carry-over, rd3 - rd2 = G (qr2 - qr1) and
-rd4 + 2 rd3 - rd2 = c (rd3 - rd2), where the read offset cancels. The best code is the one whose gain lies
-nearest -1.
+rd4 + 2 rd3 - rd2 = c (rd3 - rd2). The offset o of a read (rd2, the read of two zero residues) cancels in
+the gain but enters the carry-over's sum as 2 o, and a difference between the gains of the a1 and a2 paths
+enters it too. The best code is the one whose gain lies nearest -1.
 
 A run of fewer than eight codes is a bisection, and it stands only if the gains it found fall with the code
 and bracket -1 at the pick: the pick's neighbour across -1 was run, or the pick is code 0 with a gain past -1,
