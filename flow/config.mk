@@ -35,14 +35,15 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Clock tree, repair and routing
 # ------------------------------------------------------------------
 
-# The clock gates count as macro sinks. Without -no_insertion_delay the tree
-# delays the ungated registers and the falling-edge gate to match the gated
-# groups, and every control line leaves later. The stock clkbuf_16 drives
-# at most eleven pins here and took a third of the logic's power, while
-# clkbuf_8 and smaller gave the same latency.
-CLOCK_BUFFERS                 = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
-export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-                                -buf_list "$(CLOCK_BUFFERS)" -root_buf sky130_fd_sc_hd__clkbuf_8
+# The tree is built on the ungated clock alone (-clk_nets), which feeds the
+# clock gates, the phase counter and the clock inverter. Each gate then drives
+# its own group directly, as sized in the RTL. The stock flow put two levels
+# of clkbuf_8 behind every gate, and that tree took a quarter of the logic's
+# power while it delayed every control line. Dummy loads are left out, as
+# they balance nothing here.
+CLOCK_BUFFERS                 = sky130_fd_sc_hd__clkbuf_4
+export CTS_ARGS               = -clk_nets clk -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                                -dont_use_dummy_load -buf_list "$(CLOCK_BUFFERS)" -root_buf sky130_fd_sc_hd__clkbuf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(WELCS_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05

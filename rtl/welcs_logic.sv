@@ -65,26 +65,36 @@ module welcs_logic #(
     // Clock gates
     // ------------------------------------------------------------------
 
-    // Each gate opens for the edges that end the phases it decodes.
-    // The falling-edge group is gated from the inverted clock.
+    // Each gate opens for the edges that end the phases it decodes, and
+    // drives its group directly. The falling-edge group is gated from the
+    // inverted clock.
     logic clk_n;
-    logic clk_conv, clk_lfsr, clk_sel, clk_seq, clk_data, clk_fall;
-    logic enable_conv, enable_lfsr, enable_sel, enable_seq, enable_data, enable_fall;
+    logic clk_conv, clk_lfsr, clk_high, clk_low, clk_decision, clk_sample, clk_code;
+    logic clk_write, clk_read, clk_fall;
+    logic enable_conv, enable_lfsr, enable_high, enable_low, enable_decision, enable_sample;
+    logic enable_code, enable_switch, enable_fall;
 
-    assign clk_n       = ~clk;
-    assign enable_conv = (phase == 4'd11);
-    assign enable_lfsr = (phase == 4'd11) && tmode;
-    assign enable_sel  = (phase <= 4'd8);
-    assign enable_seq  = (phase == 4'd8) || (phase >= 4'd10);
-    assign enable_data = (phase >= 4'd8) && (phase <= 4'd10);
-    assign enable_fall = (phase == 4'd0) || (phase == 4'd8) || (phase >= 4'd10);
+    assign clk_n           = ~clk;
+    assign enable_conv     = (phase == 4'd11);
+    assign enable_lfsr     = (phase == 4'd11) && tmode;
+    assign enable_high     = (phase <= 4'd4);
+    assign enable_low      = (phase >= 4'd4) && (phase <= 4'd8);
+    assign enable_decision = (phase == 4'd8);
+    assign enable_sample   = (phase == 4'd8) || (phase == 4'd10);
+    assign enable_code     = (phase == 4'd9) || (phase == 4'd10);
+    assign enable_switch   = (phase >= 4'd10);
+    assign enable_fall     = (phase == 4'd0) || (phase == 4'd8) || (phase >= 4'd10);
 
-    welcs_clock_gate gate_conv (.clk(clk),   .enable(enable_conv), .gated_clk(clk_conv));
-    welcs_clock_gate gate_lfsr (.clk(clk),   .enable(enable_lfsr), .gated_clk(clk_lfsr));
-    welcs_clock_gate gate_sel  (.clk(clk),   .enable(enable_sel),  .gated_clk(clk_sel));
-    welcs_clock_gate gate_seq  (.clk(clk),   .enable(enable_seq),  .gated_clk(clk_seq));
-    welcs_clock_gate gate_data (.clk(clk),   .enable(enable_data), .gated_clk(clk_data));
-    welcs_clock_gate gate_fall (.clk(clk_n), .enable(enable_fall), .gated_clk(clk_fall));
+    welcs_clock_gate #(.DRIVE(2)) gate_conv     (.clk(clk),   .enable(enable_conv),     .gated_clk(clk_conv));
+    welcs_clock_gate #(.DRIVE(4)) gate_lfsr     (.clk(clk),   .enable(enable_lfsr),     .gated_clk(clk_lfsr));
+    welcs_clock_gate #(.DRIVE(1)) gate_high     (.clk(clk),   .enable(enable_high),     .gated_clk(clk_high));
+    welcs_clock_gate #(.DRIVE(1)) gate_low      (.clk(clk),   .enable(enable_low),      .gated_clk(clk_low));
+    welcs_clock_gate #(.DRIVE(1)) gate_decision (.clk(clk),   .enable(enable_decision), .gated_clk(clk_decision));
+    welcs_clock_gate #(.DRIVE(4)) gate_sample   (.clk(clk),   .enable(enable_sample),   .gated_clk(clk_sample));
+    welcs_clock_gate #(.DRIVE(4)) gate_code     (.clk(clk),   .enable(enable_code),     .gated_clk(clk_code));
+    welcs_clock_gate #(.DRIVE(4)) gate_write    (.clk(clk),   .enable(enable_switch),   .gated_clk(clk_write));
+    welcs_clock_gate #(.DRIVE(4)) gate_read     (.clk(clk),   .enable(enable_switch),   .gated_clk(clk_read));
+    welcs_clock_gate #(.DRIVE(2)) gate_fall     (.clk(clk_n), .enable(enable_fall),     .gated_clk(clk_fall));
 
     // ------------------------------------------------------------------
     // Conversion pointers and delay select (P0 rise)
@@ -139,10 +149,20 @@ module welcs_logic #(
     // Bit pointer (P1 rise to P9 rise)
     // ------------------------------------------------------------------
 
-    always_ff @(posedge clk_sel or negedge run)
-        if (!run)              sel <= 8'h00;
-        else if (phase == 4'd0) sel <= 8'h80;
-        else                   sel <= sel >> 1;
+    // Each half is clocked only while its own bits move
+    logic [3:0] pointer_high;
+    logic [3:0] pointer_low;
+
+    always_ff @(posedge clk_high or negedge run)
+        if (!run)               pointer_high <= 4'h0;
+        else if (phase == 4'd0) pointer_high <= 4'h8;
+        else                    pointer_high <= pointer_high >> 1;
+
+    always_ff @(posedge clk_low or negedge run)
+        if (!run) pointer_low <= 4'h0;
+        else      pointer_low <= {pointer_high[0], pointer_low[3:1]};
+
+    assign sel = {pointer_high, pointer_low};
 
     // ------------------------------------------------------------------
     // Decisions, code and valid (P9, P10 and P11 rise)
@@ -153,27 +173,26 @@ module welcs_logic #(
     logic                   saturated;
     logic [SETTLE_BITS-1:0] settled;
 
-    always_ff @(posedge clk_data or negedge run)
+    always_ff @(posedge clk_decision or negedge run)
         if (!run) begin
             decision <= 8'h00;
             last     <= 1'b0;
-            code     <= 8'h00;
-            valid    <= 1'b0;
-            settled  <= '0;
-        end else begin
-            case (phase)
-                4'd8: begin
-                    decision <= b;
-                    last     <= dp;
-                end
-                4'd9: begin
-                    code  <= decision;
-                    valid <= (settled == HOLDOFF);
-                    if (settled != HOLDOFF) settled <= settled + 1'b1;
-                end
-                4'd10: valid <= 1'b0;
-                default: ;
-            endcase
+        end else if (phase == 4'd8) begin
+            decision <= b;
+            last     <= dp;
+        end
+
+    always_ff @(posedge clk_code or negedge run)
+        if (!run) begin
+            code    <= 8'h00;
+            valid   <= 1'b0;
+            settled <= '0;
+        end else if (phase == 4'd9) begin
+            code  <= decision;
+            valid <= (settled == HOLDOFF);
+            if (settled != HOLDOFF) settled <= settled + 1'b1;
+        end else if (phase == 4'd10) begin
+            valid <= 1'b0;
         end
 
     // In trim mode the last CDAC latch holds tbit, so saturation is judged
@@ -193,41 +212,47 @@ module welcs_logic #(
     logic [1:0] hold1;
     logic [2:0] hold2;
 
-    always_ff @(posedge clk_seq or negedge run)
+    always_ff @(posedge clk_sample or negedge run)
         if (!run) begin
-            wr        <= '1;
+            cin   <= 1'b0;
+            wr1   <= '0;
+            wr2   <= '0;
+            hold1 <= '0;
+            hold2 <= '0;
+        end else if (phase == 4'd8) begin
+            cin <= 1'b1;
+            wr1 <= conv2;
+            wr2 <= conv3;
+        end else if (phase == 4'd10) begin
+            cin   <= 1'b0;
+            wr1   <= '0;
+            wr2   <= '0;
+            hold1 <= (hold1 & ~rd1) | (wr1 & {2{~saturated}});
+            hold2 <= (hold2 & ~rd2) | (wr2 & {3{~saturated}});
+        end
+
+    always_ff @(posedge clk_write or negedge run)
+        if (!run)                wr <= '1;
+        else if (phase == 4'd10) wr <= wr | {4{next3}};
+        else if (phase == 4'd11) wr <= '0;
+
+    always_ff @(posedge clk_read or negedge run)
+        if (!run) begin
             rd        <= '0;
             pre       <= 1'b1;
             nrst_rise <= 1'b1;
-            cin       <= 1'b0;
-            wr1       <= '0;
-            wr2       <= '0;
             rd1       <= '0;
             rd2       <= '0;
-            hold1     <= '0;
-            hold2     <= '0;
         end else begin
             case (phase)
-                4'd8: begin
-                    cin <= 1'b1;
-                    wr1 <= conv2;
-                    wr2 <= conv3;
-                end
                 4'd10: begin
-                    wr        <= wr | {4{next3}};
                     rd        <= '0;
                     pre       <= 1'b1;
                     nrst_rise <= 1'b1;
-                    cin       <= 1'b0;
-                    wr1       <= '0;
-                    wr2       <= '0;
                     rd1       <= '0;
                     rd2       <= '0;
-                    hold1     <= (hold1 & ~rd1) | (wr1 & {2{~saturated}});
-                    hold2     <= (hold2 & ~rd2) | (wr2 & {3{~saturated}});
                 end
                 4'd11: begin
-                    wr        <= '0;
                     rd        <= {read_cell(delay[3], next3, conv3, prev3),
                                   read_cell(delay[2], next3, conv3, prev3),
                                   read_cell(delay[1], next3, conv3, prev3),
