@@ -177,7 +177,7 @@ module welcs_logic #(
         if (!run) begin
             decision <= 8'h00;
             last     <= 1'b0;
-        end else if (phase == 4'd8) begin
+        end else begin
             decision <= b;
             last     <= dp;
         end
@@ -280,16 +280,19 @@ module welcs_logic #(
             rs1       <= '1;
             rs2       <= '1;
         end else begin
-            case (phase)
-                4'd0: en <= 1'b1;
-                4'd8: begin
+            // The gate passes these four edges alone, so three phase bits
+            // tell them apart. Phase decoding in full left too little of
+            // the half period at the slow corner.
+            casez (phase)
+                4'b0???: en <= 1'b1;
+                4'b1?0?: begin
                     en       <= 1'b0;
                     zrst     <= 1'b0;
                     rs1      <= rs1 & ~conv2;
                     rs2      <= rs2 & ~conv3;
                 end
-                4'd10: nrst_fall <= 1'b1;
-                4'd11: begin
+                4'b1?10: nrst_fall <= 1'b1;
+                4'b1?11: begin
                     zrst      <= 1'b1;
                     nrst_fall <= 1'b0;
                     rs1       <= ~hold1;
