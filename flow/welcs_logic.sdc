@@ -44,22 +44,22 @@ set_input_delay -clock clk -min 0.0 $decisions
 # ------------------------------------------------------------------
 
 # Each output must reach half supply within the delay with which the
-# channel simulates it at the slow corner (the logic subcircuit's table,
-# which adds 0.03 ns to the derated routed arrivals),
-# counted from the edge that launches it. Rising- and falling-edge
+# channel simulates it at the slow corner (at most the later entry of its
+# group in the logic subcircuit's table), counted from the edge that
+# launches it. Rising- and falling-edge
 # registers both drive the ports (nrst takes one of each), so each
 # requirement is set half a period ahead of both edges, which binds each
 # line to the next edge. Port delays count from the clock at the macro
 # pin, which the blocks take directly.
 set budgets {
-    {sel[*] tbit}                                        2.49
-    {cin rd[*] rd1[*] rd2[*] wr1[*] wr2[*] code[*] valid} 2.64
-    {pre}                                                3.08
-    {wr[*]}                                              2.96
-    {zrst cmfb rs1[*] rs2[*]}                            3.02
-    {en}                                                 2.60
-    {nrst}                                               3.22
-    {park}                                               2.34
+    {sel[*] tbit}                                        2.36
+    {cin rd[*] rd1[*] rd2[*] wr1[*] wr2[*] code[*] valid} 2.48
+    {pre}                                                2.85
+    {wr[*]}                                              2.72
+    {zrst cmfb rs1[*] rs2[*]}                            2.84
+    {en}                                                 2.43
+    {nrst}                                               3.15
+    {park}                                               2.17
 }
 foreach {names settle} $budgets {
     set ports [get_ports $names]

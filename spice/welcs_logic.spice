@@ -11,26 +11,29 @@
 * extracted wires, 20 fF on every port), with the sky130_fd_sc_hd Liberty
 * of the nearest slower corner, picked by the deck's vdd: tt_025C_1v80 at
 * 1.8 V, ss_100C_1v60 at 1.7 V (ss_cold and ss_hot), ff_100C_1v95 at
-* 1.9 V. At ss the arrivals carry the 5 % late derate of the sign-off and
-* 0.03 ns more, and the flow's SDC holds every line to these delays, so
-* the routed logic is timed against what the channel was simulated with. Times run from the launching clock edge at the macro pin
-* to the port crossing half the supply (rise, fall).
+* 1.9 V. `make logic-delays` lists every line at these corners, and each
+* group below takes its latest line, rounded up. At ss the arrivals carry
+* the 5 % late derate of the sign-off and 0.03 ns more, and the later
+* entry of a group is that or the group's budget in the flow's SDC,
+* whichever is later. The SDC thus holds every line within what the
+* channel was simulated with. Times run from the launching clock edge at
+* the macro pin to the port crossing half the supply (rise, fall).
 *
 *   lines                                   tt          ss          ff
-*   sel, tbit                               1.17 1.23   2.36 2.49   0.82 0.85
+*   sel, tbit                               1.14 1.17   2.27 2.37   0.78 0.80
 *   cin, rd, rd1, rd2, wr1, wr2, code,
-*   valid                                   1.28 1.31   2.54 2.64   0.89 0.91
-*   pre                                     1.51 1.38   3.08 2.74   1.01 0.96
-*   wr                                      1.46 1.29   2.96 2.56   0.97 0.91
-*   zrst, cmfb, rs1, rs2 (falling edge)     1.50 1.32   3.02 2.59   0.99 0.92
-*   en (falling edge)                       1.26 1.30   2.46 2.60   0.87 0.89
+*   valid                                   1.18 1.22   2.35 2.48   0.81 0.83
+*   pre                                     1.39 1.22   2.87 2.44   0.91 0.84
+*   wr                                      1.28 1.13   2.72 2.27   0.84 0.78
+*   zrst, cmfb, rs1, rs2 (falling edge)     1.39 1.21   2.84 2.39   0.90 0.84
+*   en (falling edge)                       1.17 1.20   2.28 2.43   0.80 0.82
 *   nrst (rises on the rising edge,
-*   falls on the falling edge)              1.54 1.40   3.22 2.73   1.02 0.96
+*   falls on the falling edge)              1.52 1.29   3.15 2.55   1.00 0.89
 *
-* The co-simulation delay sets the rise of sel, and each group adds its
-* own buffer. The input bridge and half the output ramp (20 to 80 % slew
-* of a 20 fF load, over 0.6) lie in the path too. park (reset release)
-* keeps the base delay, a little later than routed.
+* The co-simulation delay lies 20 ps below the earliest line, and each
+* group adds its own buffer. The input bridge and half the output ramp
+* (20 to 80 % slew of a 20 fF load, over 0.6) lie in the path too. park
+* (reset release) keeps the base delay, a little later than routed.
 
 * Icarus reads a vector port most significant bit first, so every bus
 * below runs from its top bit down. Levels follow the deck's vdd parameter,
@@ -82,7 +85,7 @@ alogic [d_clk d_rst_n d_dsel0_1 d_dsel0_0 d_dsel1_1 d_dsel1_0 d_dsel2_1 d_dsel2_
 .model welcs_logic_rtl d_cosim
 + simulation = "ivlng"
 + sim_args   = ["$ROOT/build/logic/welcs_logic.vvp"]
-+ delay      = {slow ? 1897p : (fast ? 600p : 876p)}
++ delay      = {slow ? 1762p : (fast ? 562p : 846p)}
 
 * bit pointer and trim bit
 asel7    r_sel7   d_sel7   welcs_logic_pointer
@@ -96,8 +99,8 @@ asel0    r_sel0   d_sel0   welcs_logic_pointer
 atbit    r_tbit   d_tbit   welcs_logic_pointer
 
 .model welcs_logic_pointer d_buffer
-+ rise_delay = {slow ? 20p : (fast ? 20p : 30p)}
-+ fall_delay = {slow ? 210p : (fast ? 80p : 140p)}
++ rise_delay = {slow ? 64p : (fast ? 20p : 20p)}
++ fall_delay = {slow ? 225p : (fast ? 72p : 108p)}
 
 * data and switch lines from reset-low registers
 acin     r_cin    d_cin    welcs_logic_data
@@ -134,15 +137,15 @@ acode0   r_code0  d_code0  welcs_logic_data
 avalid   r_valid  d_valid  welcs_logic_data
 
 .model welcs_logic_data d_buffer
-+ rise_delay = {slow ? 200p : (fast ? 90p : 130p)}
-+ fall_delay = {slow ? 360p : (fast ? 140p : 220p)}
++ rise_delay = {slow ? 145p : (fast ? 50p : 60p)}
++ fall_delay = {slow ? 335p : (fast ? 102p : 158p)}
 
 * lines from reset-high registers
 apre    r_pre    d_pre    welcs_logic_precharge
 
 .model welcs_logic_precharge d_buffer
-+ rise_delay = {slow ? 740p : (fast ? 210p : 360p)}
-+ fall_delay = {slow ? 460p : (fast ? 190p : 290p)}
++ rise_delay = {slow ? 664p : (fast ? 150p : 270p)}
++ fall_delay = {slow ? 295p : (fast ? 112p : 158p)}
 
 awr11    r_wr11   d_wr11   welcs_logic_write
 awr10    r_wr10   d_wr10   welcs_logic_write
@@ -158,8 +161,8 @@ awr1     r_wr1    d_wr1    welcs_logic_write
 awr0     r_wr0    d_wr0    welcs_logic_write
 
 .model welcs_logic_write d_buffer
-+ rise_delay = {slow ? 620p : (fast ? 170p : 310p)}
-+ fall_delay = {slow ? 280p : (fast ? 140p : 200p)}
++ rise_delay = {slow ? 514p : (fast ? 80p : 160p)}
++ fall_delay = {slow ? 125p : (fast ? 52p : 68p)}
 
 * falling-edge group, behind the clock inverter
 azrst    r_zrst   d_zrst   welcs_logic_falling
@@ -171,22 +174,22 @@ ars2_1   r_rs2_1  d_rs2_1  welcs_logic_falling
 ars2_0   r_rs2_0  d_rs2_0  welcs_logic_falling
 
 .model welcs_logic_falling d_buffer
-+ rise_delay = {slow ? 630p : (fast ? 180p : 320p)}
-+ fall_delay = {slow ? 260p : (fast ? 140p : 200p)}
++ rise_delay = {slow ? 580p : (fast ? 126p : 244p)}
++ fall_delay = {slow ? 191p : (fast ? 98p : 122p)}
 
 aen     r_en     d_en     welcs_logic_enable
 
 .model welcs_logic_enable d_buffer
-+ rise_delay = {slow ? 70p : (fast ? 60p : 80p)}
-+ fall_delay = {slow ? 270p : (fast ? 110p : 180p)}
++ rise_delay = {slow ? 20p : (fast ? 26p : 24p)}
++ fall_delay = {slow ? 231p : (fast ? 78p : 112p)}
 
 * node reset, an AND of the two edge groups: it rises with the rising
 * group and falls with the falling one
 anrst   r_nrst   d_nrst   welcs_logic_and
 
 .model welcs_logic_and d_buffer
-+ rise_delay = {slow ? 880p : (fast ? 220p : 390p)}
-+ fall_delay = {slow ? 400p : (fast ? 180p : 280p)}
++ rise_delay = {slow ? 944p : (fast ? 240p : 400p)}
++ fall_delay = {slow ? 351p : (fast ? 148p : 202p)}
 
 * ------------------------------------------------------------------
 * Outputs
