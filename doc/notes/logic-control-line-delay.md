@@ -44,3 +44,6 @@ at +0.004 ns of setup slack and +0.105 ns of hold. The lines now reach the block
 edge at ss, so the node reset lasts about 2.2 ns instead of the 2.6 ns that the ron_reset row assumes, and the
 comparator enable rises 0.14 ns before the P1 rise. The flow keeps the clock tree from being padded to the gated
 groups (-no_insertion_delay) and uses clkbuf_8 and smaller.
+
+Since the clock gates drive their registers directly, every line leaves 0.1 to 0.4 ns earlier at ss, and the
+table and the SDC budgets were set again from the routed logic in the same way.

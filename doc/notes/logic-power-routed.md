@@ -31,5 +31,5 @@ bench's post script no longer reads a synthesised netlist of its own. It takes t
 flow up to the clock tree (about one CPU-minute), estimates wires from placement and applies the same recorded
 activity, so the power row sees the clock tree, the port and repair buffers and the gates. That gives
 1.057 mW for the logic at tt and 1.65 mW in all with the 0.596 mW of the analog blocks, over the 1.6 mW limit,
-and the row stays open in signoff/pending. Fewer tree levels under each clock gate and smaller output
-buffers are the next savings.
+and the row stayed open. The clock gates later came to drive their registers directly, which brought
+the logic to 0.737 mW (see the note on the logic power held by its clock distribution).
