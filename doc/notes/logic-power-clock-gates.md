@@ -72,5 +72,5 @@ The table compares the logic before and after at tt, with the flow's timing at i
 | Routing violations | 0 | 0 |
 
 The channel at tt with the new co-simulation delays gives 0.43 LSB rms of code error (function_tt),
-1.98 ns of bit settling margin, 0.137 ns between the last residue write and cin opening, and 0.454 ns between
-cin and the node reset. The power row is met with 0.27 mW to spare. The stretch row (1.1 mW) stays out of reach of the logic alone.
+1.98 ns of bit settling margin, 0.137 ns between the last residue write and cin opening, and 0.454 ns from the
+writes and cin being open to the node reset starting to close. The power row is met with 0.27 mW to spare. The stretch row (1.1 mW) stays out of reach of the logic alone.
