@@ -219,6 +219,12 @@ foreach b {input nmos pmos} {
                            [dict get $P ${b}_p] [dict get $N ${b}_p]]
 }
 
+# CMFB capacitors in a bank of their own, so that the five residue banks
+# are drawn alike and every pair stores the same offset
+lappend banks [list cmfb \
+    [list [list cap vss {{cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}}]] \
+    [list [list cap vss {{cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}}]] {} {}]
+
 # residue memory pairs, N sides on the left beside z_n; a2 reads back crossed
 foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
                                 a2_0 2_0 node_n node_p  a2_1 2_1 node_n node_p
@@ -230,10 +236,6 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set rs [pair_chain $q rs rs$port {wr rd}]
     set cn [list [list cap 6.88 ${q}_n vss]]
     set cp [list [list cap 6.88 ${q}_p vss]]
-    if {$q eq "a1_0"} {
-        lappend cn {cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}
-        lappend cp {cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}
-    }
     lappend banks [list $q \
         [list [list sub vss [lindex $sn 0]] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
         [list [list sub vss [lindex $sp 0]] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
@@ -247,10 +249,11 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 
 # The CMFB's stored control lines sit between supplies, away from the
 # switch drivers, whose edges would otherwise move the outputs' common mode.
-set spine_center {zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
+set spine_center {vss {} zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
                   tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
-                  vcm vdd {} ctln {} vss {} ctlp {} {}}
-set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {} {} {} {z_n z_p}}
+                  {} ctln {} vcm {} ctlp {} vdd}
+set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {} {} {}
+                 {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
 set field [expr {$ncols * $pitch_spine + 2.0}]
@@ -259,15 +262,15 @@ array set spine_x {}
 set k 0
 set c0 [expr {$axis - ([llength $spine_center] - 1) * $pitch_spine / 2.0}]
 foreach net $spine_center {
-    if {$net ne ""} { set spine_x($net) [expr {$c0 + $k * $pitch_spine}] }
+    if {$net ne ""} { lappend spine_x($net) [expr {$c0 + $k * $pitch_spine}] }
     incr k
 }
 set k 0
 set e0 [expr {([llength $spine_center] + 1) * $pitch_spine / 2.0}]
 foreach pair $spine_pairs {
     if {[llength $pair]} {
-        set spine_x([lindex $pair 0]) [expr {$axis - $e0 - $k * $pitch_spine}]
-        set spine_x([lindex $pair 1]) [expr {$axis + $e0 + $k * $pitch_spine}]
+        lappend spine_x([lindex $pair 0]) [expr {$axis - $e0 - $k * $pitch_spine}]
+        lappend spine_x([lindex $pair 1]) [expr {$axis + $e0 + $k * $pitch_spine}]
     }
     incr k
 }
@@ -583,6 +586,36 @@ proc spans_of {straps extra} {
     return $spans
 }
 
+# A net that crosses the axis and has no mirror image gets a track reaching
+# equally far on both halves, so that the two halves of every differential
+# net lie beside the same length of it.
+proc balance {spans} {
+    global axis
+    dict for {net span} $spans {
+        set twin [mirror $net]
+        if {$twin ne "" && [dict exists $spans $twin]} continue
+        lassign $span a b
+        if {$a < $axis && $b > $axis} {
+            set r [expr {max($axis - $a, $b - $axis)}]
+            dict set spans $net [list [expr {$axis - $r}] [expr {$axis + $r}]]
+        }
+    }
+    return $spans
+}
+
+# the spine of a net on the half where its straps in a bank lie
+proc nearest_spine {net xs} {
+    global spine_x
+    set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set best 0
+    for {set k 1} {$k < [llength $spine_x($net)]} {incr k} {
+        if {abs([lindex $spine_x($net) $k] - $mid) < abs([lindex $spine_x($net) $best] - $mid)} {
+            set best $k
+        }
+    }
+    return $best
+}
+
 # jumper place nearest the middle of a span, clear of every strap
 proc free_x {span taken} {
     lassign $span a b
@@ -616,7 +649,14 @@ foreach plan $plans {
     set nets_p [lsort -unique [lmap s $sp {lindex $s 0}]]
     set extra {}; set jumpers {}
     foreach net [concat $nets_n $nets_p] {
-        if {$count($net) > 1} { lappend extra [list $net $spine_x($net)] }
+        if {$count($net) > 1} {
+            set xs {}
+            foreach s [concat $sn $sp] {
+                if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
+            }
+            set pick($net) [nearest_spine $net $xs]
+            lappend extra [list $net [lindex $spine_x($net) $pick($net)]]
+        }
     }
     set taken [lsort -real [lmap s [concat $sn $sp] {lindex $s 1}]]
     set whole [spans_of [concat $sn $sp] {}]
@@ -631,6 +671,8 @@ foreach plan $plans {
     set spans_n [spans_of $sn [lmap e $extra {expr {[lsearch $nets_n [lindex $e 0]] >= 0 ? $e : [list {} 0]}}]]
     set spans_p [spans_of $sp [lmap e $extra {expr {[lsearch $nets_p [lindex $e 0]] >= 0 ? $e : [list {} 0]}}]]
     dict unset spans_n {}; dict unset spans_p {}
+    set spans_n [balance $spans_n]
+    set spans_p [balance $spans_p]
     lassign [pack $spans_n n] lv_n nlev_n
     lassign [pack $spans_p p] lv_p nlev_p
 
@@ -647,7 +689,7 @@ foreach plan $plans {
             set yt [expr {$base + 0.4 + [dict get $lv $net] * $pitch_track}]
             lassign $span a b
             rect metal3 [expr {$a - 0.23}] [expr {$yt - 0.23}] [expr {$b + 0.23}] [expr {$yt + 0.23}]
-            if {$count($net) > 1} { lappend spine_y($net) $yt }
+            if {$count($net) > 1} { lappend spine_y($net,$pick($net)) $yt }
             set track($net) [list [expr {($a + $b) / 2.0}] $yt]
             set ty($base,$net) $yt
         }
@@ -673,14 +715,15 @@ foreach plan $plans {
             lassign [dict get $ends $key] a c
             dict set ends $key [list [expr {min($a,$x)}] [expr {max($c,$x)}]]
         } else {
-            dict set ends $key [list [expr {min($x,$spine_x($net))}] [expr {max($x,$spine_x($net))}]]
+            set xs [lindex $spine_x($net) 0]
+            dict set ends $key [list [expr {min($x,$xs)}] [expr {max($x,$xs)}]]
         }
     }
     dict for {key span} $ends {
         lassign $key net yb
         lassign $span a c
         rect metal4 [expr {$a - 0.23}] [expr {$yb - 0.23}] [expr {$c + 0.23}] [expr {$yb + 0.23}]
-        lappend spine_y($net) $yb
+        lappend spine_y($net,0) $yb
         set on_metal4($net,$yb) 1
     }
 
@@ -708,13 +751,27 @@ foreach plan $plans {
     }
 }
 
+# The conversion nodes have a spine on each half, so that every residue
+# pair reads on its own half.  The two spines of a node are tied above
+# the last bank, where the ties of node_p and node_n cross.
+set level 0
+foreach net [lsort [array names spine_x]] {
+    if {[llength $spine_x($net)] < 2} continue
+    set yt [expr {$y + 0.4 + $level * 2 * $pitch_track}]
+    lassign [lsort -real $spine_x($net)] a b
+    rect metal3 [expr {$a - 0.23}] [expr {$yt - 0.23}] [expr {$b + 0.23}] [expr {$yt + 0.23}]
+    for {set k 0} {$k < 2} {incr k} { lappend spine_y($net,$k) $yt }
+    incr level
+}
+
 # ------------------------------------------------------------------
 # Spines and port labels
 # ------------------------------------------------------------------
 
-foreach net [array names spine_y] {
-    set ys [lsort -real $spine_y($net)]
-    set x $spine_x($net)
+foreach key [array names spine_y] {
+    lassign [split $key ,] net k
+    set ys [lsort -real $spine_y($key)]
+    set x [lindex $spine_x($net) $k]
     rect metal4 [expr {$x - 0.23}] [expr {[lindex $ys 0] - 0.23}] \
                 [expr {$x + 0.23}] [expr {[lindex $ys end] + 0.23}]
     foreach yt $ys {
@@ -723,8 +780,8 @@ foreach net [array names spine_y] {
 }
 set k 0
 foreach net $ports {
-    if {[info exists spine_y($net)]} {
-        set x $spine_x($net); set yl [lindex [lsort -real $spine_y($net)] end]; set layer metal4
+    if {[info exists spine_y($net,0)]} {
+        set x [lindex $spine_x($net) 0]; set yl [lindex [lsort -real $spine_y($net,0)] end]; set layer metal4
     } elseif {[info exists track($net)]} {
         lassign $track($net) x yl; set layer metal3
     } else {
