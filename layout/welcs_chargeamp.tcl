@@ -251,9 +251,9 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 # switch drivers, whose edges would otherwise move the outputs' common mode.
 set spine_center {vss {} zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
                   tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
-                  {} ctln {} vcm {} ctlp {} vdd}
-set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {} {} {}
-                 {z_n z_p}}
+                  {} ctln {} {} {} ctlp {} vdd}
+set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {}
+                 {vcm vcm} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
 set field [expr {$ncols * $pitch_spine + 2.0}]
@@ -603,10 +603,19 @@ proc balance {spans} {
     return $spans
 }
 
-# the spine of a net on the half where its straps in a bank lie
+# the spines of a net on the halves where its straps in a bank lie; a net
+# with a spine on each side at equal distance from the axis takes both
 proc nearest_spine {net xs} {
-    global spine_x
-    set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    global spine_x axis
+    set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+    set sx $spine_x($net)
+    set mirrored [expr {[llength $sx] == 2 && abs([lindex $sx 0] + [lindex $sx 1] - 2 * $axis) < 0.01}]
+    if {$mirrored || ($lo < $axis && $hi > $axis)} {
+        set all {}
+        for {set k 0} {$k < [llength $spine_x($net)]} {incr k} { lappend all $k }
+        return $all
+    }
+    set mid [expr {($lo + $hi) / 2.0}]
     set best 0
     for {set k 1} {$k < [llength $spine_x($net)]} {incr k} {
         if {abs([lindex $spine_x($net) $k] - $mid) < abs([lindex $spine_x($net) $best] - $mid)} {
@@ -616,12 +625,18 @@ proc nearest_spine {net xs} {
     return $best
 }
 
-# jumper place nearest the middle of a span, clear of every strap
+# Jumper place clear of every strap, nearest the middle of the N row's
+# span.  Where that span lies on one half the search runs outward only, so
+# that neither track is drawn in over the residue nets next to the axis.
 proc free_x {span taken} {
+    global axis
     lassign $span a b
     set mid [expr {($a + $b) / 2.0}]
+    set dirs {1 -1}
+    if {$a > $axis} { set dirs 1 } elseif {$b < $axis} { set dirs -1 }
     for {set k 0} {$k < 2000} {incr k} {
-        foreach x [list [expr {$mid + $k * 0.05}] [expr {$mid - $k * 0.05}]] {
+        foreach d $dirs {
+            set x [expr {$mid + $d * $k * 0.05}]
             set clear 1
             foreach t $taken {
                 if {abs($t - $x) < 0.8} { set clear 0; break }
@@ -655,14 +670,15 @@ foreach plan $plans {
                 if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
             }
             set pick($net) [nearest_spine $net $xs]
-            lappend extra [list $net [lindex $spine_x($net) $pick($net)]]
+            foreach k $pick($net) { lappend extra [list $net [lindex $spine_x($net) $k]] }
+            if {[llength $pick($net)] > 1} { set joined($net) 1 }
         }
     }
     set taken [lsort -real [lmap s [concat $sn $sp] {lindex $s 1}]]
-    set whole [spans_of [concat $sn $sp] {}]
+    set own_n [spans_of $sn {}]
     foreach net $nets_n {
         if {$count($net) == 1 && [lsearch $nets_p $net] >= 0} {
-            set x [free_x [dict get $whole $net] $taken]
+            set x [free_x [dict get $own_n $net] $taken]
             lappend extra [list $net $x]
             lappend jumpers [list $net $x]
             lappend taken $x
@@ -689,7 +705,9 @@ foreach plan $plans {
             set yt [expr {$base + 0.4 + [dict get $lv $net] * $pitch_track}]
             lassign $span a b
             rect metal3 [expr {$a - 0.23}] [expr {$yt - 0.23}] [expr {$b + 0.23}] [expr {$yt + 0.23}]
-            if {$count($net) > 1} { lappend spine_y($net,$pick($net)) $yt }
+            if {$count($net) > 1} {
+                foreach k $pick($net) { lappend spine_y($net,$k) $yt }
+            }
             set track($net) [list [expr {($a + $b) / 2.0}] $yt]
             set ty($base,$net) $yt
         }
@@ -756,8 +774,8 @@ foreach plan $plans {
 # the last bank, where the ties of node_p and node_n cross.
 set level 0
 foreach net [lsort [array names spine_x]] {
-    if {[llength $spine_x($net)] < 2} continue
-    set yt [expr {$y + 0.4 + $level * 2 * $pitch_track}]
+    if {[llength $spine_x($net)] < 2 || [info exists joined($net)]} continue
+    set yt [expr {$y + 2.0 + $level * 2 * $pitch_track}]
     lassign [lsort -real $spine_x($net)] a b
     rect metal3 [expr {$a - 0.23}] [expr {$yt - 0.23}] [expr {$b + 0.23}] [expr {$yt + 0.23}]
     for {set k 0} {$k < 2} {incr k} { lappend spine_y($net,$k) $yt }
