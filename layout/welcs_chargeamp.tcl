@@ -252,8 +252,8 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 set spine_center {vss {} zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
                   tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
                   {} ctln {} {} {} ctlp {} vdd}
-set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {}
-                 {vcm vcm} {} {z_n z_p}}
+set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {vcm vcm}
+                 {} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
 set field [expr {$ncols * $pitch_spine + 2.0}]

@@ -19,9 +19,6 @@ of each differential net saw different neighbours and different coupling from th
 A net and its mirror image on the other half now share one level whenever their spans do not overlap.
 z_p and z_n then carry 89.8 and 90.7 fF, and the gain at tt came back to -0.883 to -1.199 over codes 0
 to 7, close to the schematic's -0.857 to -1.252. The returned charge with zero residues is still about
-0.4 fC, and the carry-over reads 12 to 23 % over the corners against 0.004 % on the schematic (open).
-On an earlier extraction, removing only the capacitance of the switch-driver lines (the residue pairs'
-gate lines, cin_g, zrst_g, the CMFB and trim drivers) took the carry-over from about 2 % to 0.5 %, and
-on the final layout the carry-over at tt reads about 10 % without the wiring of the residue pairs' gate
-lines and 3.7 to 5.5 % without that of the outputs and residue plates. Both the slow gate edges of those
-lines (40 to 80 fF each, driven by 0.42/0.84 um inverters) and the outputs' wiring take part.
+0.4 fC, and the carry-over then read 12 to 23 % over the corners against 0.004 % on the schematic. The
+remaining differences between the halves, and what took the carry-over under 1 %, are in the note on
+carry-over on the drawn core.

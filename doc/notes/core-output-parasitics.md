@@ -28,13 +28,14 @@ two spines, which must climb through the five residue memory banks, and the buse
 cascode rows. A further cut needs the residue switches and capacitors gathered into fewer banks beside
 the cascodes.
 
-The first-cut conveyor leaves little room for any of this: its gain at the best code on the schematic is
--0.967 at ss_cold, so 2 fF more on each output takes that corner out of the -1.04 to -0.96 range.
+The first-cut conveyor leaves little room for any of this. On the schematic its gain at code 7, the top
+of the trim range, is -1.104 at ss_cold, so the layout may cost that corner at most 13 % of the gain.
 
-The final layout meets -1.04 to -0.96 at its best code at every corner (see the note on the charge-gain
-bench under extraction), but part of that gain comes from its slow switch edges. With the wiring
-capacitance of the residue pairs' gate lines (40 to 80 fF each) left out of the extracted netlist, the
-gain at tt falls from -0.883 to -0.715 at code 0 and the charge returned from two zero residues falls
-from 0.43 to -0.09 fC. The write switches then close and open about 2 ns later than on the schematic,
-and the outputs' 90 fF is what the gain loses without that shift. Any change to those lines or their
-drivers moves the gain by several per cent.
+An earlier layout met -1.04 to -0.96 at its best code at every corner, but only because its reads
+returned different offsets from one conversion to the next, which the gain formula counts as gain (see the
+note on carry-over on the drawn core). With the halves drawn alike, the gain at code 7 is -0.985 at tt,
+-0.880 at ss_cold, -0.877 at ss_hot and -0.974 at ff_hot, against -1.336, -1.104 and -1.159 on the
+schematic at tt, ss_cold and ss_hot. The outputs' wiring (about 92 fF each) costs 20 to 26 % of the gain,
+and code 7 is the top of the trim range, so ss_cold and ss_hot miss. Meeting them needs about 25 fF less on
+each output, which means residue banks about half as tall (their channels hold a track for every driver
+net) or the residue switches gathered beside the cascodes.
