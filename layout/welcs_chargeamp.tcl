@@ -247,8 +247,12 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
 # Spines on metal4, symmetric about the axis
 # ------------------------------------------------------------------
 
-# The CMFB's stored control lines sit between supplies, away from the
-# switch drivers, whose edges would otherwise move the outputs' common mode.
+# The supplies close the centre columns at both ends, so that no driver
+# spine stands beside a mirror gate's spine on one half only.  The CMFB's
+# stored control lines sit among empty columns, away from the switch
+# drivers, whose edges would otherwise move the outputs' common mode.
+# Each node has a spine on both halves, and vcm's pair screens them from
+# the outputs, whose residue would otherwise reach the next read.
 set spine_center {vss {} zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tnd2
                   tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
                   {} ctln {} {} {} ctlp {} vdd}
@@ -612,15 +616,13 @@ proc nearest_spine {net xs} {
     set mirrored [expr {[llength $sx] == 2 && abs([lindex $sx 0] + [lindex $sx 1] - 2 * $axis) < 0.01}]
     if {$mirrored || ($lo < $axis && $hi > $axis)} {
         set all {}
-        for {set k 0} {$k < [llength $spine_x($net)]} {incr k} { lappend all $k }
+        for {set k 0} {$k < [llength $sx]} {incr k} { lappend all $k }
         return $all
     }
     set mid [expr {($lo + $hi) / 2.0}]
     set best 0
-    for {set k 1} {$k < [llength $spine_x($net)]} {incr k} {
-        if {abs([lindex $spine_x($net) $k] - $mid) < abs([lindex $spine_x($net) $best] - $mid)} {
-            set best $k
-        }
+    for {set k 1} {$k < [llength $sx]} {incr k} {
+        if {abs([lindex $sx $k] - $mid) < abs([lindex $sx $best] - $mid)} { set best $k }
     }
     return $best
 }

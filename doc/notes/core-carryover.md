@@ -32,12 +32,14 @@ The waveforms against the schematic run showed where the offsets came from:
 - The a1_0 bank also held the CMFB capacitors, which gave its tracks other levels than the other four banks.
 - Jumpers between the N and P channel tracks of the driver nets stood near the middle of a span that
   reached across the axis. The N channel tracks of the rdgb and wrgb lines therefore ran next to z, node
-  and the residue plates on the driver's half only, with 0.3 fF more to that half's z.
+  and the residue plates on the driver's half only, with 0.3 fF more to that half's output.
 
 Averaging every coupling between the two halves in the extracted netlist took the offsets to zero, but
 left 8 % on the first layout. That part came from the a1 and a2 pairs returning different shares and from
-the output's wiring. The output reset ends about 2 ns later than on the schematic and falls inside the next
-read, so z_p carried its last residue into the node through 6.2 fF to node_p and 3.3 fF to node_n.
+the outputs' wiring. The output reset settles about 2 ns later than on the schematic and reaches into the
+next read, so the outputs carried their last residue into the nodes, through 8.2 fF between z_p and
+node_n against 1.1 fF to node_p on the first layout. On a later extraction, leaving out only the couplings
+between outputs and nodes took the carry-over at ss_cold, code 7, from 1.73 to 0.97 %.
 
 ## Fix
 
@@ -47,25 +49,30 @@ The layout is now drawn so that both halves of each differential net see the sam
   driver line beside them.
 - Each conversion node has a spine on each half, and every residue pair reads on its own half. The two
   spines of a node are tied above the last bank.
-- vcm has a spine on each half between the node and output spines, which screens the outputs from the
-  nodes.
+- vcm has a spine on each half beside the node spines, which screens the outputs from the nodes.
 - The CMFB capacitors have a bank of their own, so the five residue banks are drawn alike.
 - A net that crosses the axis and has no mirror image has a track that reaches equally far on both halves.
 - A jumper is searched outward from the middle of its N channel span, so a driver's tracks stay on the
   driver's side of the residue nets.
 
-The circuit is unchanged, and LVS still matches. With zero residues the reads now return under 0.01 fC.
+The circuit is unchanged, LVS still matches and the planted trim-leg fault is still caught. With zero
+residues the reads now return under 0.01 fC. The core is 242 um by 476 um (115,210 um2), against
+104,642 um2 before.
 
 ## Figures
 
-The table gives the drawn core's chargegain figures from one run at each corner (extracted, parasitics "c").
+The table gives the drawn core's chargegain figures from the sign-off run (extracted, parasitics "c"),
+with the schematic's gain at code 7 for comparison.
 
-| Corner | Best code | Gain at best code | Gain over codes 0 to 7 | Carry-over at best code |
-|---|---|---|---|---|
-| tt | 7 | -0.985 | -0.707 to -0.985 | 0.05 % |
-| ss_cold | 7 | -0.880 | -0.588 to -0.880 | 0.70 % |
+| Corner | Best code | Gain at best code | Gain over codes 0 to 7 | Carry-over at best code | Schematic gain at code 7 |
+|---|---|---|---|---|---|
+| tt | 7 | -0.992 | -0.710 to -0.992 | 0.04 % | -1.337 |
+| ss_cold | 7 | -0.886 | -0.591 to -0.886 | 0.81 % | -1.104 |
+| ss_hot | 7 | -0.883 | -0.640 to -0.883 | 0.59 % | -1.159 |
+| ff_hot | 7 | -0.977 | -0.717 to -0.977 | 0.08 % | -1.367 |
 
-The carry-over is met at every corner. The gain is now what the residues alone give, without the offsets.
-It is lower than the figures reported before, because of the output wiring that the note on the charge
-gain lost to the output wiring describes (about 94 fF on each output). At ss_cold even code 7 does not
-reach -0.96.
+The carry-over is met at every corner. The schematic itself reads 0.62 % at ss_cold (code 6) and 0.82 % at
+ff_hot (code 1), so most of what remains is the conveyor's own settling. The gain is now what the residues alone give, and it
+misses -0.96 at ss_cold and ss_hot even at code 7, the top of the trim range. The outputs' wiring (about
+92 fF each) costs 20 to 29 % of the gain, as the note on the charge gain lost to the output wiring
+describes.

@@ -33,9 +33,12 @@ of the trim range, is -1.104 at ss_cold, so the layout may cost that corner at m
 
 An earlier layout met -1.04 to -0.96 at its best code at every corner, but only because its reads
 returned different offsets from one conversion to the next, which the gain formula counts as gain (see the
-note on carry-over on the drawn core). With the halves drawn alike, the gain at code 7 is -0.985 at tt,
--0.880 at ss_cold, -0.877 at ss_hot and -0.974 at ff_hot, against -1.336, -1.104 and -1.159 on the
-schematic at tt, ss_cold and ss_hot. The outputs' wiring (about 92 fF each) costs 20 to 26 % of the gain,
+note on carry-over on the drawn core). With the halves drawn alike, the gain at code 7 is -0.992 at tt,
+-0.886 at ss_cold, -0.883 at ss_hot and -0.977 at ff_hot, against -1.337, -1.104, -1.159 and -1.367 on
+the schematic. The outputs' wiring (about 92 fF each) costs 20 to 29 % of the gain,
 and code 7 is the top of the trim range, so ss_cold and ss_hot miss. Meeting them needs about 25 fF less on
-each output, which means residue banks about half as tall (their channels hold a track for every driver
-net) or the residue switches gathered beside the cascodes.
+each output. Drawing every bank gap 20 um taller added 15 fF to each output, so the output spines, which
+climb 266 um through the cascode, CMFB and residue banks, hold about 29 fF at 0.11 fF/um. The rest lies in
+the cascode rows and their buses. Residue banks half as tall (their channels hold a track for every driver
+net) would save about 14 fF, so shorter cascode rows, or the residue switches gathered beside the
+cascodes, are needed as well.
