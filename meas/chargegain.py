@@ -6,9 +6,11 @@ the best code, its carry-over, the least headroom and the mean supply current.
 
 The residues of conversions 0 to 3 are 0, 0, +step and -step, put on the node as the charges qr0 to qr3 and
 read back as rd2 to rd4. With G the charge gain and c the carry-over, rd3 - rd2 = G (qr2 - qr1) and
-rd4 + 2 rd3 - rd2 = c (rd3 - rd2). The offset o of a read (rd2, the read of two zero residues) cancels in
-the gain but enters the carry-over's sum as 2 o, and a difference between the gains of the a1 and a2 paths
-enters it too. The best code is the one whose gain lies nearest -1.
+rd4 + 2 rd3 - rd2 = c (rd3 - rd2). A read offset o that is the same in every conversion (rd2 reads two zero
+residues) cancels in the gain but enters the carry-over's sum as 2 o, offsets that differ from read to read
+enter the gain as o3 - o2, and a difference between the gains of the a1 and a2 paths enters the carry-over too.
+The read offset at the best code is therefore printed beside them. The best code is the one whose gain lies
+nearest -1.
 
 A run of fewer than eight codes is a bisection, and it stands only if the gains it found fall with the code
 and bracket -1 at the pick: the pick's neighbour across -1 was run, or the pick is code 0 with a gain past -1,
@@ -95,6 +97,7 @@ def figures(runs):
     result["gain_best"] = gains[best]
     result["best_code"] = best
     result["carryover_pct"] = carryover_pct(runs[best])
+    result["read_offset_fc"] = 1e15 * runs[best]["rd2"]
     margins = [row["margin"] for row in runs.values()]
     if all(margin is not None for margin in margins):
         result["vds_margin_mv"] = 1000 * min(margins)

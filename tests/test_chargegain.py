@@ -60,6 +60,7 @@ def test_full_sweep_picks_the_gain_nearest_minus_one(tmp_path):
     assert figures["vds_margin_mv"] == pytest.approx(120, rel=1e-6)
     assert figures["supply_ua"] == pytest.approx(240, rel=1e-6)
     assert figures["codes_run"] == 8
+    assert figures["read_offset_fc"] == pytest.approx(OFFSET * 1e15, rel=1e-6)
 
 
 def test_a_positive_gain_is_not_taken_for_a_negative_one(tmp_path):
