@@ -52,20 +52,22 @@ def figures(folder):
     violations = drc_violations(route) + int(one(extract, "antenna_nets", "extract.log"))
     setup = {corner: slack(text, "setup_slack_ns", f"{corner}.log") for corner, text in corners.items()}
     hold = {corner: slack(text, "hold_slack_ns", f"{corner}.log") for corner, text in corners.items()}
-    return violations, setup, hold
+    skew = {corner: one(text, "write_cin_skew_ns", f"{corner}.log") for corner, text in corners.items()}
+    return violations, setup, hold, skew
 
 
 def main(argv):
     try:
-        violations, setup, hold = figures(argv[1] if len(argv) > 1 else ".")
+        violations, setup, hold, skew = figures(argv[1] if len(argv) > 1 else ".")
     except BadInput as error:
         print(f"logic_flow.py: {error}", file=sys.stderr)
         return 2
     for corner in CORNERS:
-        print(f"{corner}: setup {setup[corner]:.3f} ns, hold {hold[corner]:.3f} ns")
+        print(f"{corner}: setup {setup[corner]:.3f} ns, hold {hold[corner]:.3f} ns, write-to-cin skew {skew[corner]:.3f} ns")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    print(f"write_cin_skew_ns = {max(skew.values()):.4f}")
     return 0
 
 

@@ -21,12 +21,12 @@ ROUTE = """\
 """
 
 
-def make(folder, slow=(-0.25, 0.10), fast=(0.40, -0.02), last=0, antenna=0, drop=None, replace=None):
+def make(folder, slow=(-0.25, 0.10, 0.06), fast=(0.40, -0.02, 0.03), last=0, antenna=0, drop=None, replace=None):
     files = {
         "route.log": ROUTE.format(last=last),
         "extract.log": f"[INFO ANT-0002] Found {antenna} net violations.\nantenna_nets = {antenna}\n",
-        "slow.log": f"setup_slack_ns = {slow[0]:.4f}\nhold_slack_ns = {slow[1]:.4f}\n",
-        "fast.log": f"setup_slack_ns = {fast[0]:.4f}\nhold_slack_ns = {fast[1]:.4f}\n",
+        "slow.log": f"setup_slack_ns = {slow[0]:.4f}\nhold_slack_ns = {slow[1]:.4f}\nwrite_cin_skew_ns = {slow[2]:.4f}\n",
+        "fast.log": f"setup_slack_ns = {fast[0]:.4f}\nhold_slack_ns = {fast[1]:.4f}\nwrite_cin_skew_ns = {fast[2]:.4f}\n",
     }
     if replace:
         name, old, new = replace
@@ -51,13 +51,21 @@ def test_known_answer(tmp_path):
     make(tmp_path)
     code, values = run(tmp_path)
     assert code == 0
-    assert values == {"route_violations": 0, "setup_slack_ns": -0.25, "hold_slack_ns": -0.02}
+    assert values == {"route_violations": 0, "setup_slack_ns": -0.25, "hold_slack_ns": -0.02,
+                      "write_cin_skew_ns": 0.06}
 
 
 def test_worst_corner_in_either_order(tmp_path):
-    make(tmp_path, slow=(0.30, -0.05), fast=(-0.10, 0.20))
+    make(tmp_path, slow=(0.30, -0.05, 0.02), fast=(-0.10, 0.20, 0.09))
     code, values = run(tmp_path)
     assert (values["setup_slack_ns"], values["hold_slack_ns"]) == (-0.10, -0.05)
+    assert values["write_cin_skew_ns"] == 0.09
+
+
+def test_skew_keeps_its_sign(tmp_path):
+    make(tmp_path, slow=(0.30, 0.05, -0.12), fast=(0.30, 0.05, -0.04))
+    code, values = run(tmp_path)
+    assert code == 0 and values["write_cin_skew_ns"] == -0.04
 
 
 def test_last_iteration_and_antennas_count(tmp_path):
@@ -79,6 +87,8 @@ def test_missing_file_fails(tmp_path, name):
     ("fast.log", "hold_slack_ns = -0.0200", "hold_slack_ns = nan"),
     ("fast.log", "hold_slack_ns = -0.0200\n", ""),
     ("extract.log", "antenna_nets = 0", "antenna_nets = "),
+    ("slow.log", "write_cin_skew_ns = 0.0600\n", ""),
+    ("fast.log", "write_cin_skew_ns = 0.0300", "write_cin_skew_ns = inf"),
 ])
 def test_unfinished_or_garbled_fails(tmp_path, replace):
     make(tmp_path, replace=replace)
