@@ -102,6 +102,19 @@ lzn   z_n   vcm   1G
 lctn  ctln  vcmn  1G
 lctp  ctlp  vcmp  1G
 
+* ------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------
+* Newton must find the operating point itself. If it fails, ngspice
+* falls back to a transient, in which the 1 GH inductors carry no current
+* and leave z and the CMFB controls off their levels (z at 1.13 V at tt).
+* Newton cycles on the conveyor's input half at tt and, at ss_cold, on
+* the inner nodes of the residue memory's gate stacks, which float between
+* two off devices and are held only by junction leakage at 0 C. A gmin of
+* 1e-10 S holds those nodes, and the direct solve then takes up to some
+* 250 iterations, so itl1 is raised as well.
+.option gmin=1e-10 itl1=1000
+
 .control
 set num_threads=1
 set sqrnoise
