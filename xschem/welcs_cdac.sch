@@ -40,7 +40,7 @@ C {iopin.sym} -400 920 0 0 {name=p29 lab=vss}
 T {Bits and their unit capacitors} 0 -400 0 0 0.5 0.5 {}
 T {Every bit is built from one 1 um cap_mim_m3_1 unit, the unit of the memory cells, as an array of separate instances. The kit's MIM model scales mismatch with its mult parameter, which the symbol's MF does not set.} 0 -340 0 0 0.25 0.25 {}
 
-C {xschem/welcs_cdac_bit.sym} 0 0 0 0 {name=x7 tg=6 wn=0.97 wp=1.94 drv=4 pw=6 nw=4}
+C {xschem/welcs_cdac_bit.sym} 0 0 0 0 {name=x7 tg=6 wn=0.95 wp=1.9 drv=4 pw=6 nw=4}
 C {lab_pin.sym} -120 -180 0 0 {name=l7a lab=node_p}
 C {lab_pin.sym} -120 -160 0 0 {name=l7b lab=node_n}
 C {lab_pin.sym} -120 -140 0 0 {name=l7c lab=vrefp}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 280 -120 0 1 {name=l7q lab=vss}
 C {capa.sym} 360 -150 0 0 {name=Cw7b m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 360 -180 0 1 {name=l7r lab=pb7}
 C {lab_pin.sym} 360 -120 0 1 {name=l7s lab=vss}
-T {64 units. Six switch units of 0.97/1.94 um give 5.8/11.6 um, 1.42 kOhm at ss, 0 C and 1.7 V, where bit 6's 0.92/1.84 um unit gave 1.50 kOhm. The 5 % widening adds 0.3 % to the MSB's charge, which the memory cells still follow (units narrower than 0.9 um lose drive to the narrow-width threshold shift). Drivers of 4 and precharge of 6 and 4 settle 170 fF within a phase. Wire estimate: 2 fF a plate.} -100 80 0 0 0.2 0.2 {}
+T {64 units. Six switch units of 0.95/1.9 um give 5.7/11.4 um, 1.45 kOhm at ss, 0 C and 1.7 V, where bit 6's 0.92/1.84 um unit gave 1.50 kOhm. Keep the widening small, because the plate junctions make the CDAC heavier than the memory cells (5 % moved a static SAR code at that corner). Units narrower than 0.9 um lose drive to the narrow-width threshold shift. Drivers of 4 and precharge of 6 and 4 settle 170 fF within a phase. Wire estimate: 2 fF a plate.} -100 80 0 0 0.2 0.2 {}
 
 C {xschem/welcs_cdac_bit.sym} 600 0 0 0 {name=x6 tg=3 wn=0.92 wp=1.84 drv=2 pw=3 nw=2}
 C {lab_pin.sym} 480 -180 0 0 {name=l6a lab=node_p}
