@@ -82,11 +82,11 @@ as follows.
 | Figure | Before | After |
 |---|---|---|
 | loop_noise_estimate_uv | 279.96 | 330.00 |
-| SNR | 58.44 dB | 57.86 dB |
+| SNR | 58.44 dB | 57.85 dB |
 | Gain at the picked trim code | -0.9513 (code 2) | -0.9013 (code 1) |
 
 The trim task picks by the lowest tone power, and codes 1 and 2 were within 0.1 % of each other before (7.5674e-3
-and 7.5627e-3) and within 0.5 % after (8.2405e-3 and 8.2819e-3). The higher loop noise tips the pick to code 1,
+and 7.5627e-3) and within 0.6 % after (8.2406e-3 and 8.2833e-3). The higher loop noise tips the pick to code 1,
 whose gain lies outside the -1.08 to -0.92 window. The snr, trim_model, trim_confirmed and trim_model_tt rows
 of the model bench therefore miss at tt.
 
