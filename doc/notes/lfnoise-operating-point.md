@@ -41,8 +41,8 @@ enough. 1000 is kept for margin.
 
 With the fix, both analyses of lfnoise.sp converge in Newton at tt, ss_cold, ss_hot and ff_hot. run.log shows
 no gmin stepping, source stepping or transient operating point. The same holds at the nine crossings of
-benches/crossed.toml. model_noise.sp converges the same way at tt. The bench runs in 15 CPU-seconds for the four
-corners, where the fallback took 96.
+benches/crossed.toml. model_noise.sp converges the same way at tt. The bench runs in 17 CPU-seconds for the four
+corners, where the fallback took 98.
 
 ## Figures
 
@@ -55,13 +55,12 @@ The loop-noise bench at the sign-off corners (schematic) is shown below, before 
 | ss_hot | 268.64 | 268.61 | 267.47 | 267.44 | 5471.0 | 5465.5 |
 | ff_hot | 339.00 | 338.95 | 338.08 | 338.02 | 8747.9 | 8728.5 |
 
-ss_cold moves by 12.6 % in band, because the old figure was taken at the fallback point. tt barely moves,
-because its spectrum comes from the second analysis, which had already converged through gmin stepping. At
-ss_hot and ff_hot the old point was the true one. With itl1 alone they give exactly the old figures, so their
-small shifts (0.02 % in band, 0.1 % and 0.2 % in density at 1 MHz) are the cost of the raised gmin. That gmin
-places about 1e-10 S across every junction, and the many drains on the high-impedance z nodes add up to a few
-nS there. reset_uv and write_uv do not move. The loop_noise row still misses its 200 uV limit at every corner
-(worst 338.95 uV at ff_hot).
+ss_cold moves by 12.6 % in band, because the old figure was taken at the fallback point. tt barely moves, because
+its spectrum comes from the second analysis, which had already converged through gmin stepping. At ss_hot and
+ff_hot the old point was the true one. With itl1 alone they give exactly the old figures, so their small shifts
+(0.02 % in band, 0.1 % and 0.2 % in density at 1 MHz) are the cost of the raised gmin. That gmin is placed across
+every junction, so it also loads the high-impedance z nodes slightly. reset_uv and write_uv do not move. The
+loop_noise row still misses its 200 uV limit at every corner (worst 338.95 uV at ff_hot).
 
 At the crossed corners (benches/crossed.toml) every cold crossing fell back to the transient in both analyses.
 The in-band figures before and after are listed below.
