@@ -103,7 +103,9 @@ not exist yet and its part stands in signoff/pending.
      - Switch pairs inside a leaf are interlocked by cross-coupled gating of their drivers. Pairs in different
        leaves are kept apart by half a clock period in the logic.
      - channel bench with the routed delay of each group of lines at each corner, rows node_order_writes and
-       node_order_reset (exist, met); a bound on the routed skew between single paired ports (to come).
+       node_order_reset (exist); the logic flow's routed skew of the write lines against cin with the sign-off
+       derate on their data paths, row paired_skew at most 0.13 ns, which node_order_writes holds as its
+       least gap (exist).
    * - C3
      - In trim mode the last CDAC capacitor follows the comparator while the code carries the LFSR bit.
      - high
