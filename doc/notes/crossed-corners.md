@@ -14,7 +14,7 @@ fast and hot with them at their high corner, and the four skewed processes sf an
 |---|---|---|---|
 | sar_static_code | 2.1 LSB (1.1 at ss_cold_1v9 and sf_cold) | at most 1.0 LSB | ss_cold_lowrc |
 | ron_cdac | 1.504 kOhm | at most 1.5 kOhm | ss_cold_lowrc |
-| loop_noise | 318 uV | at most 200 uV | sf_hot |
+| loop_noise | 318 uV (352 uV in the later run) | at most 200 uV | sf_hot |
 | conveyor_headroom | -153 mV | at least 50 mV | fs_hot |
 
 Every other row held at every crossing. The charge gain at the best code stayed within -1.020 to -0.964, the
@@ -31,5 +31,10 @@ and headroom belong to the first-cut folded conveyor, which misses them at the l
 
 ## Fix
 
-None yet. The two SAR front-end cases are listed in signoff/pending (crossed_sar_static, crossed_ron_cdac), and
+The CDAC's MSB node switches were widened by 3.3 % (doc/notes/cdac-msb-switch-low-supply.md), and the record
+was made again after that, after the loop-noise benches were given a converged operating point
+(doc/notes/lfnoise-operating-point.md) and after the start-up bench moved to Gear integration. ron_cdac now
+reads 1.451 kOhm at ss_cold_lowrc, and start-up takes at most 0.32 us (fs_cold). Loop noise rose to 240 to
+352 uV over the crossings, because the cold crossings had taken their figure at the transient fallback point
+(fs_cold had read 197 uV, a false pass). The static SAR case stays in signoff/pending (crossed_sar_static), and
 the conveyor's rows stay under their existing pending rows.
