@@ -107,9 +107,9 @@ proc conveyor_side {s o} {
     return [dict create \
         nmos_n    [list [list sub vss $nmirror] \
                         [list sub vss [rep 10 [list nl 0.5 0.5 gnm_$s vcnm ani_$s]]]] \
-        nmos_p    [list [list sub vss [list [list nl 1 0.15 z_$o zrst_g vcm]]] \
+        nmos_p    [list [list sub vss [list [list nl 1 0.15 z_$o zrst_g vcm]] z_$o] \
                         [list sub vss $ncascode z_$o]] \
-        pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]]] \
+        pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]] z_$o] \
                         [list nw vdd $pcascode z_$o]] \
         pmos_p    [list [list nw vdd $pmirror] \
                         [list nw vdd [rep 10 [list pl 1 0.5 gpm_$s vcpm api_$s]]]] \
@@ -237,10 +237,10 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set cn [list [list cap 6.88 ${q}_n vss]]
     set cp [list [list cap 6.88 ${q}_p vss]]
     lappend banks [list $q \
-        [list [list sub vss [lindex $sn 0]] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
-        [list [list sub vss [lindex $sp 0]] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
-        [list [list nw vdd [lindex $sn 1]] [list nw vdd [half 1 [list $wr $rs]]]] \
-        [list [list nw vdd [lindex $sp 1]] [list nw vdd [half 1 [list $rd]]]]]
+        [list [list sub vss [lindex $sn 0] z_n] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
+        [list [list sub vss [lindex $sp 0] z_p] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
+        [list [list nw vdd [lindex $sn 1] z_n] [list nw vdd [half 1 [list $wr $rs]]]] \
+        [list [list nw vdd [lindex $sp 1] z_p] [list nw vdd [half 1 [list $rd]]]]]
 }
 
 # ------------------------------------------------------------------
@@ -257,7 +257,7 @@ set spine_center {vss {} zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tn
                   tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
                   {} ctln {} {} {} ctlp {} vdd}
 set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {vcm vcm}
-                 {} {} {z_n z_p}}
+                 {} {} {} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
 set field [expr {$ncols * $pitch_spine + 2.0}]
@@ -343,10 +343,15 @@ proc plan_half {groups sign dir} {
                 set sy [expr {$dir * ($w / 2.0 - 0.19)}]
                 set py [expr {$dir * ($w / 2.0 + $goff)}]
                 set gy [expr {$dir * ($w / 2.0 + $goff + 0.45)}]
-                # drain straps, or up to the group's metal4 bus
-                set kd [expr {$d eq $bus ? "bus" : "sd"}]
+                # drain straps, or up to the group's metal4 bus, which lies at
+                # one height inside the narrowest (0.5 um) drain it serves
                 set side [expr {$sign * $turn}]
-                lappend straps [list $d [expr {$cx + $side * $so}] $sy $kd [expr {$cx + $side * $strip}] $sy]
+                if {$d eq $bus} {
+                    set yb [expr {$dir * 0.06}]
+                    lappend straps [list $d [expr {$cx + $side * $so}] $yb bus [expr {$cx + $side * $strip}] $yb]
+                } else {
+                    lappend straps [list $d [expr {$cx + $side * $so}] $sy sd [expr {$cx + $side * $strip}] $sy]
+                }
                 lappend straps [list $s [expr {$cx - $side * $so}] $sy sd [expr {$cx - $side * $strip}] $sy]
                 lappend straps [list $gate $cx $gy gate $cx $py]
                 # the unused gate contact on the far side, widened to the least metal1 area
@@ -792,8 +797,9 @@ foreach key [array names spine_y] {
     lassign [split $key ,] net k
     set ys [lsort -real $spine_y($key)]
     set x [lindex $spine_x($net) $k]
-    rect metal4 [expr {$x - 0.23}] [expr {[lindex $ys 0] - 0.23}] \
-                [expr {$x + 0.23}] [expr {[lindex $ys end] + 0.23}]
+    set hw [expr {[string match z_? $net] ? 0.15 : 0.23}]
+    rect metal4 [expr {$x - $hw}] [expr {[lindex $ys 0] - 0.23}] \
+                [expr {$x + $hw}] [expr {[lindex $ys end] + 0.23}]
     foreach yt $ys {
         if {![info exists on_metal4($net,$yt)]} { via3 $x $yt }
     }
