@@ -167,6 +167,14 @@ proc pair_switches {q s read} {
                [list pl 0.84 0.35 ${q}_$s ${q}_rsgb vcm]]
 }
 
+# Both write switches of a pair stand next to each other in the N row,
+# nearest the output spine, with the read and reset switches beyond.
+proc switch_groups {sw out} {
+    lassign $sw n p
+    list [list sub vss [lrange $n 0 0] $out] [list nw vdd [lrange $p 0 0] $out] \
+         [list sub vss [lrange $n 1 end]] [list nw vdd [lrange $p 1 end]]
+}
+
 # ------------------------------------------------------------------
 # Banks, bottom to top: {name left_n right_n left_p right_p}
 # ------------------------------------------------------------------
@@ -237,10 +245,10 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set cn [list [list cap 6.88 ${q}_n vss]]
     set cp [list [list cap 6.88 ${q}_p vss]]
     lappend banks [list $q \
-        [list [list sub vss [lindex $sn 0] z_n] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
-        [list [list sub vss [lindex $sp 0] z_p] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
-        [list [list nw vdd [lindex $sn 1] z_n] [list nw vdd [half 1 [list $wr $rs]]]] \
-        [list [list nw vdd [lindex $sp 1] z_p] [list nw vdd [half 1 [list $rd]]]]]
+        [concat [switch_groups $sn z_n] [list [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]]] \
+        [concat [switch_groups $sp z_p] [list [list cap vss $cp] [list sub vss [half 0 [list $rd]]]]] \
+        [list [list nw vdd [half 1 [list $wr $rs]]]] \
+        [list [list nw vdd [half 1 [list $rd]]]]]
 }
 
 # ------------------------------------------------------------------
