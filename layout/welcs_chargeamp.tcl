@@ -81,10 +81,12 @@ proc pattern {codes table} {
     return $r
 }
 
-# mirror and cascode rows, interdigitated, with dummies at both ends
+# mirror and cascode rows, interdigitated, with dummies at both ends.  The
+# dump legs stand at the outer end of the cascode row, beyond the last
+# output drain, which keeps the output bus short.
 set mirror_codes  {X M M O O I O O O I O O O O I O O O O I O O O I O O M X}
-set cascode_side  {C T2 C D2 C C T1 C C D1 C C T2 C D2 C C C}
-set cascode_codes [concat X [lreverse $cascode_side] T0 C D0 $cascode_side X]
+set cascode_side  {C T2 C C C T1 C C C C T2 C C C C}
+set cascode_codes [concat X [lreverse $cascode_side] T0 C $cascode_side D2 D1 D2 D0 D2 D1 D2 X]
 
 proc conveyor_side {s o} {
     global mirror_codes cascode_codes
