@@ -232,8 +232,8 @@ foreach b {input nmos pmos} {
 # CMFB capacitors in a bank of their own, so that the five residue banks
 # are drawn alike and every pair stores the same offset
 lappend banks [list cmfb \
-    [list [list cap vss {{cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}}]] \
-    [list [list cap vss {{cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}}]] {} {}]
+    [list [list cap vss {{cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}} z_n]] \
+    [list [list cap vss {{cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}} z_p]] {} {}]
 
 # residue memory pairs, N sides on the left beside z_n; a2 reads back crossed
 foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
@@ -247,10 +247,10 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set cn [list [list cap 6.88 ${q}_n vss]]
     set cp [list [list cap 6.88 ${q}_p vss]]
     lappend banks [list $q \
-        [concat [switch_groups $sn z_n] [list [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]]] \
-        [concat [switch_groups $sp z_p] [list [list cap vss $cp] [list sub vss [half 0 [list $rd]]]]] \
-        [list [list nw vdd [half 1 [list $wr $rs]]]] \
-        [list [list nw vdd [half 1 [list $rd]]]]]
+        [concat [switch_groups $sn z_n] [list [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]] \
+                                             [list nw vdd [half 1 [list $wr $rs]]]]] \
+        [concat [switch_groups $sp z_p] [list [list cap vss $cp] [list sub vss [half 0 [list $rd]]] \
+                                             [list nw vdd [half 1 [list $rd]]]]] {} {}]
 }
 
 # ------------------------------------------------------------------
@@ -343,7 +343,12 @@ proc plan_half {groups sign dir} {
             if {[lindex $u 0] eq "cap"} {
                 lassign $u t w top bottom
                 set h [expr {$w / 2.0}]
-                lappend straps [list $top [expr {$cx - 0.73}] [expr {$dir * ($h - 0.4)}] cap 0 0]
+                if {$top eq $bus} {
+                    # the bus passes under the row, clear of the bottom plate's strip
+                    lappend straps [list $top [expr {$cx - 0.73}] [expr {-$dir * ($h + 0.75)}] capbus 0 0]
+                } else {
+                    lappend straps [list $top [expr {$cx - 0.73}] [expr {$dir * ($h - 0.4)}] cap 0 0]
+                }
                 lappend straps [list $bottom [expr {$cx + $h + 0.67}] [expr {$dir * $h}] cap 0 0]
             } else {
                 lassign $u t w l d gate s
@@ -466,6 +471,10 @@ proc draw_strap {x y0 yt kind ax ay} {
         cap {
             rect metal4 [expr {$x - 0.22}] $y0 [expr {$x + 0.22}] $yt
             via3 $x $yt
+            return
+        }
+        capbus {
+            rect metal4 [expr {$x - 0.22}] $y0 [expr {$x + 0.22}] $ay
             return
         }
         bus {
@@ -674,7 +683,7 @@ foreach plan $plans {
     set sn {}; set sp {}; set buses {}
     foreach {row s} [list n [concat [lindex $pn 0 1] [lindex $pn 1 1]] p [concat [lindex $pp 0 1] [lindex $pp 1 1]]] {
         foreach st $s {
-            if {[lindex $st 3] eq "bus"} { lappend buses [list $row {*}$st] } else { lappend s$row $st }
+            if {[lindex $st 3] in {bus capbus}} { lappend buses [list $row {*}$st] } else { lappend s$row $st }
         }
     }
     set nets_n [lsort -unique [lmap s $sn {lindex $s 0}]]
@@ -744,7 +753,7 @@ foreach plan $plans {
     foreach b $buses {
         lassign $b row net x dy kind ax ay
         set yr [expr {$row eq "n" ? $yn : $yp}]
-        draw_strap $x [expr {$yr + $dy}] 0 bus $ax [expr {$yr + $ay}]
+        draw_strap $x [expr {$yr + $dy}] 0 $kind $ax [expr {$yr + $ay}]
         set key [list $net [expr {$yr + $dy}]]
         if {[dict exists $ends $key]} {
             lassign [dict get $ends $key] a c
@@ -764,7 +773,10 @@ foreach plan $plans {
 
     # drains that face each other share one metal3 pad
     set xs {}
-    foreach b $buses { lappend xs [list [lindex $b 2] [expr {([lindex $b 0] eq "n" ? $yn : $yp) + [lindex $b 3]}]] }
+    foreach b $buses {
+        if {[lindex $b 4] ne "bus"} continue
+        lappend xs [list [lindex $b 2] [expr {([lindex $b 0] eq "n" ? $yn : $yp) + [lindex $b 3]}]]
+    }
     set xs [lsort -real -index 0 $xs]
     for {set k 1} {$k < [llength $xs]} {incr k} {
         lassign [lindex $xs [expr {$k - 1}]] x0 y0
