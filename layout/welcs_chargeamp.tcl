@@ -83,7 +83,8 @@ proc pattern {codes table} {
 
 # mirror and cascode rows, interdigitated, with dummies at both ends.  The
 # dump legs stand at the outer end of the cascode row, beyond the last
-# output drain, which keeps the output bus short.
+# output drain, which keeps the output bus short.  The CMFB capacitors head
+# the P mirror row, next to the output spines.
 set mirror_codes  {X M M O O I O O O I O O O O I O O O O I O O O I O O M X}
 set cascode_side  {C T2 C C C T1 C C C C T2 C C C C}
 set cascode_codes [concat X [lreverse $cascode_side] T0 C $cascode_side D2 D1 D2 D0 D2 D1 D2 X]
@@ -113,7 +114,8 @@ proc conveyor_side {s o} {
                         [list sub vss $ncascode z_$o]] \
         pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]] z_$o] \
                         [list nw vdd $pcascode z_$o]] \
-        pmos_p    [list [list nw vdd $pmirror] \
+        pmos_p    [list [list cap vss [list [list cap 1.4 z_$o ctln] [list cap 1.4 z_$o ctlp]] z_$o] \
+                        [list nw vdd $pmirror] \
                         [list nw vdd [rep 10 [list pl 1 0.5 gpm_$s vcpm api_$s]]]] \
         input_n   [list [list dnw x_$s [concat [list [list nl 14 0.15 node_$s cin_g x_$s]] \
                                             [rep 5 [list nl 6 0.5 f1_$s gn x_$s]]]] \
@@ -229,13 +231,9 @@ foreach b {input nmos pmos} {
                            [dict get $P ${b}_p] [dict get $N ${b}_p]]
 }
 
-# CMFB capacitors in a bank of their own, so that the five residue banks
-# are drawn alike and every pair stores the same offset
-lappend banks [list cmfb \
-    [list [list cap vss {{cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}} z_n]] \
-    [list [list cap vss {{cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}} z_p]] {} {}]
-
-# residue memory pairs, N sides on the left beside z_n; a2 reads back crossed
+# residue memory pairs, N sides on the left beside z_n; a2 reads back crossed.
+# Each pair is drawn as one row under one channel, which keeps the output
+# spines short.
 foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
                                 a2_0 2_0 node_n node_p  a2_1 2_1 node_n node_p
                                 a2_2 2_2 node_n node_p} {
@@ -525,7 +523,7 @@ foreach net [array names count] {
 # ------------------------------------------------------------------
 
 set pitch_track 0.8
-set bank_gap 2.0
+set bank_gap 1.0
 set y 0.0
 array set spine_y {}
 set problems 0
@@ -792,9 +790,10 @@ foreach plan $plans {
         via2 $x $ty($yc1,$net)
         rect metal2 [expr {$x - 0.13}] $ty($yc0,$net) [expr {$x + 0.13}] $ty($yc1,$net)
     }
+    # banks with a deep n-well keep 4.5 um from the wells below them
     set y [expr {$yp + $ep + $bank_gap}]
     if {[lsearch {replica input} [lindex $plans [expr {[lsearch $plans $plan] + 1}] 0]] >= 0} {
-        set y [expr {$y + 2.5}]
+        set y [expr {$y + 4.5 - $bank_gap}]
     }
 }
 
@@ -819,6 +818,7 @@ foreach key [array names spine_y] {
     lassign [split $key ,] net k
     set ys [lsort -real $spine_y($key)]
     set x [lindex $spine_x($net) $k]
+    # output spines at the least metal4 width
     set hw [expr {[string match z_? $net] ? 0.15 : 0.23}]
     rect metal4 [expr {$x - $hw}] [expr {[lindex $ys 0] - 0.23}] \
                 [expr {$x + $hw}] [expr {[lindex $ys end] + 0.23}]
