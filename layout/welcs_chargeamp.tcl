@@ -719,7 +719,8 @@ foreach plan $plans {
     set yn [expr {$y + $en}]
     set yc0 [expr {$yn + $en + 1.0}]
     set yc1 [expr {$yc0 + $nlev_n * $pitch_track}]
-    set yp [expr {$yc1 + $nlev_p * $pitch_track + 1.0 + $ep}]
+    # a bank without a P row ends at its channel
+    set yp [expr {$yc1 + $nlev_p * $pitch_track + ($ep > 0 ? 1.0 : 0.0) + $ep}]
     draw_row [concat [lindex $pn 0 0] [lindex $pn 1 0]] $yn
     draw_row [concat [lindex $pp 0 0] [lindex $pp 1 0]] $yp
 
