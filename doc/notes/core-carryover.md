@@ -75,4 +75,5 @@ The carry-over is met at every corner. The schematic itself reads 0.62 % at ss_c
 ff_hot (code 1), so most of what remains is the conveyor's own settling. The gain is now what the residues alone give, and it
 misses -0.96 at ss_cold and ss_hot even at code 7, the top of the trim range. The outputs' wiring (about
 92 fF each) costs 20 to 29 % of the gain, as the note on the charge gain lost to the output wiring
-describes.
+describes. The later layout in that note cuts the wiring to about 55 fF and meets the gain at every
+corner, with the carry-over at most 0.65 % and the zero-residue reads still under 0.01 fC.

@@ -6,39 +6,79 @@ The extracted core's charge gain at the best trim code falls short of the schema
 coupling mended (see the note on the outputs' common mode), tt gave -0.68 to -0.95 over codes 0 to 7,
 against -0.857 to -1.252 on the schematic, so even code 7 misses the -0.96 bound.
 
+Once the halves were drawn alike (see the note on carry-over on the drawn core), each output still carried
+about 92 fF of wiring. The gain at code 7, the top of the trim range, was then -0.886 at ss_cold and -0.883
+at ss_hot, against -1.104 and -1.159 on the schematic, so core_gain missed at both slow corners.
+
 ## Cause
 
 The conveyor's outputs (z_p, z_n) carry every drain of the output cascodes and trim legs, the residue
-write switches, the output resets and the CMFB capacitors. In the first drawn core each output had about
-300 fF of wiring, against the 18 fF of wire-load estimates on the schematic. The charge that stays on
-that wiring is discarded by the output reset, so it is lost to the residue capacitors. Two runs of the
-extracted core at tt separated the causes: without the capacitance of z_p, z_n and the residue plates the
-gain was -0.864, -0.896 and -0.952 at codes 0 to 2, as on the schematic, while without the capacitance of
-the switch-driver lines it moved by only 3 %. A lumped 290 fF added to each output of the schematic gave
--0.46 at code 0, so each output loses about 1 % of gain for every 3.4 fF.
+write switches, the output resets and the CMFB capacitors. The charge that stays on their wiring is
+discarded by the output reset, so it is lost to the residue capacitors. Two runs of the first extracted
+core at tt separated the causes: without the capacitance of z_p, z_n and the residue plates the gain was
+as on the schematic, while without the capacitance of the switch-driver lines it moved by only 3 %.
+
+The first drawn core had about 300 fF on each output. Metal4 buses over the cascode rows and outermost
+output spines took that to about 92 fF. An extraction with the output net cut into labelled pieces then
+gave the split of those 92 fF on z_p:
+
+| Piece | Wiring (fF) |
+|---|---|
+| Two cascode buses with their 32 drains each | 35 |
+| Output spine, 266 um on metal4 | 31 |
+| Ten residue write-switch tracks | 23 |
+| Output-reset and CMFB tracks | 6 |
+
+The write-switch tracks were a few micrometres long but held 2.3 fF each, because each strap climbed
+through the channel past the switch's own gate lines (0.7 fF to the write gate line alone). The spine
+carries about 0.1 fF/um, most of it fringe to the substrate, so only a shorter spine lowers it. Five
+residue banks of two rows and two channels each set most of its length.
 
 ## Fix
 
-The outputs no longer run in the channels. Each cascode row's drains climb to a metal4 bus over the row,
-which meets the output's spine, and the spines of z_p and z_n stand outermost in the spine field with
-three empty columns to the node spines. Mirror and cascode rows of one polarity share a bank, the output
-resets sit beside the cascodes, the residue nets take levels apart from the rest, and neighbouring
-cascode units face drain to drain. Each output now has about 90 fF. The remaining wiring is mostly the
-two spines, which must climb through the five residue memory banks, and the buses over the 100 um
-cascode rows. A further cut needs the residue switches and capacitors gathered into fewer banks beside
-the cascodes.
+No output track is left in any channel. The layout changes, with the wiring on z_p after each step, are
+listed in the table below (extracted, parasitics "c").
 
-The first-cut conveyor leaves little room for any of this. On the schematic its gain at code 7, the top
-of the trim range, is -1.104 at ss_cold, so the layout may cost that corner at most 13 % of the gain.
+| Step | z_p wiring (fF) |
+|---|---|
+| Halves drawn alike (starting point) | 91.5 |
+| Write switches and output resets join the spine on metal4 stubs at their rows | 75.8 |
+| Output spines at the least metal4 width, two more empty columns from vcm | 72.4 |
+| Every bus at one height inside the 0.5 um drains (clears a metal4 spacing error) | 71.2 |
+| Both write switches of a pair in the N row, next to the spine | 67.1 |
+| Dump legs at the outer end of the cascode rows, beyond the last output drain | 62.7 |
+| CMFB capacitors join the spine on metal4 under their row | 61.6 |
+| Residue banks as one row under one channel | 56.6 |
+| Bank gaps of 1 um (4.5 um kept below the deep n-wells) | 55.8 |
+| CMFB capacitors at the head of the P mirror row, no CMFB bank | 54.8 |
+| A bank without a P row ends at its channel | 54.5 |
 
-An earlier layout met -1.04 to -0.96 at its best code at every corner, but only because its reads
-returned different offsets from one conversion to the next, which the gain formula counts as gain (see the
-note on carry-over on the drawn core). With the halves drawn alike, the gain at code 7 is -0.992 at tt,
--0.886 at ss_cold, -0.883 at ss_hot and -0.977 at ff_hot, against -1.337, -1.104, -1.159 and -1.367 on
-the schematic. The outputs' wiring (about 92 fF each) costs 20 to 29 % of the gain,
-and code 7 is the top of the trim range, so ss_cold and ss_hot miss. Meeting them needs about 25 fF less on
-each output. Drawing every bank gap 20 um taller added 15 fF to each output, so the output spines, which
-climb 266 um through the cascode, CMFB and residue banks, hold about 29 fF at 0.11 fF/um. The rest lies in
-the cascode rows and their buses. Residue banks half as tall (their channels hold a track for every driver
-net) would save about 14 fF, so shorter cascode rows, or the residue switches gathered beside the
-cascodes, are needed as well.
+The stubs reuse the cascode bus, so a drain stacks up to metal4 and runs straight to the spine, which is
+the outermost in the field and so crosses nothing. The CMFB capacitors' stubs pass under the row, because
+the bottom plate's metal4 strip fills the capacitor's height. With the driver chains' PMOS in the same
+row as their NMOS, the residue banks repeat every 23.7 um instead of 46 um. The dump legs now stand together at
+the outer end of each cascode row. Only one of each pair conducts, so their place does not set the
+trim ratio. The circuit is unchanged, LVS matches, Magic and KLayout report no DRC error, and the
+planted trim-leg fault is still caught.
+
+## Figures
+
+The sign-off run of the drawn core gave the figures in the table below (extracted, parasitics "c"),
+with the schematic's gain at code 7 for comparison.
+
+| Corner | Best code | Gain at best code | Gain at the other codes run | Carry-over at best code | Schematic gain at code 7 |
+|---|---|---|---|---|---|
+| tt | 5 | -0.987 | -0.941 (4), -1.034 (6) | 0.19 % | -1.337 |
+| ss_cold | 7 | -0.963 | -0.784 (4), -0.905 (6) | 0.65 % | -1.104 |
+| ss_hot | 7 | -0.971 | -0.836 (4), -0.926 (6) | 0.35 % | -1.159 |
+| ff_hot | 5 | -1.012 | -0.968 (4), -1.058 (6) | 0.07 % | -1.367 |
+
+core_gain and core_carryover are met at every corner. The reads of two zero residues (rd2) return under
+0.004 fC at every corner. A run at tt, code 3, with the residue step set to zero returned 0.0011, 0.0024
+and -0.0004 fC from the three reads. z_p carries 54.5 fF of wiring and z_n 54.8 fF. The core is 252.9 um
+by 349.4 um (88,346 um2).
+
+The margin at ss_cold is 0.003, still at code 7, where the drawn core's gain is 13 % below the
+schematic's (16 % at ss_hot). About 31 fF of the remaining wiring lies in the two cascode rows, whose
+2.1 um unit pitch sets the bus length, and about 13 fF in the spine. A wider margin would need a tighter
+unit pitch in those rows, with facing drains on one via stack.
