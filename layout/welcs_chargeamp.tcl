@@ -81,10 +81,13 @@ proc pattern {codes table} {
     return $r
 }
 
-# mirror and cascode rows, interdigitated, with dummies at both ends
+# mirror and cascode rows, interdigitated, with dummies at both ends.  The
+# dump legs stand at the outer end of the cascode row, beyond the last
+# output drain, which keeps the output bus short.  The CMFB capacitors head
+# the P mirror row, next to the output spines.
 set mirror_codes  {X M M O O I O O O I O O O O I O O O O I O O O I O O M X}
-set cascode_side  {C T2 C D2 C C T1 C C D1 C C T2 C D2 C C C}
-set cascode_codes [concat X [lreverse $cascode_side] T0 C D0 $cascode_side X]
+set cascode_side  {C T2 C C C T1 C C C C T2 C C C C}
+set cascode_codes [concat X [lreverse $cascode_side] T0 C $cascode_side D2 D1 D2 D0 D2 D1 D2 X]
 
 proc conveyor_side {s o} {
     global mirror_codes cascode_codes
@@ -107,11 +110,12 @@ proc conveyor_side {s o} {
     return [dict create \
         nmos_n    [list [list sub vss $nmirror] \
                         [list sub vss [rep 10 [list nl 0.5 0.5 gnm_$s vcnm ani_$s]]]] \
-        nmos_p    [list [list sub vss [list [list nl 1 0.15 z_$o zrst_g vcm]]] \
+        nmos_p    [list [list sub vss [list [list nl 1 0.15 z_$o zrst_g vcm]] z_$o] \
                         [list sub vss $ncascode z_$o]] \
-        pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]]] \
+        pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]] z_$o] \
                         [list nw vdd $pcascode z_$o]] \
-        pmos_p    [list [list nw vdd $pmirror] \
+        pmos_p    [list [list cap vss [list [list cap 1.4 z_$o ctln] [list cap 1.4 z_$o ctlp]] z_$o] \
+                        [list nw vdd $pmirror] \
                         [list nw vdd [rep 10 [list pl 1 0.5 gpm_$s vcpm api_$s]]]] \
         input_n   [list [list dnw x_$s [concat [list [list nl 14 0.15 node_$s cin_g x_$s]] \
                                             [rep 5 [list nl 6 0.5 f1_$s gn x_$s]]]] \
@@ -167,6 +171,14 @@ proc pair_switches {q s read} {
                [list pl 0.84 0.35 ${q}_$s ${q}_rsgb vcm]]
 }
 
+# Both write switches of a pair stand next to each other in the N row,
+# nearest the output spine, with the read and reset switches beyond.
+proc switch_groups {sw out} {
+    lassign $sw n p
+    list [list sub vss [lrange $n 0 0] $out] [list nw vdd [lrange $p 0 0] $out] \
+         [list sub vss [lrange $n 1 end]] [list nw vdd [lrange $p 1 end]]
+}
+
 # ------------------------------------------------------------------
 # Banks, bottom to top: {name left_n right_n left_p right_p}
 # ------------------------------------------------------------------
@@ -219,13 +231,9 @@ foreach b {input nmos pmos} {
                            [dict get $P ${b}_p] [dict get $N ${b}_p]]
 }
 
-# CMFB capacitors in a bank of their own, so that the five residue banks
-# are drawn alike and every pair stores the same offset
-lappend banks [list cmfb \
-    [list [list cap vss {{cap 1.4 z_n ctln} {cap 1.4 z_n ctlp}}]] \
-    [list [list cap vss {{cap 1.4 z_p ctln} {cap 1.4 z_p ctlp}}]] {} {}]
-
-# residue memory pairs, N sides on the left beside z_n; a2 reads back crossed
+# residue memory pairs, N sides on the left beside z_n; a2 reads back crossed.
+# Each pair is drawn as one row under one channel, which keeps the output
+# spines short.
 foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
                                 a2_0 2_0 node_n node_p  a2_1 2_1 node_n node_p
                                 a2_2 2_2 node_n node_p} {
@@ -237,10 +245,10 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set cn [list [list cap 6.88 ${q}_n vss]]
     set cp [list [list cap 6.88 ${q}_p vss]]
     lappend banks [list $q \
-        [list [list sub vss [lindex $sn 0]] [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]]] \
-        [list [list sub vss [lindex $sp 0]] [list cap vss $cp] [list sub vss [half 0 [list $rd]]]] \
-        [list [list nw vdd [lindex $sn 1]] [list nw vdd [half 1 [list $wr $rs]]]] \
-        [list [list nw vdd [lindex $sp 1]] [list nw vdd [half 1 [list $rd]]]]]
+        [concat [switch_groups $sn z_n] [list [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]] \
+                                             [list nw vdd [half 1 [list $wr $rs]]]]] \
+        [concat [switch_groups $sp z_p] [list [list cap vss $cp] [list sub vss [half 0 [list $rd]]] \
+                                             [list nw vdd [half 1 [list $rd]]]]] {} {}]
 }
 
 # ------------------------------------------------------------------
@@ -257,7 +265,7 @@ set spine_center {vss {} zrst_g zrst_gb cin_g cin_gb {} tn0 tn1 tn2 tnd0 tnd1 tn
                   tp0 tp1 tp2 tpd0 tpd1 tpd2 vbn vbp vcnf vcpf gn gp vcnm vcpm
                   {} ctln {} {} {} ctlp {} vdd}
 set spine_pairs {{gnm_p gnm_n} {gpm_p gpm_n} {} {} {node_p node_n} {node_n node_p} {vcm vcm}
-                 {} {} {z_n z_p}}
+                 {} {} {} {} {z_n z_p}}
 set pitch_spine 0.9
 set ncols [expr {[llength $spine_center] + 2 * [llength $spine_pairs]}]
 set field [expr {$ncols * $pitch_spine + 2.0}]
@@ -333,7 +341,12 @@ proc plan_half {groups sign dir} {
             if {[lindex $u 0] eq "cap"} {
                 lassign $u t w top bottom
                 set h [expr {$w / 2.0}]
-                lappend straps [list $top [expr {$cx - 0.73}] [expr {$dir * ($h - 0.4)}] cap 0 0]
+                if {$top eq $bus} {
+                    # the bus passes under the row, clear of the bottom plate's strip
+                    lappend straps [list $top [expr {$cx - 0.73}] [expr {-$dir * ($h + 0.75)}] capbus 0 0]
+                } else {
+                    lappend straps [list $top [expr {$cx - 0.73}] [expr {$dir * ($h - 0.4)}] cap 0 0]
+                }
                 lappend straps [list $bottom [expr {$cx + $h + 0.67}] [expr {$dir * $h}] cap 0 0]
             } else {
                 lassign $u t w l d gate s
@@ -343,10 +356,15 @@ proc plan_half {groups sign dir} {
                 set sy [expr {$dir * ($w / 2.0 - 0.19)}]
                 set py [expr {$dir * ($w / 2.0 + $goff)}]
                 set gy [expr {$dir * ($w / 2.0 + $goff + 0.45)}]
-                # drain straps, or up to the group's metal4 bus
-                set kd [expr {$d eq $bus ? "bus" : "sd"}]
+                # drain straps, or up to the group's metal4 bus, which lies at
+                # one height inside the narrowest (0.5 um) drain it serves
                 set side [expr {$sign * $turn}]
-                lappend straps [list $d [expr {$cx + $side * $so}] $sy $kd [expr {$cx + $side * $strip}] $sy]
+                if {$d eq $bus} {
+                    set yb [expr {$dir * 0.06}]
+                    lappend straps [list $d [expr {$cx + $side * $so}] $yb bus [expr {$cx + $side * $strip}] $yb]
+                } else {
+                    lappend straps [list $d [expr {$cx + $side * $so}] $sy sd [expr {$cx + $side * $strip}] $sy]
+                }
                 lappend straps [list $s [expr {$cx - $side * $so}] $sy sd [expr {$cx - $side * $strip}] $sy]
                 lappend straps [list $gate $cx $gy gate $cx $py]
                 # the unused gate contact on the far side, widened to the least metal1 area
@@ -453,6 +471,10 @@ proc draw_strap {x y0 yt kind ax ay} {
             via3 $x $yt
             return
         }
+        capbus {
+            rect metal4 [expr {$x - 0.22}] $y0 [expr {$x + 0.22}] $ay
+            return
+        }
         bus {
             rect metal1 $ax [expr {$ay - 0.19}] $x [expr {$ay + 0.19}]
             via1 $x $y0
@@ -501,7 +523,7 @@ foreach net [array names count] {
 # ------------------------------------------------------------------
 
 set pitch_track 0.8
-set bank_gap 2.0
+set bank_gap 1.0
 set y 0.0
 array set spine_y {}
 set problems 0
@@ -659,7 +681,7 @@ foreach plan $plans {
     set sn {}; set sp {}; set buses {}
     foreach {row s} [list n [concat [lindex $pn 0 1] [lindex $pn 1 1]] p [concat [lindex $pp 0 1] [lindex $pp 1 1]]] {
         foreach st $s {
-            if {[lindex $st 3] eq "bus"} { lappend buses [list $row {*}$st] } else { lappend s$row $st }
+            if {[lindex $st 3] in {bus capbus}} { lappend buses [list $row {*}$st] } else { lappend s$row $st }
         }
     }
     set nets_n [lsort -unique [lmap s $sn {lindex $s 0}]]
@@ -697,7 +719,8 @@ foreach plan $plans {
     set yn [expr {$y + $en}]
     set yc0 [expr {$yn + $en + 1.0}]
     set yc1 [expr {$yc0 + $nlev_n * $pitch_track}]
-    set yp [expr {$yc1 + $nlev_p * $pitch_track + 1.0 + $ep}]
+    # a bank without a P row ends at its channel
+    set yp [expr {$yc1 + $nlev_p * $pitch_track + ($ep > 0 ? 1.0 : 0.0) + $ep}]
     draw_row [concat [lindex $pn 0 0] [lindex $pn 1 0]] $yn
     draw_row [concat [lindex $pp 0 0] [lindex $pp 1 0]] $yp
 
@@ -729,7 +752,7 @@ foreach plan $plans {
     foreach b $buses {
         lassign $b row net x dy kind ax ay
         set yr [expr {$row eq "n" ? $yn : $yp}]
-        draw_strap $x [expr {$yr + $dy}] 0 bus $ax [expr {$yr + $ay}]
+        draw_strap $x [expr {$yr + $dy}] 0 $kind $ax [expr {$yr + $ay}]
         set key [list $net [expr {$yr + $dy}]]
         if {[dict exists $ends $key]} {
             lassign [dict get $ends $key] a c
@@ -749,7 +772,10 @@ foreach plan $plans {
 
     # drains that face each other share one metal3 pad
     set xs {}
-    foreach b $buses { lappend xs [list [lindex $b 2] [expr {([lindex $b 0] eq "n" ? $yn : $yp) + [lindex $b 3]}]] }
+    foreach b $buses {
+        if {[lindex $b 4] ne "bus"} continue
+        lappend xs [list [lindex $b 2] [expr {([lindex $b 0] eq "n" ? $yn : $yp) + [lindex $b 3]}]]
+    }
     set xs [lsort -real -index 0 $xs]
     for {set k 1} {$k < [llength $xs]} {incr k} {
         lassign [lindex $xs [expr {$k - 1}]] x0 y0
@@ -765,9 +791,10 @@ foreach plan $plans {
         via2 $x $ty($yc1,$net)
         rect metal2 [expr {$x - 0.13}] $ty($yc0,$net) [expr {$x + 0.13}] $ty($yc1,$net)
     }
+    # banks with a deep n-well keep 4.5 um from the wells below them
     set y [expr {$yp + $ep + $bank_gap}]
     if {[lsearch {replica input} [lindex $plans [expr {[lsearch $plans $plan] + 1}] 0]] >= 0} {
-        set y [expr {$y + 2.5}]
+        set y [expr {$y + 4.5 - $bank_gap}]
     }
 }
 
@@ -792,8 +819,10 @@ foreach key [array names spine_y] {
     lassign [split $key ,] net k
     set ys [lsort -real $spine_y($key)]
     set x [lindex $spine_x($net) $k]
-    rect metal4 [expr {$x - 0.23}] [expr {[lindex $ys 0] - 0.23}] \
-                [expr {$x + 0.23}] [expr {[lindex $ys end] + 0.23}]
+    # output spines at the least metal4 width
+    set hw [expr {[string match z_? $net] ? 0.15 : 0.23}]
+    rect metal4 [expr {$x - $hw}] [expr {[lindex $ys 0] - 0.23}] \
+                [expr {$x + $hw}] [expr {[lindex $ys end] + 0.23}]
     foreach yt $ys {
         if {![info exists on_metal4($net,$yt)]} { via3 $x $yt }
     }
