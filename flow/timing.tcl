@@ -32,38 +32,21 @@ puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
 # their order at the P11 rise comes from the blocks' drivers. The routed
 # skew is taken with the write lines late and cin early, both falling.
 # This comes after the slack figures, since it changes the derates.
-proc arrival {port edge kind} {
-    # with_output_to_variable runs its body in a frame of its own, so the
-    # command is built here
-    with_output_to_variable report \
-        [list report_checks -path_delay $kind -${edge}_to [get_ports $port] -digits 4]
-    set launch ""
-    set arrival ""
-    set seen ""
-    foreach text [split $report "\n"] {
-        if {$launch eq "" && [regexp {^\s+([-0-9.]+)\s+([-0-9.]+)\s+clock \S+ \((rise|fall) edge\)} $text -> increment time]} {
-            set launch $time
-        }
-        if {$arrival eq "" && [regexp {^\s+([-0-9.]+)\s+data arrival time} $text -> time]} {
-            set arrival $time
-        }
-        if {[regexp {([v^]) \S+ \(out\)} $text -> mark]} {
-            set seen $mark
-        }
-    }
-    if {$launch eq "" || $arrival eq "" || $seen ne [dict get {rise ^ fall v} $edge]} {
-        error "no $kind path to $port ($edge)"
-    }
-    return [expr {$arrival - $launch}]
-}
+source [file join [file dirname [info script]] arrival.tcl]
 
 # The registers of cin and of the write lines share one gated clock net
 # (gate_sample), so only their data paths take the derate.
 set_timing_derate -clock -early 1.0
 set_timing_derate -clock -late  1.0
-set early_cin [arrival cin fall min]
-set latest_write 0.0
+set early_cin [arrival min rise cin fall]
+set latest_write ""
 foreach port {wr1[0] wr1[1] wr2[0] wr2[1] wr2[2]} {
-    set latest_write [expr {max($latest_write, [arrival $port fall max])}]
+    set delay [arrival max rise $port fall]
+    if {$delay eq "" || $early_cin eq ""} {
+        error "no timed path to $port or cin"
+    }
+    if {$latest_write eq "" || $delay > $latest_write} {
+        set latest_write $delay
+    }
 }
 puts "write_cin_skew_ns = [format %.4f [expr {$latest_write - $early_cin}]]"
