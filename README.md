@@ -24,7 +24,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 
 ## Results
 
-The figures below come from the CI run of commit 286c1ff (`make test` in a clean clone), which runs `signoff
+The figures below come from the CI run of commit 0553f12 (`make test` in a clean clone), which runs `signoff
 run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml. Transistor rows were simulated on the schematic
 netlists, except the drawn core's own rows, which ran on its extraction. Model rows come from the real-number
 model with parameters from block simulations at the same corner. "Worst" is over the corners tt, ss_cold,
@@ -33,37 +33,37 @@ signoff/pending gives the reason for every row that is missed.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, code error | at most 2.0 LSB rms | 0.47 | tt | schematic | met |
-| function_corners, code error | at most 2.0 LSB rms | 0.92 | ff_hot | schematic | met |
-| function_mismatch, code error | at most 2.0 LSB rms | 0.80 | tt, sample 2 of 4 | schematic | met |
+| function_tt, code error | at most 2.0 LSB rms | 0.53 | tt | schematic | met |
+| function_corners, code error | at most 2.0 LSB rms | 0.89 | ff_hot | schematic | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.96 | tt, sample 4 of 4 | schematic | met |
 | gain_corners, charge gain at the best code | -1.04 to -0.96 | -0.967 | ss_cold | schematic | met |
-| gain_mismatch | -1.04 to -0.96 | -0.940 (and -1.047) | tt, samples 8 and 4 of 12 | schematic | missed |
-| loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | schematic | missed |
+| gain_mismatch | -1.04 to -0.96 | -1.032 | tt, sample 3 of 12 | schematic | met |
+| loop_noise, .noise estimate | at most 200 uV | 339 | ff_hot | schematic | missed |
 | cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | schematic | met |
 | startup, block bench | at most 2.0 us | 0.26 | every corner | schematic | met |
 | comparator_decision | at most 2.0 ns | 1.33 | ss_cold | schematic | met |
-| snr | at least 58 dB | 57.05 | ff_hot | model | missed |
-| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 (and -0.911) | ff_hot (and ss_cold) | model | missed |
-| trim_confirmed | -1.08 to -0.92 | -0.899 (and -0.911) | ff_hot (and ss_cold) | schematic | missed |
+| snr | at least 58 dB | 56.33 (and 57.85) | ff_hot (and tt) | model | missed |
+| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 (and -0.901, -0.911) | ff_hot (and tt, ss_cold) | model | missed |
+| trim_confirmed | -1.08 to -0.92 | -0.899 (and -0.901, -0.911) | ff_hot (and tt, ss_cold) | schematic | missed |
 | model_agreement | at most 1.0 LSB rms | 0.35 | tt | model and schematic | met |
-| power | at most 1.6 mW | 1.65 | tt | schematic and OpenSTA | missed |
+| power | at most 1.6 mW | 1.33 | tt | schematic and OpenSTA | met |
 | logic_bench, failures / checked | 0 / at least 1000 | 0 / 1190 | RTL | RTL | met |
 | logic_reset, unknown outputs | 0 | 0 | RTL | RTL | met |
-| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0, 0.004, 0.105 | slow and fast Liberty | routed | met |
-| core_gain, drawn core | -1.04 to -0.96 | -1.021 | ss_cold | extracted | met |
-| core_carryover, drawn core (project row) | at most 1 % | 23.0 | tt | extracted | missed |
+| logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0, 0.017, 0.216 | slow and fast Liberty | routed | met |
+| core_gain, drawn core | -1.04 to -0.96 | -0.963 | ss_cold | extracted | met |
+| core_carryover, drawn core (project row) | at most 1 % | 0.65 | ss_cold | extracted | met |
 
-The stretch rows are missed: snr_stretch (57.05 against 60 dB) and power_stretch (1.65 against 1.1 mW).
+The stretch rows are missed: snr_stretch (56.33 against 60 dB) and power_stretch (1.33 against 1.1 mW).
 
-The channel converts on transistors at every corner and in the mismatch run with at most 0.92 LSB rms of code
-error, the model agrees with the transistor codes within 0.35 LSB rms, and the logic is routed with no violation
-and no negative slack. The rows still missed belong to the first-cut folded conveyor (gain spread, noise,
-headroom, and through its coarse trim steps the model's trim pick and SNR at ff_hot), to the memory cells' full
-scale against the CDAC at the slow corners (sar_static_code), and to the logic's power. The drawn core passes
-DRC, LVS and core_gain, but its extraction carries 12 to 23 % of each residue into the next, so the channel
-configuration still simulates the schematic leaves. A conveyor without folding has been drawn and run on its
-block benches (doc/notes/conveyor-rework/), but it is not in the channel. The run took 47.6 minutes on 8 cores
-and 284 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
+The channel converts on transistors at every corner and in the mismatch run with at most 0.96 LSB rms of code
+error, the model agrees with the transistor codes within 0.35 LSB rms, the logic is routed with no violation and
+no negative slack, the power is 1.33 mW, and the drawn charge-amplifier core passes its own sign-off (SIGNOFF
+PASS on signoff/welcs_chargeamp.toml). The rows still missed belong to the first-cut folded conveyor (noise,
+headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim
+pick and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The
+channel configuration still simulates the schematic leaves of the charge amplifier, and the conveyor without
+folding has been drawn and run on its block benches (doc/notes/conveyor-rework/) but is not in the channel. The
+CI run time is over the 200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
 
 ## Use
 
@@ -94,8 +94,9 @@ whose results are committed under benches/records/, failures too.
 | `make trim-drift` | the gain at the code picked at 27 C and 1.8 V, at the temperature and supply extremes |
 | `make model-records` | the trim task at every corner with and without trim mode, and the overload bursts |
 
-`make logic-flow` takes the logic through the stock OpenROAD flow, and `make layout` draws the charge amplifier
-core in Magic; both run inside the sign-off too.
+`make logic-flow` takes the logic through the stock OpenROAD flow, `make logic-delays` lists the routed delay of
+every control line at tt, ss and ff for the co-simulation table, and `make layout` draws the charge amplifier
+core in Magic; the flow and the layout run inside the sign-off too.
 
 ## Layout of the repository
 

@@ -89,7 +89,7 @@ The blocks are listed below with the file that holds each.
 
 ## 5 Performance
 
-Every figure in this section comes from the CI run of commit 286c1ff (`make test` in a clean clone, which runs
+Every figure in this section comes from the CI run of commit 0553f12 (`make test` in a clean clone, which runs
 `signoff run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml), unless another run is named. Rows on
 transistors were simulated on the schematic netlists, except core_gain and core_carryover, which were simulated
 on the drawn core's extraction. The channel configuration does not simulate the drawn core yet (section 9).
@@ -100,35 +100,36 @@ ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the 
 
 | Row | Limit | Worst | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt, code error | at most 2.0 LSB rms | 0.47 | tt | 1.53 | schematic | met |
-| function_corners, code error | at most 2.0 LSB rms | 0.92 | ff_hot | 1.08 | schematic | met |
-| function_mismatch, code error | at most 2.0 LSB rms | 0.80 | tt, sample 2 of 4 | 1.20 | schematic | met |
+| function_tt, code error | at most 2.0 LSB rms | 0.53 | tt | 1.47 | schematic | met |
+| function_corners, code error | at most 2.0 LSB rms | 0.89 | ff_hot | 1.11 | schematic | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.96 | tt, sample 4 of 4 | 1.04 | schematic | met |
 | gain_corners, charge gain at the best code | -1.04 to -0.96 | -0.967 | ss_cold | 0.007 | schematic | met |
-| gain_mismatch | -1.04 to -0.96 | -0.940 | tt, sample 8 of 12 | -0.020 | schematic | missed |
-| loop_noise, .noise estimate | at most 200 uV | 305 | ff_hot | -105 | schematic | missed |
+| gain_mismatch | -1.04 to -0.96 | -1.032 | tt, sample 3 of 12 | 0.008 | schematic | met |
+| loop_noise, .noise estimate | at most 200 uV | 339 | ff_hot | -139 | schematic | missed |
 | cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | 50.8 | schematic | met |
 | startup, block bench | at most 2.0 us | 0.26 | every corner | 1.74 | schematic | met |
 | comparator_decision | at most 2.0 ns | 1.33 | ss_cold | 0.67 | schematic | met |
-| snr | at least 58 dB | 57.05 | ff_hot | -0.95 | model | missed |
-| snr_stretch | at least 60 dB | 57.05 | ff_hot | -2.95 | model | missed (stretch) |
-| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 | ff_hot | -0.021 | model | missed |
-| trim_confirmed | -1.08 to -0.92 | -0.899 | ff_hot | -0.021 | schematic | missed |
+| snr | at least 58 dB | 56.33 (and 57.85) | ff_hot (and tt) | -1.67 | model | missed |
+| snr_stretch | at least 60 dB | 56.33 | ff_hot | -3.67 | model | missed (stretch) |
+| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 (and -0.901, -0.911) | ff_hot (and tt, ss_cold) | -0.021 | model | missed |
+| trim_confirmed | -1.08 to -0.92 | -0.899 (and -0.901, -0.911) | ff_hot (and tt, ss_cold) | -0.021 | schematic | missed |
 | model_agreement | at most 1.0 LSB rms | 0.35 | tt | 0.65 | model and schematic | met |
-| power | at most 1.6 mW | 1.65 | tt | -0.05 | schematic and OpenSTA | missed |
-| power_stretch | at most 1.1 mW | 1.65 | tt | -0.55 | schematic and OpenSTA | missed (stretch) |
+| power | at most 1.6 mW | 1.33 | tt | 0.27 | schematic and OpenSTA | met |
+| power_stretch | at most 1.1 mW | 1.33 | tt | -0.23 | schematic and OpenSTA | missed (stretch) |
 | logic_bench, failures | 0 | 0 | RTL | 0 | RTL | met |
 | logic_bench_checks | at least 1000 | 1190 | RTL | 190 | RTL | met |
 | logic_reset, unknown outputs | 0 | 0 | RTL | 0 | RTL | met |
 | logic_route, violations | 0 | 0 | routed | 0 | routed | met |
-| logic_setup | at least 0 ns | 0.004 | slow, ss_100C_1v60 | 0.004 | routed | met |
-| logic_hold | at least 0 ns | 0.105 | fast, ff_n40C_1v95 | 0.105 | routed | met |
-| core_gain, drawn core | -1.04 to -0.96 | -1.021 | ss_cold | 0.019 | extracted | met |
-| core_carryover, drawn core | at most 1 % | 23.0 | tt | -22.0 | extracted | missed |
-| bit_settling | at least 0 ns | 0.74 | ss_cold | 0.74 | schematic | met |
-| node_order_writes | at least 0 ns | 0.137 | tt | 0.137 | schematic | met |
-| node_order_reset | at least 0 ns | 0.240 | ff_hot | 0.240 | schematic | met |
-| shaping_z1 | -1.12 to -0.88 | -0.783 (and -1.127) | ss_cold (and ff_hot) | -0.097 | schematic | missed |
-| shaping_z2 | 0.88 to 1.12 | 0.779 (and 1.128) | ss_cold (and ff_hot) | -0.101 | schematic | missed |
+| logic_setup | at least 0 ns | 0.017 | slow, ss_100C_1v60 | 0.017 | routed | met |
+| logic_hold | at least 0 ns | 0.216 | fast, ff_n40C_1v95 | 0.216 | routed | met |
+| core_gain, drawn core | -1.04 to -0.96 | -0.963 | ss_cold | 0.003 | extracted | met |
+| core_carryover, drawn core | at most 1 % | 0.65 | ss_cold | 0.35 | extracted | met |
+| bit_settling | at least 0 ns | 0.67 | ss_cold | 0.67 | schematic | met |
+| node_order_writes | at least 0.13 ns | 0.137 | tt | 0.007 | schematic | met |
+| paired_skew, write lines against cin | at most 0.13 ns | 0.120 | slow, ss_100C_1v60 | 0.010 | routed | met |
+| node_order_reset | at least 0 ns | 0.298 | ff_hot | 0.298 | schematic | met |
+| shaping_z1 | -1.12 to -0.88 | -0.788 | ss_cold | -0.092 | schematic | missed |
+| shaping_z2 | 0.88 to 1.12 | 0.784 (and 1.129) | ss_cold (and ff_hot) | -0.096 | schematic | missed |
 | comparator_held | 0 | 0 | every corner | 0 | schematic | met |
 | comparator_offset, sigma at the node | at most 1.6 mV | 1.17 | tt, sample 1 of 2 | 0.43 | schematic | met |
 | sar_static_code | at most 1.0 LSB | 1.1 | ss_cold, ss_hot | -0.1 | schematic | missed |
@@ -136,15 +137,18 @@ ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the 
 | tmode_code | at most 1.5 LSB | 1.2 | every corner | 0.3 | schematic | met |
 | cdac_precharge_gap | at least 0 ns | 0.49 | ff_hot | 0.49 | schematic | met |
 | ron_memcell | at most 4.0 kOhm | 3.06 | ss_cold | 0.94 | schematic | met |
-| ron_cdac | at most 1.5 kOhm | 1.42 | ss_cold | 0.08 | schematic | met |
+| ron_cdac | at most 1.5 kOhm | 1.38 | ss_cold | 0.12 | schematic | met |
 | ron_reset | at most 3.0 kOhm | 2.31 | ss_cold | 0.69 | schematic | met |
 | carryover | at most 1 % | 0.83 | ff_hot | 0.17 | schematic | met |
 | conveyor_headroom | at least 50 mV | -138 | ff_hot | -188 | schematic | missed |
+| trim_model_tt, gain at the picked code | -1.08 to -0.92 | -0.901 | tt | -0.019 | model | missed |
 
 Every missed row is on signoff/pending with its reason. The misses on transistors belong to the first-cut
-folded conveyor (gain spread, noise, headroom, the shaping weights at the bench's fixed trim code 4) and to the
-memory cells' full scale against the CDAC at the slow corners. The model's misses at ss_cold and ff_hot follow
-from the same conveyor's trim range and noise.
+folded conveyor (noise, headroom, the shaping weights at the bench's fixed trim code 4) and to the memory
+cells' full scale against the CDAC at the slow corners. The model's misses follow from the same conveyor's
+loop noise and trim steps. The loop-noise figures are integrated over the whole 13.02 ns that z floats, from an
+operating point that converges without ngspice's transient fallback (doc/notes/lfnoise-operating-point.md),
+which raised them against earlier runs.
 
 The figure below shows the 20 codes of the typical-corner channel run against the ideal summed input, and the
 error of each. It was made by doc/plots/plot_channel.py from that run's channel.txt.
@@ -153,7 +157,7 @@ error of each. It was made by doc/plots/plot_channel.py from that run's channel.
 
 ## 6 Charge gain and trim
 
-The charge gain at each trim code, from the chargegain bench of the CI run of commit 286c1ff (schematic), is listed below.
+The charge gain at each trim code, from the chargegain bench of the CI run of commit 0553f12 (schematic), is listed below.
 Codes 3 and 4 straddle the untrimmed gain, halfway along the trim range.
 
 | Corner | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Best code |
@@ -169,20 +173,22 @@ geometric, against the 3.5 % of the specification.
 ![Charge gain against trim code](plots/gain_codes.png)
 
 The trim task runs on the model at each corner in trim mode with zero input, captures 1,048,576 conversions a
-code, filters them to 2.0 to 3.33 MHz and keeps the code of least in-band power. Its picks in the CI run of commit 286c1ff (model), and
-those of `make model-records` without trim mode (benches/records/model_trim.txt), are given below.
+code, filters them to 2.0 to 3.33 MHz and keeps the code of least in-band power. Its picks in the CI run of
+commit 0553f12 (model) are given below.
 
-| Corner | Picked code | Gain at the pick | SNR at the pick, dB | Pick without trim mode |
-|---|---|---|---|---|
-| tt | 2 | -0.951 | 59.10 | 0 (-0.855) |
-| ss_cold | 5 | -0.911 | 60.73 | 0 (-0.651) |
-| ss_hot | 4 | -0.941 | 59.61 | 0 (-0.770) |
-| ff_hot | 0 | -0.899 | 57.05 | 0 (-0.900) |
+| Corner | Picked code | Gain at the pick | SNR at the pick, dB |
+|---|---|---|---|
+| tt | 1 | -0.901 | 57.85 |
+| ss_cold | 5 | -0.911 | 59.87 |
+| ss_hot | 4 | -0.941 | 59.11 |
+| ff_hot | 0 | -0.899 | 56.33 |
 
-Without trim mode the loop idles in tones, and the least in-band power always falls on code 0, far from -1.
-In trim mode the pick lands near -0.945, where the white quantization error and the loop-filter noise balance.
-The first-cut conveyor's coarse steps leave ss_cold and ff_hot outside -1.08 to -0.92 (doc/notes/
-model-trim-corners.md).
+`make model-records` (benches/records/model_trim.txt) records the picks with and without trim mode. Without
+trim mode the loop idles in tones, and the least in-band power always falls on code 0, far from -1. In trim
+mode the white quantization error alone would put the least in-band power at a gain of -0.961, and the
+first-cut conveyor's loop-filter noise, which enters as the square of the gain, moves it to about -0.94 or
+below. Its steps of 4.5 to 7 % then leave the pick just short of -0.92 at tt, ss_cold and ff_hot, where two
+codes differ by well under 1 % in power (doc/notes/model-trim-corners.md).
 
 The gain drifts with temperature and supply at a fixed code. `make gain-drift` gives 1.3 % over 0 to 85 C at tt
 and 7.3 % at ss (benches/records/gain_drift.txt), and `make trim-drift` gives up to -17.5 % at ss, 1.7 V and
@@ -193,23 +199,25 @@ hold over the supply range with this conveyor.
 
 The model bench estimates each noise source at each corner from block simulations on the schematic (.noise
 estimates are labelled as such, because ngspice has no periodic noise analysis). The figures are from the CI
-run of commit 286c1ff. The table gives them referred to the input
-and integrated over 2.0 to 3.33 MHz at tt, taking the per-conversion terms as white and flat in band (a sixth
-of their power), and the shaped ones through the model.
+run of commit 0553f12. The table gives them referred to the input and integrated over 2.0 to 3.33 MHz at tt,
+taking the per-conversion terms as white and flat in band (a sixth of their power), and the shaped ones through
+the model.
 
 | Source | In band at tt, uV rms | Basis |
 |---|---|---|
 | Quantization, 8 bits, shaped | 191 | LSB 6.25 mV through NTF = 1 - z^-1 + z^-2 |
-| Loop filter (.noise estimate) | 257 | model bench, 368 uV at ff_hot and 186 uV at ss_cold |
+| Loop filter (.noise estimate) | 330 | model bench, 0.128 LSB rms a conversion; 408 uV at ff_hot and 228 uV at ss_cold |
 | Sampler kT/C | 40 | 0.0155 LSB rms a conversion |
 | CDAC precharge kT/C | 35 | 0.0136 LSB rms a conversion |
 | Node reset and residue writes | 21 | 0.0058 and 0.0057 LSB rms a conversion |
-| Comparator (.noise estimate), shaped | 66 | 0.29 mV rms at the node, 0.10 LSB at the last decision, 1.1 % of its power in band |
-| Root sum of squares | 332 | |
-| Model | 314 | SNR of 59.1 dB at -6 dBFS, each term shaped as the loop shapes it |
+| Comparator (.noise estimate), shaped | 66 | 0.29 mV rms at the node, 1.1 % of its power in band |
+| Root sum of squares | 391 | |
+| Model | 362 | SNR of 57.85 dB at -6 dBFS, each term shaped as the loop shapes it |
 
 The loop filter dominates. The first-cut folded conveyor's folding sources reach its output directly
-(doc/notes/chargeamp-folding-loss.md), which is why loop_noise misses and the SNR falls to 57.05 dB at ff_hot.
+(doc/notes/chargeamp-folding-loss.md), so loop_noise misses at every corner and the SNR falls below 58 dB at
+tt and ff_hot. The loop noise is integrated over the 13.02 ns that z floats (P8 fall to P11 rise), and its
+.noise runs start from an operating point that converges without the transient fallback.
 
 The output spectrum of the model at tt at the picked code, Hann window, 65,536 conversions, is shown below.
 It was made by doc/plots/plot_spectrum.py from the codes.txt of that CI run at tt (model).
@@ -221,53 +229,59 @@ It was made by doc/plots/plot_spectrum.py from the codes.txt of that CI run at t
 The power bench measures the analog supply over four conversions of the whole channel at -6 dBFS (schematic),
 and places the logic with its clock tree through the stock flow for an OpenSTA estimate with the recorded
 activity of its own testbench, ports loaded with 20 fF. The charge amplifier's share comes from the chargegain
-bench's supply current. Figures are at tt from the CI run of commit 286c1ff (schematic and OpenSTA).
+bench's supply current. Figures are at tt from the CI run of commit 0553f12 (schematic and OpenSTA).
 
 | Part | Power, mW |
 |---|---|
 | Charge amplifier with its bias (chargegain, 239 uA) | 0.43 |
-| Other analog blocks (sampler drivers, CDAC, comparator) | 0.16 |
-| Analog total (power bench) | 0.594 |
-| Logic, registers | 0.37 |
-| Logic, clock network | 0.33 |
-| Logic, other gates and port buffers | 0.35 |
-| Logic total (OpenSTA, placed) | 1.057 |
-| Total | 1.651 |
+| Other analog blocks (sampler drivers, CDAC, comparator) | 0.17 |
+| Analog total (power bench) | 0.597 |
+| Logic, registers | 0.270 |
+| Logic, clock network | 0.189 |
+| Logic, other gates and port buffers | 0.277 |
+| Logic total (OpenSTA, placed) | 0.737 |
+| Total | 1.333 |
 
-The logic takes twice the 0.25 mW of the plan's budget. The flow's routed netlist gives 1.077 mW with the same
-activity (logic_flow bench), and doc/notes/logic-power-routed.md lists where it goes.
+Each clock gate drives its own registers with no tree behind it, and the tree is built on the ungated clock
+alone, which took the logic from 1.057 to 0.737 mW (doc/notes/logic-power-clock-gates.md). The logic still takes
+about three times the 0.25 mW of the plan's budget, so power_stretch (1.1 mW) is missed. The flow's routed
+netlist gives 0.774 mW with the same activity (logic_flow bench).
 
 ## 9 Charge amplifier core and area
 
 The charge amplifier core (conveyor, CMFB, trim legs and residue memory) is drawn by layout/welcs_chargeamp.tcl
 with the kit's device generators: interdigitated output-mirror and trim-leg rows with dummies at their ends,
-halves mirrored about one axis, and a tap ring around each group. signoff/welcs_chargeamp.toml checks it with
-Magic's and KLayout's DRC (no errors), LVS (406 devices and 35 ports match) and the chargegain bench on its
-capacitance extraction. Its figures from the CI run of commit 286c1ff (extracted) are below.
+halves mirrored about one axis with every differential net seeing the same neighbours on both halves, and a tap
+ring around each group. signoff/welcs_chargeamp.toml checks it with Magic's and KLayout's DRC (no errors), LVS
+(35 ports match) and the chargegain bench on its capacitance extraction, which bisects the trim code. Its
+figures from the CI run of commit 0553f12 (extracted), in which that configuration ended in SIGNOFF PASS, are
+below.
 
-| Corner | Best code | Gain at the best code | Carry-over | Supply |
-|---|---|---|---|---|
-| tt | 3 | -1.001 | 23.0 % | 288 uA |
-| ss_cold | 7 | -1.021 | 11.6 % | 297 uA |
-| ss_hot | 6 | -1.008 | 12.0 % | 279 uA |
-| ff_hot | 2 | -0.987 | 19.8 % | 267 uA |
+| Corner | Best code | Gain at the best code | Carry-over | Read of two zero residues | Supply |
+|---|---|---|---|---|---|
+| tt | 5 | -0.987 | 0.19 % | 0.001 fC | 293 uA |
+| ss_cold | 7 | -0.963 | 0.65 % | 0.003 fC | 303 uA |
+| ss_hot | 7 | -0.971 | 0.35 % | 0.001 fC | 284 uA |
+| ff_hot | 5 | -1.012 | 0.07 % | -0.002 fC | 273 uA |
 
-core_gain is met at every corner, but the extraction carries 12 to 23 % of each residue into the next, against
-1 % on the schematic. About 90 fF of wiring on each conveyor output and the slow residue-switch gate lines leave
-charge behind the output reset (doc/notes/core-output-parasitics.md). For that reason the channel configuration
-still simulates the schematic leaves, and the rows that the specification judges on extracted transistors are met
-on the schematic only.
+Each conveyor output carries about 55 fF of wiring (doc/notes/core-output-parasitics.md), which costs part of
+the gain against the schematic, so the slow corners need code 7, the top of the trim range, and core_gain holds
+at ss_cold by 0.003. An earlier layout read 12 to 23 % of carry-over and a gain near -1 at every corner, but
+both figures came from read offsets of 0.4 fC that its asymmetric wiring put on every read (doc/notes/
+core-carryover.md). The channel configuration still simulates the schematic leaves, because an extracted core
+in every whole-channel bench does not fit the CI budget, so the rows that the specification judges on extracted
+transistors are met on the schematic only.
 
 The areas are listed below. The core's comes from the layout, the logic's from the flow, and the rest is an
 estimate that says so.
 
 | Part | Area | Source |
 |---|---|---|
-| Charge amplifier core | 0.105 mm2 (104,642 um2, 6.3 pF of wiring) | drawn, from signoff |
+| Charge amplifier core | 0.088 mm2 (88,346 um2, 6.56 pF of wiring) | drawn, from signoff |
 | Logic | 90 x 90 um, 0.0081 mm2 | placed and routed |
 | Memory cells, CDAC, comparator, bias | about 0.02 mm2 | estimate from the capacitor units (12 x 144 and 255 x 2 units of 1 um with 1 um spacing) and the devices |
 
-The drawn core is 17 times the 0.006 mm2 of the plan's area budget. Its wiring channels and one ring per device
+The drawn core is 15 times the 0.006 mm2 of the plan's area budget. Its wiring channels and one ring per device
 group take most of it.
 
 ![Charge amplifier core layout](plots/chargeamp_layout.png)
@@ -275,9 +289,12 @@ group take most of it.
 ## 10 Logic implementation
 
 The logic runs through the stock OpenROAD flow on sky130_fd_sc_hd at 192 MHz on a 90 x 90 um die (flow/), with a
-clock tree of clkbuf_8 and smaller that is not padded to the gated groups. Its SDC holds each group of control
-lines to the delay with which the channel co-simulates it at the slow corner, and loads every port with 20 fF.
-In the logic_flow bench of the CI run of commit 286c1ff, the routed logic has no routing violation, 0.004 ns
-of setup slack at ss_100C_1v60 and 0.105 ns of hold slack at ff_n40C_1v95, both with a 5 % derate. OpenSTA on
-that routed netlist puts the lines at the blocks 2.4 to 3.2 ns after their edge at the slow corner, 1.2 to 1.5
-ns at tt and 0.8 to 1.0 ns at ff_hot (the logic subcircuit's table), so at ss the node reset lasts about 2.2 ns.
+clock tree of clkbuf_4 on the ungated clock alone. Each clock gate (dlclkp, sized in the RTL by its group)
+drives its registers directly. The SDC holds each group of control lines to the delay with which the channel
+co-simulates it at the slow corner, and loads every port with 20 fF. In the logic_flow bench of the CI run of
+commit 0553f12, the routed logic has no routing violation, 0.017 ns of setup slack at ss_100C_1v60 and 0.216 ns
+of hold slack at ff_n40C_1v95, both with a 5 % derate. OpenSTA on that routed netlist (`make logic-delays`)
+puts the lines at the blocks 2.3 to 3.2 ns after their edge at the slow corner, 1.1 to 1.5 ns at tt and 0.8 to
+1.0 ns at ff_hot (the logic subcircuit's table). The residue write lines and cin, which open in that order at
+the P11 rise through the blocks' own drivers, are skewed by at most 0.120 ns (slow corner, derate on their data
+paths), within the 0.13 ns that node_order_writes asks of the channel (doc/notes/logic-paired-skew.md).
