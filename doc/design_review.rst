@@ -38,8 +38,8 @@ not exist yet and its part stands in signoff/pending.
      - high
      - Register groups sit behind sky130_fd_sc_hd__dlclkp clock gates, so that only the phase counter sees every
        edge.
-     - power bench, with the logic placed with its clock tree and recorded activity in OpenSTA (exists, open:
-       1.65 mW at tt, of which the logic takes 1.06 mW).
+     - power bench, with the logic placed with its clock tree and recorded activity in OpenSTA (exists, met:
+       1.33 mW at tt, of which the logic takes 0.74 mW, each gate driving its own registers).
    * - R3
      - At ss_cold a conveyor follower whose drain sits on a diode-connected mirror has its drain below its source.
      - high
@@ -56,14 +56,14 @@ not exist yet and its part stands in signoff/pending.
      - With zero input the loop idles in tones, and the least-power trim code lies up to 16 % from -1.
      - high
      - In trim mode the logic replaces the last decision with a bit of a 15-bit LFSR.
-     - trim task on the model at every corner, run by the model bench, row trim_model (exists, open at ss_cold
-       and ff_hot); `make model-records` records the picks with and without trim mode (exists, recorded).
+     - trim task on the model at every corner, run by the model bench, row trim_model (exists, open at tt,
+       ss_cold and ff_hot); `make model-records` records the picks with and without trim mode (exists, recorded).
    * - R6
      - Charge left on the conveyor output's parasitics carries 20 % of each residue into the next.
      - medium
      - The conveyor outputs are shorted to vcm from P11 until P8 falls.
      - chargegain bench, row carryover (exists, met at every corner on the schematic); core_carryover on the
-       drawn core (exists, open: 12 to 23 %); agreement bench, row model_agreement (exists, met).
+       drawn core (exists, met: 0.07 to 0.65 %); agreement bench, row model_agreement (exists, met).
    * - R7
      - While the code saturates, the stored residue grows without bound.
      - medium
@@ -89,8 +89,8 @@ not exist yet and its part stands in signoff/pending.
      - The noise budget left out the reset and floating CDAC terms.
      - low
      - The terms are in the budget, and the loop filter aims at 150 uV.
-     - lfnoise at every corner (exists, open: 196 to 305 uV); model bench, row snr with every budget term
-       (exists, open at ff_hot).
+     - lfnoise at every corner (exists, open: 241 to 339 uV); model bench, row snr with every budget term
+       (exists, open at tt and ff_hot).
    * - C1
      - A residue returned with the wrong sign or in the wrong conversion still passes every code-error row.
      - high
@@ -201,8 +201,8 @@ not exist yet and its part stands in signoff/pending.
      - The leaf schematics were written by scripts with no wires, and xschem was not their source.
      - medium
      - Schematics kept and drawn in xschem, with instance arrays and kit multiples for units.
-     - memory cell, CDAC and comparator redrawn, with a netgen comparison of the memory cell (exists); the charge
-       amplifier's leaves are redrawn with the conveyor without folding (to come).
+     - every leaf drawn in xschem, with netgen comparisons of the memory cell and of the conveyor, CMFB, residue
+       memory and bias generator against their generated netlists (exist).
    * - R23
      - Deck arithmetic fed locked rows untested.
      - medium
