@@ -7,31 +7,44 @@ within its 120-minute limit on 2.
 
 ## 1 Measured run
 
-The table gives the CPU time of each bench in one whole CI run of commit 286c1ff on 8 cores, read from the
-processes every 20 s (short runs are undercounted by up to 20 s each). The whole run took 47.6 minutes and
-283.9 CPU-minutes by the shell's own count, builds, unit tests and both configurations included.
+The table gives the CPU time of each bench in one whole CI run of commit 0553f12 on 8 cores, read from the
+processes every 20 s (short runs are undercounted by up to 20 s each). The whole run took 43.7 minutes and
+274.5 CPU-minutes by the shell's own count, builds, unit tests and both configurations included. The CI run of
+commit 286c1ff, before the changes below, took 47.6 minutes and 283.9 CPU-minutes, and is given beside it.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| channel | 4 corners, 4 samples | 92.9 |
-| shaping | 4 corners | 39.3 |
-| chargegain | 4 corners, 12 samples | 24.9 |
-| chargegain on the drawn core (welcs_chargeamp) | 4 corners | 22.8 |
-| faults | comparator at ss_cold, logic bench, model at 4 corners, core LVS | 13.0 |
-| agreement | tt | 12.3 |
-| startup | 4 corners, 0.1 ns steps | 11.8 |
-| sar_static | 4 corners | 11.4 |
-| comparator | ss_cold, 2 samples at tt and the project row at every corner | 10.3 |
-| logic_flow | the flow and its timing | 6.1 |
-| model | 4 corners | 5.8 |
-| power | tt, the logic placed in its post script | 4.7 |
-| switch_ron, cdac_timing, lfnoise, cmfb_loop, logic bench and reset, DRC, LVS | | under 6 |
-| Whole CI run | | 283.9 (47.6 minutes on 8 cores) |
+| Bench | Runs | CPU-minutes, 0553f12 | CPU-minutes, 286c1ff |
+|---|---|---|---|
+| channel | 4 corners, 4 samples | 123.6 | 92.9 |
+| shaping | 4 corners | 40.9 | 39.3 |
+| chargegain | 4 corners of 8 codes, 12 samples of a bisection | 18.9 | 24.9 |
+| agreement | tt | 12.6 | 12.3 |
+| sar_static | 4 corners | 12.5 | 11.4 |
+| logic_flow | the flow and its timing | 9.8 | 6.1 |
+| model | 4 corners | 8.1 | 5.8 |
+| chargegain on the drawn core (welcs_chargeamp) | 4 corners, bisection | 7.8 | 22.8 |
+| startup | 4 corners, Gear at 0.5 ns | 5.9 | 11.8 |
+| comparator | 4 corners without the trip-point bisection, 2 samples without the decision run | 5.8 | 10.3 |
+| power | tt, the logic placed in its post script | 4.6 | 4.7 |
+| faults | comparator at ss_cold, logic bench, model at tt, core LVS | 2.5 | 13.0 |
+| switch_ron, cdac_timing, lfnoise, cmfb_loop, logic bench and reset, DRC, LVS, unit tests | | under 5 | under 6 |
+| Whole CI run (shell) | | 274.5 (43.7 minutes on 8 cores) | 283.9 (47.6 minutes) |
 
-The CI run of commit 0c2d716, the same but for the start-up bench's 0.5 ns steps, took 254.7 CPU-minutes and
-40.0 minutes, so runs of the same work differ by about 10 % with the load and the order of the benches. An
-earlier run of commit 493a76f, before the model, the flow, the logic bench and the drawn core, took 203
-CPU-minutes and 29.8 minutes.
+The changes saved about 60 CPU-minutes outside the whole-channel benches: the mismatch samples and the drawn
+core bisect the trim code (three or four runs in place of eight), the comparator's corner runs skip the
+trip-point bisection that only its samples need, the start-up bench runs Gear integration at 0.5 ns in place of
+the trapezoidal rule at 0.1 ns, and the model fault runs at tt alone on its own row. But the channel bench took
+30 to 37 % more CPU time a run (21.3 against 16.5 CPU-minutes at tt, 10.7 against 7.8 a sample) with the same
+number of time points (31,539 against 31,456 at tt), while the shaping and agreement benches, which hold the same
+circuit, took the same time as before. The circuit gained 32 unit devices (the split trim legs) and the logic's
+co-simulation delays changed. A 0.35 us run of the old and of the new tt deck side by side on the same machine
+took 246 and 255 CPU-seconds, against 165 for the old one alone that morning, so most of the rise is the
+machine's speed under load and not the circuit, but the cause was not pinned down. Runs of the same work thus
+differ by up to a third with the load, and CPU-minutes from different runs compare only roughly.
+
+Tried without gain on a 0.35 us tt run of the channel deck: device bypass at reltol 1e-3 (173 against 165
+CPU-seconds), Gear integration (over 300), and a Newton limit of 40 iterations a time point (slower). Device
+evaluation takes about 80 % of every whole-channel run, and every accepted time point needs about 3.5
+iterations.
 
 ## 2 Typical-corner costs
 
@@ -54,9 +67,9 @@ One run of each long bench at tt alone, on one thread, took the times below.
 
 ## 3 Open
 
-The run is 84 CPU-minutes and 18 minutes over its budget. The whole-channel transients (channel, shaping,
-agreement and power) take 149 CPU-minutes. The channel is about 1,000 BSIM4 devices (memory cells 312, CDAC
-268, residue memory 240, conveyor 140), and device evaluation takes about 80 % of its time. The residue
-memory's interlocked drivers and the memory cells' own drivers are the next place to save devices, and the
-drawn core's extraction doubles the cost of every bench that holds it, which the channel configuration will
-meet once the core is simulated there.
+The run is about 75 CPU-minutes and 14 minutes over its budget, and on a 2-core machine it would take about
+137 minutes against the 120 that CI may take there. The whole-channel transients (channel, shaping, agreement
+and power) take 182 of the 274.5 CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC
+95 in its bit cells and drivers, residue memory 240, conveyor 172), and device evaluation takes about 80 % of its
+time. The residue memory's interlocked drivers and the memory cells' own drivers are the next place to save
+devices, and the drawn core's extraction would double the cost of every bench that holds it.
