@@ -190,6 +190,10 @@ first-cut conveyor's loop-filter noise, which enters as the square of the gain, 
 below. Its steps of 4.5 to 7 % then leave the pick just short of -0.92 at tt, ss_cold and ff_hot, where two
 codes differ by well under 1 % in power (doc/notes/model-trim-corners.md).
 
+The same target runs the model at each corner's pick through a -6 dBFS tone with a 64-conversion burst at +2 or
++6 dBFS. The codes return within 0.5 LSB of their error before the burst in 0 conversions at every corner
+(benches/records/model_overload.txt, model, on the parameters of the commit after 0553f12).
+
 The gain drifts with temperature and supply at a fixed code. `make gain-drift` gives 1.3 % over 0 to 85 C at tt
 and 7.3 % at ss (benches/records/gain_drift.txt), and `make trim-drift` gives up to -17.5 % at ss, 1.7 V and
 0 C for the code picked at 27 C and 1.8 V (benches/records/trim_drift.txt), so a code picked once does not
