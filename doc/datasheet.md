@@ -192,7 +192,7 @@ codes differ by well under 1 % in power (doc/notes/model-trim-corners.md).
 
 The same target runs the model at each corner's pick through a -6 dBFS tone with a 64-conversion burst at +2 or
 +6 dBFS. The codes return within 0.5 LSB of their error before the burst in 0 conversions at every corner
-(benches/records/model_overload.txt, model, on the parameters of the commit after 0553f12).
+(benches/records/model_overload.txt, model, made on the design of commit 0553f12).
 
 The gain drifts with temperature and supply at a fixed code. `make gain-drift` gives 1.3 % over 0 to 85 C at tt
 and 7.3 % at ss (benches/records/gain_drift.txt), and `make trim-drift` gives up to -17.5 % at ss, 1.7 V and
