@@ -26,3 +26,7 @@ The row paired_skew bounds it at 0.13 ns, and node_order_writes now asks the cha
 Two OpenSTA details met on the way: with_output_to_variable runs its body in a frame of its own, so a body
 that reads a procedure's variables must be built as a list first, and report_checks given both -to and
 -fall_to for one port reports the worse of the two edges, not the falling one.
+
+The first CI run with the new row failed. paired_skew had no corners key, so signoff ran the logic_flow bench
+once per corner, and four flows in the one build/flow folder removed each other's files. The row now names the
+typical corner with the reason that the locked logic rows give, and the flow runs once.
