@@ -194,7 +194,7 @@ The same target runs the model at each corner's pick through a -6 dBFS tone with
 +6 dBFS. The codes return within 0.5 LSB of their error before the burst in 0 conversions at every corner
 (benches/records/model_overload.txt, model, made on the design of commit 0553f12).
 
-The gain drifts with temperature and supply at a fixed code. `make gain-drift` gives 1.3 % over 0 to 85 C at tt
+The gain drifts with temperature and supply at a fixed code (schematic records, made before the trim legs were split, which leaves the nominal circuit unchanged). `make gain-drift` gives 1.3 % over 0 to 85 C at tt
 and 7.3 % at ss (benches/records/gain_drift.txt), and `make trim-drift` gives up to -17.5 % at ss, 1.7 V and
 0 C for the code picked at 27 C and 1.8 V (benches/records/trim_drift.txt), so a code picked once does not
 hold over the supply range with this conveyor.
