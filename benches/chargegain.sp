@@ -8,6 +8,10 @@
 .include build/netlist/welcs_cmfb.spice
 .include build/netlist/welcs_resmem.spice
 .include build/netlist/welcs_bias.spice
+.include build/netlist/welcs_memcell.spice
+.include build/netlist/welcs_cdac.spice
+.include build/netlist/welcs_comparator.spice
+.include spice/welcs_sampler.spice
 .include spice/welcs_chargeamp.spice
 
 .param vdd=1.8
@@ -74,22 +78,48 @@ vrs2_2 rs2_2s 0 PULSE({vdd} 0 231.7694n 100p 100p 140.5241n 187.4988n)
 rrs2_2 rs2_2s rs2_2 100
 
 * ------------------------------------------------------------------
-* Conversion node replica
+* Conversion node, as the channel builds it
 * ------------------------------------------------------------------
-* four memory cells read together, 198 fF each
-xcmp0 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp1 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp2 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmp3 node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn0 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn1 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn2 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-xcmn3 node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1 m=1
-* CDAC, 128 units of 2.76 fF floating across the node
-xcdac node_p node_n sky130_fd_pr__cap_mim_m3_1 W=13.1 L=13.1 MF=1 m=1
-* wire and the switches of the other blocks
-cwp node_p 0 40f
-cwn node_n 0 40f
+* The sampler, CDAC and comparator instances of welcs_channel, in their
+* states during the transfer: the four cells of one delay read, the other
+* eight idle, every CDAC bit on the node (bit 7 set by dp, bits 6 to 0 by
+* dn) with pre and nrst low, and the comparator in reset. All cells write
+* vcm first, and the CDAC precharges and latches its bits before 40 ns.
+vrefps vrefps 0 1.35
+rrefp  vrefps vrefp 10
+vrefns vrefns 0 0.45
+rrefn  vrefns vrefn 10
+
+vwrall wralls 0 PWL(0 {vdd} 12n {vdd} 12.1n 0)
+rwrall wralls wrall 100
+vrdsel rdsels 0 PWL(0 0 14n 0 14.1n {vdd})
+rrdsel rdsels rdsel 100
+xsampler vcm vcm vcm vcm vcm vcm vcm vcm node_p node_n
++ wrall wrall wrall wrall wrall wrall wrall wrall wrall wrall wrall wrall
++ rdsel 0 0 rdsel 0 0 rdsel 0 0 rdsel 0 0 vdd 0
++ welcs_sampler
+
+vpre  pres  0 PWL(0 {vdd} 14n {vdd} 14.1n 0)
+rpre  pres  pre 100
+vdp   dps   0 PWL(0 0 16n 0 16.1n {vdd} 22n {vdd} 22.1n 0)
+rdp   dps   dp 100
+vdn   dns   0 PWL(0 0 24n 0 24.1n {vdd} 30n {vdd} 30.1n 0)
+rdn   dns   dn 100
+vselh selhs 0 PWL(0 0 17n 0 17.1n {vdd} 21n {vdd} 21.1n 0)
+rselh selhs selh 100
+vsell sells 0 PWL(0 0 25n 0 25.1n {vdd} 29n {vdd} 29.1n 0)
+rsell sells sell 100
+xcdac node_p node_n vrefp vrefn vcm pre 0 selh sell sell sell sell sell sell sell
++ dp dn 0 0 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0
++ welcs_cdac
+
+* the comparator's own outputs stay apart from the CDAC's latch inputs,
+* which the sources above drive
+xcomparator node_p node_n 0 0 dpc dnc dhc vdd 0 welcs_comparator
+
+* node wires, as the top level estimates them
+cwp node_p 0 20f
+cwn node_n 0 20f
 
 * node reset and residue source, closed with zrst's timing; the
 * ammeters count the charge put on the node and the charge read back
@@ -125,6 +155,11 @@ xdut node_p node_n vcm trim0 trim1 trim2 cin zrst cmfb park
 * current and the least |Vds| - |Vdsat| of the conveyor's signal devices
 * over P9 to P11 of conversions 2 and 3 to chargegain.txt, and
 * meas/chargegain.py takes the gain, carry-over and headroom from them.
+*
+* Every capacitor stays on the node here, so the node reset also dumps
+* through the ammeters what the transfer left on the node, and its tail
+* reaches the next read. The carry-over therefore reads higher than in
+* the channel, where the cells and the CDAC leave the node in P11.
 * The headroom reads the schematic's device names, so it is left out
 * where the configuration sets welcs_extracted (the drawn core's
 * extraction renumbers the devices).

@@ -85,15 +85,15 @@ proc pattern {codes table} {
 # dump legs stand at the outer end of the cascode row, beyond the last
 # output drain, which keeps the output bus short.  The CMFB capacitors head
 # the P mirror row, next to the output spines.
-set mirror_codes  {X M M O O I O O O I O O O O I O O O O I O O O I O O M X}
+set mirror_codes  {X M M O O O I O O O I O O O I O O O I O O O I O O O I O O O I O O O M X}
 set cascode_side  {C T2 C C C T1 C C C C T2 C C C C}
 set cascode_codes [concat X [lreverse $cascode_side] T0 C $cascode_side D2 D1 D2 D0 D2 D1 D2 X]
 
 proc conveyor_side {s o} {
     global mirror_codes cascode_codes
     set nmirror [pattern $mirror_codes [dict create \
-        X {n 0.5 0.5 vss vss vss} M [list n 1 0.5 ano_$s ctln vss] \
-        O [list n 0.5 0.5 ano_$s gnm_$s vss] I [list n 0.5 0.5 ani_$s gnm_$s vss]]]
+        X {n 0.5 1 vss vss vss} M [list n 1 0.5 ano_$s ctln vss] \
+        O [list n 0.5 1 ano_$s gnm_$s vss] I [list n 0.5 1 ani_$s gnm_$s vss]]]
     set pmirror [pattern $mirror_codes [dict create \
         X {pl 0.5 0.5 vdd vdd vdd} M [list pl 2 0.5 apo_$s ctlp vdd] \
         O [list pl 0.5 0.5 apo_$s gpm_$s vdd] I [list pl 0.5 0.5 api_$s gpm_$s vdd]]]
@@ -109,22 +109,22 @@ proc conveyor_side {s o} {
         D1 [list pl 1 0.5 vcm tpd1 apo_$s] D2 [list pl 1 0.5 vcm tpd2 apo_$s]]]
     return [dict create \
         nmos_n    [list [list sub vss $nmirror] \
-                        [list sub vss [rep 10 [list nl 0.5 0.5 gnm_$s vcnm ani_$s]]]] \
+                        [list sub vss [rep 14 [list nl 0.5 0.5 gnm_$s vcnm ani_$s]]]] \
         nmos_p    [list [list sub vss [list [list nl 1 0.15 z_$o zrst_g vcm]] z_$o] \
                         [list sub vss $ncascode z_$o]] \
         pmos_n    [list [list nw vdd [list [list pl 2 0.35 z_$o zrst_gb vcm]] z_$o] \
                         [list nw vdd $pcascode z_$o]] \
         pmos_p    [list [list cap vss [list [list cap 1.4 z_$o ctln] [list cap 1.4 z_$o ctlp]] z_$o] \
                         [list nw vdd $pmirror] \
-                        [list nw vdd [rep 10 [list pl 1 0.5 gpm_$s vcpm api_$s]]]] \
+                        [list nw vdd [rep 14 [list pl 1 0.5 gpm_$s vcpm api_$s]]]] \
         input_n   [list [list dnw x_$s [concat [list [list nl 14 0.15 node_$s cin_g x_$s]] \
-                                            [rep 5 [list nl 6 0.5 f1_$s gn x_$s]]]] \
-                        [list sub vss [concat [rep 2 [list nl 2 0.25 gpm_$s vcnf f2_$s]] \
-                                            [rep 7 [list n 0.84 2 f2_$s vbn vss]]]]] \
+                                            [rep 10 [list nl 6 0.5 f1_$s gn x_$s]]]] \
+                        [list sub vss [concat [rep 4 [list nl 2 0.25 gpm_$s vcnf f2_$s]] \
+                                            [rep 12 [list n 0.84 2 f2_$s vbn vss]]]]] \
         input_p   [list [list nw vdd [concat [list [list pl 16 0.35 node_$s cin_gb x_$s]] \
-                                           [rep 7 [list p 2.3 2 f1_$s vbp vdd]]]] \
-                        [list nw x_$s [rep 5 [list pl 16 0.5 f2_$s gp x_$s]]] \
-                        [list nw f1_$s [rep 2 [list pl 6 0.35 gnm_$s vcpf f1_$s]]]]]
+                                           [rep 12 [list p 2.3 2 f1_$s vbp vdd]]]] \
+                        [list nw x_$s [rep 10 [list pl 16 0.5 f2_$s gp x_$s]]] \
+                        [list nw f1_$s [rep 4 [list pl 6 0.35 gnm_$s vcpf f1_$s]]]]]
 }
 
 # NOR2 with a second input, then inverters
@@ -188,10 +188,16 @@ set N [conveyor_side n p]
 set banks {}
 
 # conveyor switch drivers, trim selectors and CMFB
-set cin  [list [list [list n 0.42 0.15 cinb cin vss]] [list [list p 0.84 0.15 cinb cin vdd]]]
-set cinn [nor2 cin_n cinb park cin_m 0.42 1.26]
-set cinb [inv cin_gb cin_n 0.84 1.68]
-set cing [inv cin_g cin_gb 0.84 1.68]
+# every device on the path that closes the input switches is doubled
+set cin  [list [list [list n 0.42 0.15 cinb cin vss] [list n 0.42 0.15 cinb cin vss]] \
+               [list [list p 0.84 0.15 cinb cin vdd]]]
+set cinn [list [list [list n 0.42 0.15 cin_n cinb vss] [list n 0.42 0.15 cin_n park vss]] \
+               [list [list p 1.26 0.15 cin_m cinb vdd] [list p 1.26 0.15 cin_m cinb vdd] \
+                     [list p 1.26 0.15 cin_n park cin_m] [list p 1.26 0.15 cin_n park cin_m]]]
+set cinb [list [list [list n 0.84 0.15 cin_gb cin_n vss] [list n 0.84 0.15 cin_gb cin_n vss]] \
+               [list [list p 1.68 0.15 cin_gb cin_n vdd]]]
+set cing [list [list [list n 0.84 0.15 cin_g cin_gb vss]] \
+               [list [list p 1.68 0.15 cin_g cin_gb vdd] [list p 1.68 0.15 cin_g cin_gb vdd]]]
 set zn   [nor2 zrst_n zrst park zrst_m 0.42 1.26]
 set zg   [inv zrst_g zrst_n 0.42 0.84]
 set zb   [inv zrst_gb zrst_g 0.42 0.84]
@@ -218,13 +224,13 @@ lappend banks [list logic \
 
 # replica bias of the fold and the output resets
 lappend banks [list replica \
-    [list [list sub vss {{n 0.84 2 s_re vbn vss} {nl 2 0.25 vrt vcnf s_re}}] \
+    [list [list sub vss {{n 0.84 2 s_re vbn vss} {nl 2 0.25 vrt vcnf s_re} {nl 2 0.25 vrt vcnf s_re}}] \
           [list dnw vcm {{nl 6 0.5 gn gn vcm}}]] \
     [list [list sub vss {{nl 2 1 gp vrb vss} {nl 2 1 vrb vrb vss}}]] \
     [list [list nw vdd {{pl 4 1 vrt vrt vdd} {pl 4 1 gn vrt vdd}}] \
           [list nw vcm {{pl 16 0.5 gp gp vcm}}]] \
     [list [list nw vdd {{p 2.3 2 s_rg vbp vdd}}] \
-          [list nw s_rg {{pl 6 0.35 vrb vcpf s_rg}}]]]
+          [list nw s_rg {{pl 6 0.35 vrb vcpf s_rg} {pl 6 0.35 vrb vcpf s_rg}}]]]
 
 foreach b {input nmos pmos} {
     lappend banks [list $b [dict get $P ${b}_n] [dict get $N ${b}_n] \
