@@ -51,6 +51,7 @@ $(RECORD_RUNS)/long/channel.txt: $(CHANNEL_INPUTS)
 
 cpu_minutes = awk '{ printf "cpu_minutes = %.1f\n", ($$1 + $$2) / 60 }' $(1)
 
+# A comparison that cannot be made is recorded with its reason, and the target fails.
 $(RECORDS)/channel_reference.txt: $(RECORD_RUNS)/reference/channel.txt $(RECORD_RUNS)/bench/channel.txt \
                                   meas/channel.py meas/resolution.py meas/waveforms.py
 	@mkdir -p $(@D)
@@ -61,9 +62,9 @@ $(RECORDS)/channel_reference.txt: $(RECORD_RUNS)/reference/channel.txt $(RECORD_
 	  $(PYTHON) meas/channel.py $(RECORD_RUNS)/bench; \
 	  $(call cpu_minutes,$(RECORD_RUNS)/bench/cpu.txt); \
 	  echo; echo "# Bench against reference, node before each comparator edge"; \
-	  $(PYTHON) meas/resolution.py $(RECORD_RUNS)/bench $(RECORD_RUNS)/reference; \
 	} >$@.new || { rm -f $@.new; exit 1; }
-	mv $@.new $@
+	$(PYTHON) meas/resolution.py $(RECORD_RUNS)/bench $(RECORD_RUNS)/reference >>$@.new 2>&1; \
+	    status=$$?; mv $@.new $@; exit $$status
 
 $(RECORDS)/channel_long.txt: $(RECORD_RUNS)/long/channel.txt meas/channel.py meas/waveforms.py
 	@mkdir -p $(@D)

@@ -11,9 +11,9 @@ Welcs design review
 
 The plan was reviewed before any circuit existed, by hand calculation and a behavioural loop, and the plan was
 changed for each finding. A second reading of the plan and the specification added cases C1 to C4. Findings R11
-to R31 come from a reading of the first transistor cut and of the revised plan. The table
-gives each failing case, its severity, the fix and the test or run that covers it. A cover marked *to come* does
-not exist yet and its part stands in signoff/pending.
+to R31 come from a reading of the first transistor cut and of the revised plan, and R32 from a run on the
+channel's own node. The table gives each failing case, its severity, the fix and the test or run that covers it.
+A cover marked *to come* does not exist yet and its part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +148,9 @@ not exist yet and its part stands in signoff/pending.
      - high
      - Each residue on one floating MIM from p plate to n plate, so the memory holds no common mode.
      - the model bench prints the residue path's common-mode gain and its pole radius at every corner (exists:
-       0.54 to 0.88, and 1.39 at ff_hot), and the block startup bench runs 2.5 us at every corner (exists, met);
-       the floating residue capacitors come with the conveyor without folding (to come).
+       0.62 at ss_cold, 1.02 and 1.04 at tt and ss_hot, and 1.53 at ff_hot), and the block startup bench runs
+       2.5 us at every corner (exists, met); the floating residue capacitors come with the conveyor without
+       folding (to come).
    * - R15
      - Comparator offset sigma of 10.9 mV at the node gives code offsets of -6.7 to +9.5 LSB in the mismatch run.
      - high
@@ -175,7 +176,8 @@ not exist yet and its part stands in signoff/pending.
      - reltol 2e-3 with bypass resolves about 1.8 mV on the node, the size of the residues.
      - medium
      - Deck options chosen against a reference run at reltol 1e-4 without bypass.
-     - make channel-reference, recorded in benches/records/channel_reference.txt (exists).
+     - make channel-reference, recorded in benches/records/channel_reference.txt (exists; on the design of commit
+       a4e5476 the first conversion already differs by a near tie, so no node could be compared).
    * - R19
      - The co-simulation used typical delays at every corner and none for the clock gates.
      - medium
@@ -257,3 +259,8 @@ not exist yet and its part stands in signoff/pending.
      - medium
      - An auxiliary pole at 250 MHz or more, and 510 uS with the input switch counted.
      - chargegain gain and leak at ss_hot, and the power row (to come).
+   * - R32
+     - On the channel's own node, a quarter heavier than the bench replica, the transfer leaves 8 % at ss_cold.
+     - high
+     - Followers at twice the current, wider folding cascodes.
+     - chargegain on the channel's node: core_gain, gain_corners, gain_mismatch (exist, met).

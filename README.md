@@ -24,46 +24,48 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 
 ## Results
 
-The figures below come from the CI run of commit 0553f12 (`make test` in a clean clone), which runs `signoff
+The figures below come from the CI run of commit a4e5476 (`make test` in a clean clone), which runs `signoff
 run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml. Transistor rows were simulated on the schematic
-netlists, except the drawn core's own rows, which ran on its extraction. Model rows come from the real-number
+netlists, except the drawn core's own rows, which ran on its extraction. The charge-gain rows load the charge
+amplifier with the channel's own conversion node. Model rows come from the real-number
 model with parameters from block simulations at the same corner. "Worst" is over the corners tt, ss_cold,
 ss_hot and ff_hot, or over the mismatch samples. The datasheet (section 5) gives every row with its margin, and
 signoff/pending gives the reason for every row that is missed.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, code error | at most 2.0 LSB rms | 0.53 | tt | schematic | met |
-| function_corners, code error | at most 2.0 LSB rms | 0.89 | ff_hot | schematic | met |
-| function_mismatch, code error | at most 2.0 LSB rms | 0.96 | tt, sample 4 of 4 | schematic | met |
-| gain_corners, charge gain at the best code | -1.04 to -0.96 | -0.967 | ss_cold | schematic | met |
-| gain_mismatch | -1.04 to -0.96 | -1.032 | tt, sample 3 of 12 | schematic | met |
-| loop_noise, .noise estimate | at most 200 uV | 339 | ff_hot | schematic | missed |
-| cmfb_stability, phase margin | at least 45 deg | 95.8 | ff_hot | schematic | met |
-| startup, block bench | at most 2.0 us | 0.26 | every corner | schematic | met |
+| function_tt, code error | at most 2.0 LSB rms | 0.37 | tt | schematic | met |
+| function_corners, code error | at most 2.0 LSB rms | 1.05 | ff_hot | schematic | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.61 | tt, sample 4 of 4 | schematic | met |
+| gain_corners, charge gain at the best code | -1.04 to -0.96 | -1.031 | ss_cold | schematic | met |
+| gain_mismatch | -1.04 to -0.96 | -0.966 | tt, sample 8 of 12 | schematic | met |
+| loop_noise, .noise estimate | at most 200 uV | 345 | ff_hot | schematic | missed |
+| cmfb_stability, phase margin | at least 45 deg | 95.0 | ff_hot | schematic | met |
+| startup, block bench | at most 2.0 us | 0.39 | ss_cold | schematic | met |
 | comparator_decision | at most 2.0 ns | 1.33 | ss_cold | schematic | met |
-| snr | at least 58 dB | 56.33 (and 57.85) | ff_hot (and tt) | model | missed |
-| trim_model, gain at the picked code | -1.08 to -0.92 | -0.899 (and -0.901, -0.911) | ff_hot (and tt, ss_cold) | model | missed |
-| trim_confirmed | -1.08 to -0.92 | -0.899 (and -0.901, -0.911) | ff_hot (and tt, ss_cold) | schematic | missed |
-| model_agreement | at most 1.0 LSB rms | 0.35 | tt | model and schematic | met |
-| power | at most 1.6 mW | 1.33 | tt | schematic and OpenSTA | met |
+| snr | at least 58 dB | 56.18 (and 57.68) | ff_hot (and tt) | model | missed |
+| trim_model, gain at the picked code | -1.08 to -0.92 | -0.900 (and -0.910, -0.910) | tt (and ss_cold, ff_hot) | model | missed |
+| trim_confirmed | -1.08 to -0.92 | -0.900 (and -0.910, -0.910) | tt (and ss_cold, ff_hot) | schematic | missed |
+| model_agreement | at most 1.0 LSB rms | 0.71 | tt | model and schematic | met |
+| power | at most 1.6 mW | 1.45 | tt | schematic and OpenSTA | met |
 | logic_bench, failures / checked | 0 / at least 1000 | 0 / 1190 | RTL | RTL | met |
 | logic_reset, unknown outputs | 0 | 0 | RTL | RTL | met |
 | logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0, 0.017, 0.216 | slow and fast Liberty | routed | met |
-| core_gain, drawn core | -1.04 to -0.96 | -0.963 | ss_cold | extracted | met |
-| core_carryover, drawn core (project row) | at most 1 % | 0.65 | ss_cold | extracted | met |
+| core_gain, drawn core | -1.04 to -0.96 | -0.974 | ss_cold | extracted | met |
+| core_carryover, drawn core (project row) | at most 1 % | 0.75 | ss_hot | extracted | met |
 
-The stretch rows are missed: snr_stretch (56.33 against 60 dB) and power_stretch (1.33 against 1.1 mW).
+The stretch rows are missed: snr_stretch (56.18 against 60 dB) and power_stretch (1.45 against 1.1 mW).
 
-The channel converts on transistors at every corner and in the mismatch run with at most 0.96 LSB rms of code
-error, the model agrees with the transistor codes within 0.35 LSB rms, the logic is routed with no violation and
-no negative slack, the power is 1.33 mW, and the drawn charge-amplifier core passes its own sign-off (SIGNOFF
+The channel converts on transistors at every corner and in the mismatch run with at most 1.05 LSB rms of code
+error, the model agrees with the transistor codes within 0.71 LSB rms, the logic is routed with no violation and
+no negative slack, the power is 1.45 mW, and the drawn charge-amplifier core passes its own sign-off (SIGNOFF
 PASS on signoff/welcs_chargeamp.toml). The rows still missed belong to the first-cut folded conveyor (noise,
 headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim
 pick and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The
 channel configuration still simulates the schematic leaves of the charge amplifier, and the conveyor without
 folding has been drawn and run on its block benches (doc/notes/conveyor-rework/) but is not in the channel. The
-CI run time is over the 200 CPU-minutes that CI may take (doc/notes/ci-run-time.md).
+clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores, within the 200 CPU-minutes
+that CI may take, but an earlier CI run of less work took 274.5 on a more loaded machine (doc/notes/ci-run-time.md).
 
 ## Use
 

@@ -17,5 +17,5 @@ not of the logic.
 ## Fix
 
 The target keeps the deck's release at 20 ns, with the supply stepping on at t = 0 and the operating point taken
-at zero supply. The record (benches/records/channel_startup.txt) gives 0.46 LSB rms over the first 20 valid
-codes.
+at zero supply. The record (benches/records/channel_startup.txt, made on the design of commit a4e5476) gives
+0.37 LSB rms over the first 20 valid codes.

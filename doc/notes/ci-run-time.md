@@ -7,39 +7,41 @@ within its 120-minute limit on 2.
 
 ## 1 Measured run
 
-The table gives the CPU time of each bench in one whole CI run of commit 0553f12 on 8 cores, read from the
-processes every 20 s (short runs are undercounted by up to 20 s each). The whole run took 43.7 minutes and
-274.5 CPU-minutes by the shell's own count, builds, unit tests and both configurations included. The CI run of
-commit 286c1ff, before the changes below, took 47.6 minutes and 283.9 CPU-minutes, and is given beside it.
+The table gives the time of each bench in the clean-clone run of commit a4e5476 on 8 cores (`bash .ci/run` with
+an empty HOME), taken from each run folder as the time between its command file and its last output. Each
+ngspice run holds one thread and at most eight ran at once, so these times stand for CPU time. The whole run took
+22.3 minutes and 142.9 CPU-minutes by `/usr/bin/time`, builds, unit tests and both configurations included. The
+CI run of commit 0553f12 is given beside it, measured then from the processes every 20 s.
 
-| Bench | Runs | CPU-minutes, 0553f12 | CPU-minutes, 286c1ff |
+| Bench | Runs | CPU-minutes, a4e5476 | CPU-minutes, 0553f12 |
 |---|---|---|---|
-| channel | 4 corners, 4 samples | 123.6 | 92.9 |
-| shaping | 4 corners | 40.9 | 39.3 |
-| chargegain | 4 corners of 8 codes, 12 samples of a bisection | 18.9 | 24.9 |
-| agreement | tt | 12.6 | 12.3 |
-| sar_static | 4 corners | 12.5 | 11.4 |
-| logic_flow | the flow and its timing | 9.8 | 6.1 |
-| model | 4 corners | 8.1 | 5.8 |
-| chargegain on the drawn core (welcs_chargeamp) | 4 corners, bisection | 7.8 | 22.8 |
-| startup | 4 corners, Gear at 0.5 ns | 5.9 | 11.8 |
-| comparator | 4 corners without the trip-point bisection, 2 samples without the decision run | 5.8 | 10.3 |
-| power | tt, the logic placed in its post script | 4.6 | 4.7 |
-| faults | comparator at ss_cold, logic bench, model at tt, core LVS | 2.5 | 13.0 |
-| switch_ron, cdac_timing, lfnoise, cmfb_loop, logic bench and reset, DRC, LVS, unit tests | | under 5 | under 6 |
-| Whole CI run (shell) | | 274.5 (43.7 minutes on 8 cores) | 283.9 (47.6 minutes) |
+| channel | 4 corners, 4 samples | 56.5 | 123.6 |
+| chargegain | 4 corners of 8 codes, 12 samples of a bisection, on the channel's node | 30.8 | 18.9 (node replica) |
+| shaping | 4 corners | 18.3 | 40.9 |
+| chargegain on the drawn core (welcs_chargeamp) | 4 corners, bisection, on the channel's node | 8.4 | 7.8 (node replica) |
+| agreement | tt | 5.9 | 12.6 |
+| logic_flow | the flow and its timing | 4.6 | 9.8 |
+| model | 4 corners | 3.4 | 8.1 |
+| sar_static | 4 corners | 3.0 | 12.5 |
+| comparator | 4 corners, 2 samples | 2.6 | 5.8 |
+| power | tt, the logic placed in its post script | 2.3 | 4.6 |
+| startup | 4 corners | 1.9 | 5.9 |
+| switch_ron, cdac_timing, lfnoise, cmfb_loop, logic bench and reset, faults, DRC, LVS, unit tests | | under 10 | under 8 |
+| Whole CI run (shell) | | 142.9 (22.3 minutes on 8 cores) | 274.5 (43.7 minutes) |
 
-The changes saved about 60 CPU-minutes outside the whole-channel benches: the mismatch samples and the drawn
-core bisect the trim code (three or four runs in place of eight), the comparator's corner runs skip the
-trip-point bisection that only its samples need, the start-up bench runs Gear integration at 0.5 ns in place of
-the trapezoidal rule at 0.1 ns, and the model fault runs at tt alone on its own row. But the channel bench took
-30 to 37 % more CPU time a run (21.3 against 16.5 CPU-minutes at tt, 10.7 against 7.8 a sample) with the same
-number of time points (31,539 against 31,456 at tt), while the shaping and agreement benches, which hold the same
-circuit, took the same time as before. The circuit gained 32 unit devices (the split trim legs) and the logic's
-co-simulation delays changed. A 0.35 us run of the old and of the new tt deck side by side on the same machine
-took 246 and 255 CPU-seconds, against 165 for the old one alone that morning, so most of the rise is the
-machine's speed under load and not the circuit, but the cause was not pinned down. Runs of the same work thus
-differ by up to a third with the load, and CPU-minutes from different runs compare only roughly.
+The benches whose circuit did not change took about half the time they took in the run of commit 0553f12 (the
+channel at tt 10.0 against 21.3 CPU-minutes), so most of the difference is the machine's speed and load, as in
+the earlier comparison below, and CPU-minutes from different runs compare only roughly. The chargegain bench
+now carries the twelve memory cells (1,728 unit MIMs, each with two inner nodes), the CDAC and the comparator on
+its node, and a run at tt over the eight codes took 4.0 CPU-minutes, about twice its time on the replica.
+
+Between the runs of commits 286c1ff and 0553f12, the mismatch samples and the drawn core came to bisect the trim
+code, the comparator's corner runs skipped the trip-point bisection, the start-up bench moved to Gear integration
+at 0.5 ns, and the model fault came to run at tt alone, which saved about 60 CPU-minutes outside the
+whole-channel benches. In that run the channel bench took 30 to 37 % more CPU time a run than in the run before
+with the same number of time points, while the shaping and agreement benches took the same time. A 0.35 us run
+of the old and of the new tt deck side by side took 246 and 255 CPU-seconds, against 165 for the old one alone
+that morning, so most of that rise was the machine's speed under load.
 
 Tried without gain on a 0.35 us tt run of the channel deck: device bypass at reltol 1e-3 (173 against 165
 CPU-seconds), Gear integration (over 300), and a Newton limit of 40 iterations a time point (slower). Device
@@ -48,7 +50,9 @@ iterations.
 
 ## 2 Typical-corner costs
 
-One run of each long bench at tt alone, on one thread, took the times below.
+One run of each long bench at tt alone, on one thread, took the times below. The chargegain rows on the
+channel's node and the records of the design of commit a4e5476 were run on the faster machine of that CI run,
+the others earlier on a slower one.
 
 | Run | Record | CPU-minutes |
 |---|---|---|
@@ -56,20 +60,22 @@ One run of each long bench at tt alone, on one thread, took the times below.
 | shaping bench | 8 conversions after the hold-off | 8.6 |
 | agreement | 12 conversions and the model | 9.1 |
 | logic_flow | synthesis to routing and timing | 6.7 to 7.9 |
-| chargegain on the drawn core's extraction | 8 trim codes | 4.1 |
+| chargegain on the drawn core's extraction, channel node | bisection, 3 codes | 2.1 |
 | power bench | 8 conversions and the placed logic | 4.1 |
-| chargegain on the schematic | 8 trim codes | 1.8 to 2.3 |
+| chargegain on the schematic, channel node | 8 trim codes | 4.0 |
 | model | block runs and the model | 1.6 |
 | startup block bench | 2.5 us at 0.1 ns steps | 2.5 |
-| channel reference, reltol 1e-4 (make channel-reference) | 20 conversions | 43.1 |
-| channel, 32 conversions (make channel-long) | 32 conversions | 31.6 |
-| channel from zero supply (make channel-startup) | 20 conversions | 14.4 |
+| channel reference, reltol 1e-4 (make channel-reference, design of commit a4e5476) | 20 conversions | 20.2 |
+| channel, 32 conversions (make channel-long, design of commit a4e5476) | 32 conversions | 14.1 |
+| channel from zero supply (make channel-startup, design of commit a4e5476) | 20 conversions | 9.6 |
 
 ## 3 Open
 
-The run is about 75 CPU-minutes and 14 minutes over its budget, and on a 2-core machine it would take about
-137 minutes against the 120 that CI may take there. The whole-channel transients (channel, shaping, agreement
-and power) take 182 of the 274.5 CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC
-95 in its bit cells and drivers, residue memory 240, conveyor 172), and device evaluation takes about 80 % of its
-time. The residue memory's interlocked drivers and the memory cells' own drivers are the next place to save
-devices, and the drawn core's extraction would double the cost of every bench that holds it.
+The run of commit a4e5476 stayed within the 200 CPU-minutes and 30 minutes that CI may take, and on a 2-core
+machine it would take about 75 minutes against the 120 allowed. The run of commit 0553f12, on a more loaded
+machine, took 274.5 CPU-minutes, and a chargegain run now costs about twice as much, so the margin depends on
+the machine. The whole-channel transients (channel, shaping, agreement and power) take 83 of the 143
+CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC 95 in its bit cells and drivers,
+residue memory 240, conveyor 172), and device evaluation takes about 80 % of its time. The residue memory's
+interlocked drivers and the memory cells' own drivers are the next place to save devices, and the drawn core's
+extraction would about double the cost of every bench that holds it.

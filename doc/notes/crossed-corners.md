@@ -38,3 +38,13 @@ reads 1.451 kOhm at ss_cold_lowrc, and start-up takes at most 0.32 us (fs_cold).
 352 uV over the crossings, because the cold crossings had taken their figure at the transient fallback point
 (fs_cold had read 197 uV, a false pass). The static SAR case stays in signoff/pending (crossed_sar_static), and
 the conveyor's rows stay under their existing pending rows.
+
+## Run on the channel's node
+
+The record was made again on the design of commit a4e5476, whose chargegain bench loads the charge amplifier
+with the channel's own conversion node and whose conveyor followers run at twice the current
+(doc/notes/chargeamp-real-node-transfer.md). The charge gain at the best code now lies within -1.021 to -0.977
+at every crossing, the carry-over is at most 0.18 %, start-up takes at most 0.39 us and the common-mode loop
+keeps at least 93 degrees. The static SAR case is unchanged (2.1 LSB at ss_cold_lowrc, 1.1 LSB at ss_cold_1v9
+and sf_cold), loop noise reads 244 to 365 uV (sf_hot worst), and the conveyor's headroom misses by up to 208 mV
+(fs_hot).

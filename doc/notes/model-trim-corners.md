@@ -5,7 +5,9 @@
 With the block parameters of the first-cut charge amplifier, the model's trim task picks a charge gain of
 -0.911 at ss_cold (code 5) and -0.900 at ff_hot (code 0), outside the trim_model limits of -1.08 to -0.92.
 tt (-0.951) and ss_hot (-0.941) meet the row. The SNR at the picked code is 59.10, 60.71, 59.61 and
-57.05 dB at tt, ss_cold, ss_hot and ff_hot, so the snr row is missed at ff_hot.
+57.05 dB at tt, ss_cold, ss_hot and ff_hot, so the snr row is missed at ff_hot. On the design of commit
+a4e5476 the picks are -0.900 at tt (code 2), -0.910 at ss_cold (code 5), -0.946 at ss_hot (code 4) and -0.910 at
+ff_hot (code 1), with 57.68, 59.74, 58.68 and 56.18 dB (benches/records/model_trim.txt).
 
 ## Cause
 
