@@ -78,3 +78,11 @@ input switches now open later. The shaping bench's weights at code 4 meet their 
 and miss at ss_cold (-0.797 and +0.832), where the untrimmed gain lies 21 % short of -1. The model's trim pick
 misses at tt, ss_cold and ff_hot and its SNR at tt and ff_hot, as before. The model's gain per code, and with it
 trim_confirmed, still comes from the model bench's own node replica (benches/model_fixture.spice).
+
+A mismatch run of the drawn core's extraction on the channel's node, outside CI (tt, the bench deck with seeds 1
+to 12), gave best gains of -0.988 to -1.027 in nine samples. Sample 4 reached only -0.883 at code 7, and in
+samples 3 and 5 the gain did not grow with the code, so the bisection could not be read. In sample 4 the
+outputs' common mode fell by about 0.3 V during the transfer (z_n at 0.42 V), which left the NMOS output cascode
+43 mV of Vds. The nominal core also loses about 0.2 V of output common mode over the transfer (0.71 V when the
+writes open at tt), as the design before this change did (0.74 V). The same run on that design gave five of
+twelve samples outside -1.04 to -0.96. The item stays in signoff/pending (extracted_mismatch).
