@@ -63,7 +63,8 @@ PASS on signoff/welcs_chargeamp.toml). The rows still missed belong to the first
 headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim
 pick and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The
 channel configuration still simulates the schematic leaves of the charge amplifier, a mismatch run of the drawn
-core's extraction outside CI misses in three of twelve samples, and the conveyor without folding has been drawn
+core's extraction on the design of commit a4e5476, made outside CI (extracted, tt, seeds 1 to 12), misses in
+three of twelve samples, and the conveyor without folding has been drawn
 and run on its block benches (doc/notes/conveyor-rework/) but is not in the channel. The clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores, within the 200 CPU-minutes
 that CI may take, but an earlier CI run of less work took 274.5 on a more loaded machine (doc/notes/ci-run-time.md).
 

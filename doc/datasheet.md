@@ -282,8 +282,8 @@ read 12 to 23 % of carry-over and a gain near -1 at every corner, but both figur
 0.4 fC that its asymmetric wiring put on every read (doc/notes/core-carryover.md). The channel configuration
 still simulates the schematic leaves, because an extracted core in every whole-channel bench does not fit the CI
 budget, so the rows that the specification judges on extracted transistors are met on the schematic only. A
-mismatch run of the drawn core's extraction outside CI misses in three of twelve samples (signoff/pending,
-extracted_mismatch).
+mismatch run of the drawn core's extraction on the design of commit a4e5476, made outside CI at tt with seeds 1
+to 12 (extracted), misses in three of twelve samples (signoff/pending, extracted_mismatch).
 
 The areas are listed below. The core's comes from the layout, the logic's from the flow, and the rest is an
 estimate that says so.
