@@ -179,3 +179,25 @@ $(RECORDS)/channel_startup.txt: $(RECORD_RUNS)/startup/channel.txt meas/channel.
 	  $(call cpu_minutes,$(RECORD_RUNS)/startup/cpu.txt); \
 	} >$@.new || { rm -f $@.new; exit 1; }
 	mv $@.new $@
+
+# ------------------------------------------------------------------
+# Drawn core's mismatch run
+# ------------------------------------------------------------------
+
+# The chargegain bench on the drawn core's extraction at tt with twelve
+# fixed-seed mismatch samples, as the specification's mismatch run has,
+# outside CI (about 55 CPU-minutes). CI runs the first four samples as
+# core_gain_mismatch. The record keeps every sample's gains per code and
+# best gain, and the target fails when a sample misses -1.04 to -0.96 or
+# its run failed, after writing the record.
+.PHONY: core-mismatch
+
+CORE_MISMATCH_SAMPLES := 12
+
+core-mismatch: netlists layout
+	signoff sim signoff/welcs_chargeamp.toml chargegain --corner tt --samples $(CORE_MISMATCH_SAMPLES) \
+	    --out $(BUILD)/core_mismatch >$(BUILD)/core_mismatch.log 2>&1 || true
+	@mkdir -p $(RECORDS)
+	$(PYTHON) meas/core_mismatch.py $(BUILD)/core_mismatch/spec/chargegain $(CORE_MISMATCH_SAMPLES) \
+	    >$(RECORDS)/core_mismatch.txt.new; status=$$?; \
+	mv $(RECORDS)/core_mismatch.txt.new $(RECORDS)/core_mismatch.txt; cat $(RECORDS)/core_mismatch.txt; exit $$status

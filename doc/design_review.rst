@@ -11,9 +11,10 @@ Welcs design review
 
 The plan was reviewed before any circuit existed, by hand calculation and a behavioural loop, and the plan was
 changed for each finding. A second reading of the plan and the specification added cases C1 to C4. Findings R11
-to R31 come from a reading of the first transistor cut and of the revised plan, and R32 from a run on the
-channel's own node. The table gives each failing case, its severity, the fix and the test or run that covers it.
-A cover marked *to come* does not exist yet and its part stands in signoff/pending.
+to R31 come from a reading of the first transistor cut and of the revised plan, R32 from a run on the
+channel's own node, and R33 from the drawn core's mismatch run. The table gives each failing case, its
+severity, the fix and the test or run that covers it. A cover marked *to come* does not exist yet and its part
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +265,9 @@ A cover marked *to come* does not exist yet and its part stands in signoff/pendi
      - high
      - Followers at twice the current, wider folding cascodes.
      - chargegain on the channel's node: core_gain, gain_corners, gain_mismatch (exist, met).
+   * - R33
+     - In two of four mismatch samples of the drawn core, each output's static imbalance and common-mode charge
+       drift it out of headroom during the transfer.
+     - high
+     - None yet (doc/notes/chargeamp-output-drift.md).
+     - core_gain_mismatch (exists, missed), make core-mismatch.

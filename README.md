@@ -25,7 +25,9 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 ## Results
 
 The figures below come from the CI run of commit a4e5476 (`make test` in a clean clone), which runs `signoff
-run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml. Transistor rows were simulated on the schematic
+run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml, except core_gain_mismatch, which was added later
+and comes from `make core-mismatch` on the same design (benches/records/core_mismatch.txt, whose first four
+samples are the row's). Transistor rows were simulated on the schematic
 netlists, except the drawn core's own rows, which ran on its extraction. The charge-gain rows load the charge
 amplifier with the channel's own conversion node. Model rows come from the real-number
 model with parameters from block simulations at the same corner. "Worst" is over the corners tt, ss_cold,
@@ -53,20 +55,24 @@ signoff/pending gives the reason for every row that is missed.
 | logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0, 0.017, 0.216 | slow and fast Liberty | routed | met |
 | core_gain, drawn core | -1.04 to -0.96 | -0.974 | ss_cold | extracted | met |
 | core_carryover, drawn core (project row) | at most 1 % | 0.75 | ss_hot | extracted | met |
+| core_gain_mismatch, drawn core, samples 1 to 4 (project row) | -1.04 to -0.96 | -0.883 | tt, sample 4 of 4 | extracted | missed |
 
 The stretch rows are missed: snr_stretch (56.18 against 60 dB) and power_stretch (1.45 against 1.1 mW).
 
 The channel converts on transistors at every corner and in the mismatch run with at most 1.05 LSB rms of code
 error, the model agrees with the transistor codes within 0.71 LSB rms, the logic is routed with no violation and
-no negative slack, the power is 1.45 mW, and the drawn charge-amplifier core passes its own sign-off (SIGNOFF
-PASS on signoff/welcs_chargeamp.toml). The rows still missed belong to the first-cut folded conveyor (noise,
+no negative slack, and the power is 1.45 mW. The drawn charge-amplifier core meets its rows at every corner
+but misses core_gain_mismatch in two of its four mismatch samples, so signoff/welcs_chargeamp.toml ends in
+SIGNOFF OPEN: each conveyor output's static imbalance and common-mode charge drift it out of headroom during the
+transfer (doc/notes/chargeamp-output-drift.md). The rows still missed belong to the first-cut folded conveyor (noise,
 headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim
 pick and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The
-channel configuration still simulates the schematic leaves of the charge amplifier, a mismatch run of the drawn
-core's extraction on the design of commit a4e5476, made outside CI (extracted, tt, seeds 1 to 12), misses in
-three of twelve samples, and the conveyor without folding has been drawn
-and run on its block benches (doc/notes/conveyor-rework/) but is not in the channel. The clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores, within the 200 CPU-minutes
-that CI may take, but an earlier CI run of less work took 274.5 on a more loaded machine (doc/notes/ci-run-time.md).
+channel configuration still simulates the schematic leaves of the charge amplifier, the drawn core's twelve-sample
+mismatch run (`make core-mismatch`, extracted, tt, on the design of commit a4e5476) misses in samples 3, 4 and 5,
+and the conveyor without folding has been drawn and run on its block benches (doc/notes/conveyor-rework/) but is
+not in the channel. The clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores,
+within the 200 CPU-minutes that CI may take, but an earlier CI run of less work took 274.5 on a more loaded
+machine (doc/notes/ci-run-time.md).
 
 ## Use
 
@@ -96,6 +102,7 @@ whose results are committed under benches/records/, failures too.
 | `make gain-drift` | the charge gain at every trim code over 0, 27 and 85 C at tt and ss |
 | `make trim-drift` | the gain at the code picked at 27 C and 1.8 V, at the temperature and supply extremes |
 | `make model-records` | the trim task at every corner with and without trim mode, and the overload bursts |
+| `make core-mismatch` | the drawn core's charge gain in twelve fixed-seed mismatch samples at tt, extracted |
 
 `make logic-flow` takes the logic through the stock OpenROAD flow, `make logic-delays` lists the routed delay of
 every control line at tt, ss and ff for the co-simulation table, and `make layout` draws the charge amplifier

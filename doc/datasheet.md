@@ -91,8 +91,10 @@ The blocks are listed below with the file that holds each.
 
 Every figure in this section comes from the clean-clone CI run of commit a4e5476 (`make test`, which runs
 `signoff run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml), unless another run is named. Rows on
-transistors were simulated on the schematic netlists, except core_gain and core_carryover, which were simulated
-on the drawn core's extraction. The channel configuration does not simulate the drawn core yet (section 9).
+transistors were simulated on the schematic netlists, except core_gain, core_carryover and core_gain_mismatch,
+which were simulated on the drawn core's extraction. core_gain_mismatch was added after that run; its figure
+comes from `make core-mismatch` (benches/records/core_mismatch.txt, extracted, on the design of commit a4e5476),
+whose first four samples are the row's. The channel configuration does not simulate the drawn core yet (section 9).
 The charge-gain rows load the charge amplifier with the channel's own conversion node (the sampler, CDAC and
 comparator instances in their transfer states). Model rows come from the real-number model with parameters from
 block simulations at the same corner.
@@ -126,6 +128,7 @@ ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the 
 | logic_hold | at least 0 ns | 0.216 | fast, ff_n40C_1v95 | 0.216 | routed | met |
 | core_gain, drawn core | -1.04 to -0.96 | -0.974 | ss_cold | 0.014 | extracted | met |
 | core_carryover, drawn core | at most 1 % | 0.75 | ss_hot | 0.25 | extracted | met |
+| core_gain_mismatch, drawn core, samples 1 to 4 | -1.04 to -0.96 | -0.883 (and sample 3 not monotonic) | tt, sample 4 of 4 | -0.077 | extracted | missed |
 | bit_settling | at least 0 ns | 0.75 | ss_cold | 0.75 | schematic | met |
 | node_order_writes | at least 0.13 ns | 0.207 | ff_hot | 0.077 | schematic | met |
 | paired_skew, write lines against cin | at most 0.13 ns | 0.120 | slow, ss_100C_1v60 | 0.010 | routed | met |
@@ -173,6 +176,16 @@ trim range.
 The untrimmed gain thus spreads from about -0.79 (ss_cold) to -1.00 (ff_hot). On the schematic the steps are
 4.8 to 8.2 %, against the 3.5 % of the specification, and on the drawn core they are uneven, because the trim
 bits do not weigh 1 : 2 : 4 in gain there.
+
+On the drawn core's extraction at tt the mismatch run (`make core-mismatch`, benches/records/core_mismatch.txt,
+twelve fixed-seed samples on the design of commit a4e5476) gives best gains of -0.988 to -1.027 in nine
+samples. Sample 4 reaches only -0.883 at code 7, the top of the trim range, and in samples 3 and 5 the gain
+does not grow with the code. Each conveyor output carries a static imbalance, mostly the mismatch of its two
+folding sources times the mirror ratio (about -7 uA at z_n in sample 4), and common-mode charge that the
+followers' bias line brings into the transfer, and the CMFB holds neither during the transfer, because its
+control lines carry 97 and 85 fF of wiring on the drawn core. The outputs then drift out of the output
+cascodes' headroom. This is not mended yet (doc/notes/chargeamp-output-drift.md), and core_gain_mismatch stays
+missed on signoff/pending.
 
 ![Charge gain against trim code](plots/gain_codes.png)
 
@@ -281,9 +294,10 @@ the bench's node reset dumps into the next read (doc/notes/chargeamp-real-node-t
 read 12 to 23 % of carry-over and a gain near -1 at every corner, but both figures came from read offsets of
 0.4 fC that its asymmetric wiring put on every read (doc/notes/core-carryover.md). The channel configuration
 still simulates the schematic leaves, because an extracted core in every whole-channel bench does not fit the CI
-budget, so the rows that the specification judges on extracted transistors are met on the schematic only. A
-mismatch run of the drawn core's extraction on the design of commit a4e5476, made outside CI at tt with seeds 1
-to 12 (extracted), misses in three of twelve samples (signoff/pending, extracted_mismatch).
+budget, so the rows that the specification judges on extracted transistors are met on the schematic only. The
+drawn core's mismatch run at tt (`make core-mismatch`, twelve fixed-seed samples, extracted, on the design of
+commit a4e5476) misses in samples 3, 4 and 5, and CI runs samples 1 to 4 as core_gain_mismatch, which misses
+(section 6, signoff/pending).
 
 The areas are listed below. The core's comes from the layout, the logic's from the flow, and the rest is an
 estimate that says so.
