@@ -180,12 +180,13 @@ bits do not weigh 1 : 2 : 4 in gain there.
 On the drawn core's extraction at tt the mismatch run (`make core-mismatch`, benches/records/core_mismatch.txt,
 twelve fixed-seed samples on the design of commit a4e5476) gives best gains of -0.988 to -1.027 in nine
 samples. Sample 4 reaches only -0.883 at code 7, the top of the trim range, and in samples 3 and 5 the gain
-does not grow with the code. Each conveyor output carries a static imbalance, mostly the mismatch of its two
-folding sources times the mirror ratio (about -7 uA at z_n in sample 4), and common-mode charge that the
-followers' bias line brings into the transfer, and the CMFB holds neither during the transfer, because its
-control lines carry 97 and 85 fF of wiring on the drawn core. The outputs then drift out of the output
-cascodes' headroom. This is not mended yet (doc/notes/chargeamp-output-drift.md), and core_gain_mismatch stays
-missed on signoff/pending.
+does not grow with the code. Each conveyor output integrates its static imbalance over the whole write (about
+-7 uA at z_n in sample 4; the differential part is the output mirrors' ratio error of about 3 % on 46 uA of
+quiescent current, the common part mostly the folding sources' shared references times the mirror ratio) and
+common-mode charge that the followers' bias line brings into the transfer, and the CMFB holds neither, because
+its control lines carry 97 and 85 fF of wiring on the drawn core. The outputs then drift out of the output
+cascodes' headroom. This is not mended yet: three attempts on copies of the extraction failed
+(doc/notes/chargeamp-output-drift.md), and core_gain_mismatch stays missed on signoff/pending.
 
 ![Charge gain against trim code](plots/gain_codes.png)
 
@@ -277,7 +278,8 @@ halves mirrored about one axis with every differential net seeing the same neigh
 ring around each group. signoff/welcs_chargeamp.toml checks it with Magic's and KLayout's DRC (no errors), LVS
 (35 ports match) and the chargegain bench on its capacitance extraction, on the channel's own conversion node,
 which bisects the trim code. Its figures from the CI run of commit a4e5476 (extracted), in which that
-configuration ended in SIGNOFF PASS, are below.
+configuration ended in SIGNOFF PASS, are below. The configuration now also runs core_gain_mismatch, the same
+bench in four fixed-seed mismatch samples at tt, which misses (section 6), so it ends in SIGNOFF OPEN.
 
 | Corner | Best code | Gain at the best code | Other codes run | Carry-over | Read of two zero residues | Supply |
 |---|---|---|---|---|---|---|
