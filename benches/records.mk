@@ -186,7 +186,7 @@ $(RECORDS)/channel_startup.txt: $(RECORD_RUNS)/startup/channel.txt meas/channel.
 
 # The chargegain bench on the drawn core's extraction at tt with twelve
 # fixed-seed mismatch samples, as the specification's mismatch run has,
-# outside CI (about 55 CPU-minutes). CI runs the first four samples as
+# outside CI (53 CPU-minutes in its first run). CI runs the first four samples as
 # core_gain_mismatch. The record keeps every sample's gains per code and
 # best gain, and the target fails when a sample misses -1.04 to -0.96 or
 # its run failed, after writing the record.

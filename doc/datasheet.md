@@ -89,15 +89,15 @@ The blocks are listed below with the file that holds each.
 
 ## 5 Performance
 
-Every figure in this section comes from the clean-clone CI run of commit a4e5476 (`make test`, which runs
-`signoff run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml), unless another run is named. Rows on
-transistors were simulated on the schematic netlists, except core_gain, core_carryover and core_gain_mismatch,
-which were simulated on the drawn core's extraction. core_gain_mismatch was added after that run; its figure
-comes from `make core-mismatch` (benches/records/core_mismatch.txt, extracted, on the design of commit a4e5476),
-whose first four samples are the row's. The channel configuration does not simulate the drawn core yet (section 9).
-The charge-gain rows load the charge amplifier with the channel's own conversion node (the sampler, CDAC and
-comparator instances in their transfer states). Model rows come from the real-number model with parameters from
-block simulations at the same corner.
+Every figure in this section comes from the clean-clone CI run of commit a4e5476 (`make test`, which runs `signoff
+run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml), unless another run is named. Rows on transistors
+were simulated on the schematic netlists, except core_gain, core_carryover and core_gain_mismatch, which were
+simulated on the drawn core's extraction. core_gain_mismatch was added after that run; its figure comes from `make
+core-mismatch` (benches/records/core_mismatch.txt, extracted, on the design of commit a4e5476), whose first four
+samples are the row's; the clean-clone run of commit d5022da gave the same four. The channel configuration does
+not simulate the drawn core yet (section 9). The charge-gain rows load the charge amplifier with the channel's own
+conversion node (the sampler, CDAC and comparator instances in their transfer states). Model rows come from the
+real-number model with parameters from block simulations at the same corner.
 
 The table lists every row of the specification and of the project with its worst value over the corners tt,
 ss_cold, ss_hot and ff_hot, or over the mismatch samples, and its margin to the limit (negative where missed).
@@ -185,8 +185,8 @@ does not grow with the code. Each conveyor output integrates its static imbalanc
 quiescent current, the common part mostly the folding sources' shared references times the mirror ratio) and
 common-mode charge that the followers' bias line brings into the transfer, and the CMFB holds neither, because
 its control lines carry 97 and 85 fF of wiring on the drawn core. The outputs then drift out of the output
-cascodes' headroom. This is not mended yet: three attempts on copies of the extraction failed
-(doc/notes/chargeamp-output-drift.md), and core_gain_mismatch stays missed on signoff/pending.
+cascodes' headroom. This is not mended yet: four attempts failed, three on copies of the extraction and one
+drawn (doc/notes/chargeamp-output-drift.md), and core_gain_mismatch stays missed on signoff/pending.
 
 ![Charge gain against trim code](plots/gain_codes.png)
 

@@ -49,10 +49,11 @@ refreshes them to fixed levels (vcmn, vcmp) in every reset, so it keeps no memor
 
 ## Runs
 
-Every figure below is the chargegain bench at tt on a copy of the drawn core's extracted netlist (the run
-folders of `signoff sim signoff/welcs_chargeamp.toml chargegain --corner tt --samples 12`), with the deck's
-search replaced by one run at the code named, and with the change named inserted into the copy. None of these
-changes was carried into the schematic or the layout. The gain is the bench's (rd3 - rd2) / (qr2 - qr1).
+The figures of the diagnosis and of attempts 1 to 3 are the chargegain bench at tt on a copy of the drawn
+core's extracted netlist (the run folders of `signoff sim signoff/welcs_chargeamp.toml chargegain --corner tt
+--samples 12`), with the deck's search replaced by one run at the code named, and with the change named
+inserted into the copy; those changes were not carried into the schematic or the layout. Attempt 4 was drawn,
+extracted and run with the bench's own search. The gain is the bench's (rd3 - rd2) / (qr2 - qr1).
 
 Diagnosis, no change to the design:
 
@@ -96,6 +97,14 @@ Attempts:
    -0.827 at code 5, sample 4 -0.844. Left out. A loop of this kind that settles within a few conversions also
    puts the kT/C noise of its gate on each output separately: about 0.4 mV on the gate, through 160 uS, is
    0.6 fC a transfer, about 0.2 LSB of node charge, which the error feedback does not shape.
+
+4. Carried through the layout: the CMFB's control units moved to the inner end of the mirror rows and the bias
+   lines gn, gp, vbn and vbp given track levels of their own, one level from any other track. The extraction
+   gave ctln 72 fF and ctlp 65 fF of wiring (from 97 and 85), vbp to cin_gb 1.2 fF (from 6.3) and gn to cin_g
+   0.3 fF (from 7.2), LVS and DRC passed, but the twelve-sample run at tt missed in three samples again (-0.760,
+   -0.927 and -0.892 at code 7, samples 3, 4 and 5), a tenth worse at its worst. Left out. Moving devices in the
+   layout renumbers the extracted devices, so the same seed draws a different mismatch: sample 4 of this run is
+   not sample 4 of the design, and only the spread of the twelve compares.
 
 ## State
 

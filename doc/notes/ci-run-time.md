@@ -48,6 +48,13 @@ CPU-seconds), Gear integration (over 300), and a Newton limit of 40 iterations a
 evaluation takes about 80 % of every whole-channel run, and every accepted time point needs about 3.5
 iterations.
 
+A clean-clone run of commit d5022da, which adds the drawn core's four mismatch samples (core_gain_mismatch),
+took 42.0 minutes and 293 CPU-minutes by `/usr/bin/time` (exit 0). Its benches took 1.8 to 1.9 times the CPU
+time of the same benches in the run of commit a4e5476 (channel 102.4, chargegain 59.2, shaping 33.9 CPU-minutes),
+so the machine was that much slower that day. The drawn core's chargegain took 38.7 CPU-minutes, of which about
+23 were the four mismatch samples; on the machine of the run of commit a4e5476 they would take about 12, and the
+whole run about 155.
+
 ## 2 Typical-corner costs
 
 One run of each long bench at tt alone, on one thread, took the times below. The chargegain rows on the
@@ -72,7 +79,9 @@ the others earlier on a slower one.
 ## 3 Open
 
 The run of commit a4e5476 stayed within the 200 CPU-minutes and 30 minutes that CI may take, and on a 2-core
-machine it would take about 75 minutes against the 120 allowed. The run of commit 0553f12, on a more loaded
+machine it would take about 75 minutes against the 120 allowed. The run of commit d5022da, on a machine 1.8 to
+1.9 times slower, took 293 CPU-minutes and 42 minutes, which would be about 147 minutes on 2 cores of that
+machine. The run of commit 0553f12, on a more loaded
 machine, took 274.5 CPU-minutes, and a chargegain run now costs about twice as much, so the margin depends on
 the machine. The whole-channel transients (channel, shaping, agreement and power) take 83 of the 143
 CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC 95 in its bit cells and drivers,
