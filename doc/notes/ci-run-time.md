@@ -53,7 +53,8 @@ took 42.0 minutes and 293 CPU-minutes by `/usr/bin/time` (exit 0). Its benches t
 time of the same benches in the run of commit a4e5476 (channel 102.4, chargegain 59.2, shaping 33.9 CPU-minutes),
 so the machine was that much slower that day. The drawn core's chargegain took 38.7 CPU-minutes, of which about
 23 were the four mismatch samples; on the machine of the run of commit a4e5476 they would take about 12, and the
-whole run about 155.
+whole run about 155. The clean-clone run of commit d83ebba, with the same benches, took 41.1 minutes and 279
+CPU-minutes on the same machine (exit 0).
 
 ## 2 Typical-corner costs
 
