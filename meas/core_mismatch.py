@@ -22,16 +22,10 @@ LOW, HIGH = -1.04, -0.96
 
 def judge(folder):
     """(gains per code, best code or None, best gain or None, reason or '')"""
-    path = os.path.join(folder, "chargegain.txt")
+    gains = {}
     try:
-        runs = chargegain.read_runs(path)
-    except chargegain.BadInput as error:
-        return {}, None, None, str(error)
-    try:
+        runs = chargegain.read_runs(os.path.join(folder, "chargegain.txt"))
         gains = {code: chargegain.gain(row) for code, row in runs.items()}
-    except chargegain.BadInput as error:
-        return {}, None, None, str(error)
-    try:
         result = chargegain.figures(runs)
     except chargegain.BadInput as error:
         return gains, None, None, str(error)

@@ -61,18 +61,20 @@ The stretch rows are missed: snr_stretch (56.18 against 60 dB) and power_stretch
 
 The channel converts on transistors at every corner and in the mismatch run with at most 1.05 LSB rms of code
 error, the model agrees with the transistor codes within 0.71 LSB rms, the logic is routed with no violation and
-no negative slack, and the power is 1.45 mW. The drawn charge-amplifier core meets its rows at every corner
-but misses core_gain_mismatch in two of its four mismatch samples, so signoff/welcs_chargeamp.toml ends in
-SIGNOFF OPEN: each conveyor output's static imbalance and common-mode charge drift it out of headroom during the
-transfer (doc/notes/chargeamp-output-drift.md). The rows still missed belong to the first-cut folded conveyor (noise,
-headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim
-pick and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The
-channel configuration still simulates the schematic leaves of the charge amplifier, the drawn core's twelve-sample
+no negative slack, and the power is 1.45 mW. The drawn charge-amplifier core meets its rows at every corner but
+misses core_gain_mismatch in two of its four mismatch samples, so signoff/welcs_chargeamp.toml ends in SIGNOFF
+OPEN: each conveyor output's static imbalance and common-mode charge drift it out of headroom during the transfer
+(doc/notes/chargeamp-output-drift.md). The rows still missed belong to the first-cut folded conveyor (noise,
+headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim pick
+and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The channel
+configuration still simulates the schematic leaves of the charge amplifier, the drawn core's twelve-sample
 mismatch run (`make core-mismatch`, extracted, tt, on the design of commit a4e5476) misses in samples 3, 4 and 5,
 and the conveyor without folding has been drawn and run on its block benches (doc/notes/conveyor-rework/) but is
-not in the channel. The clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores,
-within the 200 CPU-minutes that CI may take, but an earlier CI run of less work took 274.5 on a more loaded
-machine (doc/notes/ci-run-time.md).
+not in the channel. The clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores, within
+the 200 CPU-minutes that CI may take, but the clean-clone runs of commits d5022da and d83ebba, which add the drawn
+core's four mismatch samples, took 293 and 279 CPU-minutes and about 42 minutes on a machine on which every bench
+took 1.8 to 1.9 times as long, and an earlier CI run took 274.5 on a loaded machine (doc/notes/ci-run-time.md;
+ci_budget stays on signoff/pending).
 
 ## Use
 

@@ -181,10 +181,12 @@ On the drawn core's extraction at tt the mismatch run (`make core-mismatch`, ben
 twelve fixed-seed samples on the design of commit a4e5476) gives best gains of -0.988 to -1.027 in nine
 samples. Sample 4 reaches only -0.883 at code 7, the top of the trim range, and in samples 3 and 5 the gain
 does not grow with the code. Each conveyor output integrates its static imbalance over the whole write (about
--7 uA at z_n in sample 4; the differential part is the output mirrors' ratio error of about 3 % on 46 uA of
-quiescent current, the common part mostly the folding sources' shared references times the mirror ratio) and
-common-mode charge that the followers' bias line brings into the transfer, and the CMFB holds neither, because
-its control lines carry 97 and 85 fF of wiring on the drawn core. The outputs then drift out of the output
+-7 uA at z_n in sample 4, from a fixed-code run of that sample's extracted deck; over the twelve seeds the
+schematic's operating points at tt put the differential part at the output mirrors' ratio error of about 3 % on
+46 uA of quiescent current, and the common part mostly at the folding sources' shared references times the
+mirror ratio) and common-mode charge that the followers' bias line brings into the transfer, and the CMFB holds
+neither, because its control lines carry 97 and 85 fF of wiring in the drawn core's extraction (design of commit
+a4e5476). The outputs then drift out of the output
 cascodes' headroom. This is not mended yet: four attempts failed, three on copies of the extraction and one
 drawn (doc/notes/chargeamp-output-drift.md), and core_gain_mismatch stays missed on signoff/pending.
 
