@@ -78,7 +78,7 @@ $(RECORDS)/channel_long.txt: $(RECORD_RUNS)/long/channel.txt meas/channel.py mea
 # Crossed corners
 # ------------------------------------------------------------------
 
-# Each block's short benches at the crossings of benches/crossed.toml,
+# Each block's short benches at the crossings of benches/crossings.toml,
 # outside CI. The table of figures is kept beside the other records.
 CROSSED_BENCHES := comparator chargegain cmfb_loop lfnoise startup sar_static switch_ron cdac_timing
 CROSSED_CORNERS := ff_hot_1v7,ff_cold,ss_cold_1v9,ss_cold_lowrc,ff_hot_highrc,sf_cold,fs_cold,sf_hot,fs_hot
@@ -95,6 +95,21 @@ crossed: netlists logic
 	  awk -F, 'NR > 1 { line[$$1] = line[$$1] sprintf(" %s=%.4g", $$2, $$3) } \
 	           END { for (row in line) print row ":" line[row] }' $(BUILD)/crossed/spec/values.csv | sort; \
 	  echo '```'; } >$(RECORDS)/crossed.md
+
+# The drawn core's chargegain bench on its extraction at the same
+# crossings, outside CI.
+.PHONY: crossed-core
+
+crossed-core: netlists layout
+	signoff sim benches/crossed_core.toml chargegain --corner $(CROSSED_CORNERS) --samples 0 \
+	    --out $(BUILD)/crossed_core || true
+	@test -s $(BUILD)/crossed_core/spec/table.md || { echo "crossed-core: no table was written"; exit 1; }
+	@mkdir -p $(RECORDS)
+	{ echo "# Drawn core at the crossed corners of benches/crossings.toml, extracted"; echo; \
+	  cat $(BUILD)/crossed_core/spec/table.md; echo; echo "Each row at each crossing:"; echo; echo '```'; \
+	  awk -F, 'NR > 1 { line[$$1] = line[$$1] sprintf(" %s=%.4g", $$2, $$3) } \
+	           END { for (row in line) print row ":" line[row] }' $(BUILD)/crossed_core/spec/values.csv | sort; \
+	  echo '```'; } >$(RECORDS)/crossed_core.md
 
 # ------------------------------------------------------------------
 # Overload

@@ -12,8 +12,8 @@ Welcs design review
 The plan was reviewed before any circuit existed, by hand calculation and a behavioural loop, and the plan was
 changed for each finding. A second reading of the plan and the specification added cases C1 to C4. Findings R11
 to R31 come from a reading of the first transistor cut and of the revised plan, R32 from a run on the
-channel's own node, and R33 from the drawn core's mismatch run. The table gives each failing case, its
-severity, the fix and the test or run that covers it. A cover marked *to come* does not exist yet and its part
+channel's own node, R33 from the drawn core's mismatch run and R34 from its crossed corners. The table gives
+each failing case, its severity, the fix and the test or run that covers it. A cover marked *to come* does not exist yet and its part
 stands in signoff/pending.
 
 .. list-table::
@@ -149,7 +149,8 @@ stands in signoff/pending.
      - high
      - Each residue on one floating MIM from p plate to n plate, so the memory holds no common mode.
      - the model bench prints the residue path's common-mode gain and its pole radius at every corner (exists:
-       0.62 at ss_cold, 1.02 and 1.04 at tt and ss_hot, and 1.53 at ff_hot), and the block startup bench runs
+       0.76 at ss_cold, 1.30 and 1.16 at tt and ss_hot, and 1.81 at ff_hot, a third above the figures of the
+       smaller residue capacitors), and the block startup bench runs
        2.5 us at every corner (exists, met); the floating residue capacitors come with the conveyor without
        folding (to come).
    * - R15
@@ -269,5 +270,11 @@ stands in signoff/pending.
      - In two of four mismatch samples of the drawn core, each output's static imbalance and common-mode charge
        drift it out of headroom during the transfer.
      - high
-     - None yet (doc/notes/chargeamp-output-drift.md).
-     - core_gain_mismatch (exists, missed), make core-mismatch.
+     - Larger residue capacitors (R34) move the outputs less; the imbalance stays (doc/notes/chargeamp-output-drift.md).
+     - core_gain_mismatch (exists, met in samples 1 to 4), make core-mismatch (sample 9 of 12 missed).
+   * - R34
+     - At four crossed corners the drawn core ran out of its trim range or lost order: its outputs carry three times
+       the schematic's wiring, and small residue capacitors lose more charge to it.
+     - high
+     - 8.0 um residue capacitors; the schematic carries the drawn wiring (doc/notes/core-crossed-trim-range.md).
+     - core_gain at ss_cold_lowrc (exists, met), make crossed-core.

@@ -248,8 +248,8 @@ foreach {q port read_p read_n} {a1_0 1_0 node_p node_n  a1_1 1_1 node_p node_n
     set wr [pair_chain $q wr wr$port {rd rs}]
     set rd [pair_chain $q rd rd$port {wr rs}]
     set rs [pair_chain $q rs rs$port {wr rd}]
-    set cn [list [list cap 6.88 ${q}_n vss]]
-    set cp [list [list cap 6.88 ${q}_p vss]]
+    set cn [list [list cap 8.0 ${q}_n vss]]
+    set cp [list [list cap 8.0 ${q}_p vss]]
     lappend banks [list $q \
         [concat [switch_groups $sn z_n] [list [list cap vss $cn] [list sub vss [half 0 [list $wr $rs]]] \
                                              [list nw vdd [half 1 [list $wr $rs]]]]] \

@@ -18,8 +18,8 @@ import sys
 import numpy as np
 
 FLOAT_S = 2.5 / 192e6          # z floats from the P8 fall to the P11 rise
-RESIDUE_F = 100e-15            # a1, each side
-OUTPUT_F = 260e-15             # conveyor output node with the written pairs
+RESIDUE_F = 133e-15            # a1, each side: an 8.0 um square MIM at tt
+OUTPUT_F = 397e-15             # conveyor output node with the two written pairs, their plates' and its wiring
 BF_F = 792e-15                 # four memory cells a side
 THERMOMETER_OHM = 500.0
 FS = 16e6

@@ -25,7 +25,7 @@ CELLS_READ = 4
 CDAC_UNITS = 127.5                # sum of the bit capacitors, in units
 BIT_UNITS = [1, 1, 2, 4, 8, 16, 32, 64]
 WIRE_F = 20e-15                   # node wire estimate a side, as in the channel top
-OUTPUT_TOTAL_F = 260e-15          # conveyor output node with the written pairs, as in the loop-noise bench
+OUTPUT_TOTAL_F = 397e-15          # conveyor output node with the written pairs, as in the loop-noise bench
 FS = 16e6
 BAND = (2.0e6, 3.3333e6)
 

@@ -58,7 +58,7 @@ def test_float_time_is_two_and_a_half_clocks():
 def test_kt_terms():
     frequency, density = spectrum(level=0.0)
     values = lfnoise.figures(frequency, density + 0.0, THERMOMETER)
-    reset = 2 * math.sqrt(KT * 100e-15 ** 2 / 260e-15 / 2) / 792e-15 * math.sqrt(lfnoise.shaped_share())
+    reset = 2 * math.sqrt(KT * 133e-15 ** 2 / 397e-15 / 2) / 792e-15 * math.sqrt(lfnoise.shaped_share())
     assert values["reset_uv"] == pytest.approx(1e6 * reset, rel=1e-6)
     assert values["conveyor_uv"] == 0
     assert values["inband_uv"] == pytest.approx(math.hypot(values["reset_uv"], values["write_uv"]), rel=1e-9)

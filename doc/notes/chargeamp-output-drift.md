@@ -108,9 +108,11 @@ Attempts:
 
 ## State
 
-core_gain_mismatch stays on signoff/pending as missed, with sample 4 at -0.883 (code 7) and sample 3's gains
-not growing with the code. The differential part is the output mirrors' ratio error times their quiescent
-current, and the output integrates it for the whole write. The runs point to an output stage with a third of
-the quiescent current or less for the same mirror area, which is the conveyor without folding of the plan
-(signoff/pending, conveyor_rework), together with a CMFB that keeps the common mode's drift from transfer to
-transfer and reaches its devices through less wiring.
+The residue capacitors later grew from 6.88 to 8.0 um for the crossed corners (doc/notes/core-crossed-trim-range.md),
+so the same imbalance and common-mode charge move the outputs less. On that design samples 1 to 4 meet
+core_gain_mismatch (-0.978 to -1.001), and the twelve-sample run misses in sample 9 alone (-0.955 at code 3,
+-1.047 at code 4), where the gain falls in the drawn core's coarse step from code 3 to code 4. The layout change
+renumbers the extracted devices, so these samples draw other mismatch than the samples above. The imbalance
+itself is unchanged: an output stage with a third of the quiescent current or less for the same mirror area (the
+conveyor without folding, signoff/pending conveyor_rework) and a CMFB that keeps the common mode's drift from
+transfer to transfer are still the way to remove it.

@@ -48,3 +48,14 @@ at every crossing, the carry-over is at most 0.18 %, start-up takes at most 0.39
 keeps at least 93 degrees. The static SAR case is unchanged (2.1 LSB at ss_cold_lowrc, 1.1 LSB at ss_cold_1v9
 and sf_cold), loop noise reads 244 to 365 uV (sf_hot worst), and the conveyor's headroom misses by up to 208 mV
 (fs_hot).
+
+## Drawn core and larger residue capacitors
+
+`make crossed-core` runs the drawn core's chargegain bench on its extraction at the same crossings
+(benches/records/crossed_core.md). On the design of commit a684294 it missed core_gain at ss_cold_lowrc, ff_hot_1v7
+and fs_hot and lost the order of its codes at ff_cold; the residue capacitors grew to 8.0 um and the schematic took
+the drawn core's output wiring (doc/notes/core-crossed-trim-range.md). The drawn core then meets core_gain at all
+nine crossings (-0.966 to -1.017), and its carry-over reads 1.09 % at ff_cold (crossed_core_carryover on
+signoff/pending). ss_cold_lowrc is now also a corner of signoff/welcs_chargeamp.toml. `make crossed` on that design
+gives the schematic's charge gain at -0.977 to -1.034, loop noise at 238 to 331 uV (sf_hot worst), the static SAR
+case unchanged (2.1 LSB at ss_cold_lowrc) and the conveyor's headroom down to -208 mV (fs_hot).
