@@ -90,7 +90,7 @@ stands in signoff/pending.
      - The noise budget left out the reset and floating CDAC terms.
      - low
      - The terms are in the budget, and the loop filter aims at 150 uV.
-     - lfnoise at every corner (exists, open: 241 to 339 uV); model bench, row snr with every budget term
+     - lfnoise at every corner (exists, open: 236 to 310 uV); model bench, row snr with every budget term
        (exists, open at tt and ff_hot).
    * - C1
      - A residue returned with the wrong sign or in the wrong conversion still passes every code-error row.

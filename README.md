@@ -24,57 +24,55 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's findi
 
 ## Results
 
-The figures below come from the CI run of commit a4e5476 (`make test` in a clean clone), which runs `signoff
-run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml, except core_gain_mismatch, which was added later
-and comes from `make core-mismatch` on the same design (benches/records/core_mismatch.txt, whose first four
-samples are the row's). Transistor rows were simulated on the schematic
+The figures below come from the CI run of commit 5e0bed4 (`make test` in a clean clone), which runs `signoff
+run` on signoff/welcs.toml and signoff/welcs_chargeamp.toml. Transistor rows were simulated on the schematic
 netlists, except the drawn core's own rows, which ran on its extraction. The charge-gain rows load the charge
-amplifier with the channel's own conversion node. Model rows come from the real-number
-model with parameters from block simulations at the same corner. "Worst" is over the corners tt, ss_cold,
-ss_hot and ff_hot, or over the mismatch samples. The datasheet (section 5) gives every row with its margin, and
-signoff/pending gives the reason for every row that is missed.
+amplifier with the channel's own conversion node. Model rows come from the real-number model with parameters
+from block simulations at the same corner. "Worst" is over the corners tt, ss_cold, ss_hot and ff_hot (and
+ss_cold_lowrc for the drawn core), or over the mismatch samples. The datasheet (section 5) gives every row with
+its margin, and signoff/pending gives the reason for every row that is missed.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, code error | at most 2.0 LSB rms | 0.37 | tt | schematic | met |
-| function_corners, code error | at most 2.0 LSB rms | 1.05 | ff_hot | schematic | met |
-| function_mismatch, code error | at most 2.0 LSB rms | 0.61 | tt, sample 4 of 4 | schematic | met |
-| gain_corners, charge gain at the best code | -1.04 to -0.96 | -1.031 | ss_cold | schematic | met |
-| gain_mismatch | -1.04 to -0.96 | -0.966 | tt, sample 8 of 12 | schematic | met |
-| loop_noise, .noise estimate | at most 200 uV | 345 | ff_hot | schematic | missed |
-| cmfb_stability, phase margin | at least 45 deg | 95.0 | ff_hot | schematic | met |
+| function_tt, code error | at most 2.0 LSB rms | 0.53 | tt | schematic | met |
+| function_corners, code error | at most 2.0 LSB rms | 0.89 | ff_hot | schematic | met |
+| function_mismatch, code error | at most 2.0 LSB rms | 0.84 | tt, sample 3 of 4 | schematic | met |
+| gain_corners, charge gain at the best code | -1.04 to -0.96 | -0.968 | ss_cold | schematic | met |
+| gain_mismatch | -1.04 to -0.96 | -0.978 | tt, sample 9 of 12 | schematic | met |
+| loop_noise, .noise estimate | at most 200 uV | 310 | ff_hot | schematic | missed |
+| cmfb_stability, phase margin | at least 45 deg | 95.4 | ff_hot | schematic | met |
 | startup, block bench | at most 2.0 us | 0.39 | ss_cold | schematic | met |
 | comparator_decision | at most 2.0 ns | 1.33 | ss_cold | schematic | met |
-| snr | at least 58 dB | 56.18 (and 57.68) | ff_hot (and tt) | model | missed |
-| trim_model, gain at the picked code | -1.08 to -0.92 | -0.900 (and -0.910, -0.910) | tt (and ss_cold, ff_hot) | model | missed |
-| trim_confirmed | -1.08 to -0.92 | -0.900 (and -0.910, -0.910) | tt (and ss_cold, ff_hot) | schematic | missed |
-| model_agreement | at most 1.0 LSB rms | 0.71 | tt | model and schematic | met |
+| snr | at least 58 dB | 56.43 (and 57.61) | ff_hot (and tt) | model | missed |
+| trim_model, gain at the picked code | -1.08 to -0.92 | -0.895 | ff_hot | model | missed |
+| trim_confirmed | -1.08 to -0.92 | -0.895 | ff_hot | schematic | missed |
+| model_agreement | at most 1.0 LSB rms | 0.35 | tt | model and schematic | met |
 | power | at most 1.6 mW | 1.45 | tt | schematic and OpenSTA | met |
 | logic_bench, failures / checked | 0 / at least 1000 | 0 / 1190 | RTL | RTL | met |
 | logic_reset, unknown outputs | 0 | 0 | RTL | RTL | met |
 | logic_route, logic_setup, logic_hold | 0, at least 0 ns, at least 0 ns | 0, 0.017, 0.216 | slow and fast Liberty | routed | met |
-| core_gain, drawn core | -1.04 to -0.96 | -0.974 | ss_cold | extracted | met |
-| core_carryover, drawn core (project row) | at most 1 % | 0.75 | ss_hot | extracted | met |
-| core_gain_mismatch, drawn core, samples 1 to 4 (project row) | -1.04 to -0.96 | -0.883 | tt, sample 4 of 4 | extracted | missed |
+| core_gain, drawn core | -1.04 to -0.96 | -0.966 | ss_cold_lowrc | extracted | met |
+| core_carryover, drawn core (project row) | at most 1 % | 0.97 | ss_cold | extracted | met |
+| core_gain_mismatch, drawn core, samples 1 to 4 (project row) | -1.04 to -0.96 | -0.978 | tt, sample 4 of 4 | extracted | met |
 
-The stretch rows are missed: snr_stretch (56.18 against 60 dB) and power_stretch (1.45 against 1.1 mW).
+The stretch rows are missed: snr_stretch (56.43 against 60 dB) and power_stretch (1.45 against 1.1 mW).
 
-The channel converts on transistors at every corner and in the mismatch run with at most 1.05 LSB rms of code
-error, the model agrees with the transistor codes within 0.71 LSB rms, the logic is routed with no violation and
-no negative slack, and the power is 1.45 mW. The drawn charge-amplifier core meets its rows at every corner but
-misses core_gain_mismatch in two of its four mismatch samples, so signoff/welcs_chargeamp.toml ends in SIGNOFF
-OPEN: each conveyor output's static imbalance and common-mode charge drift it out of headroom during the transfer
-(doc/notes/chargeamp-output-drift.md). The rows still missed belong to the first-cut folded conveyor (noise,
-headroom, the shaping weights at a fixed code, and through its noise and coarse trim steps the model's trim pick
-and SNR) and to the memory cells' full scale against the CDAC at the slow corners (sar_static_code). The channel
-configuration still simulates the schematic leaves of the charge amplifier, the drawn core's twelve-sample
-mismatch run (`make core-mismatch`, extracted, tt, on the design of commit a4e5476) misses in samples 3, 4 and 5,
-and the conveyor without folding has been drawn and run on its block benches (doc/notes/conveyor-rework/) but is
-not in the channel. The clean-clone run of commit a4e5476 took 143 CPU-minutes and 22.3 minutes on 8 cores, within
-the 200 CPU-minutes that CI may take, but the clean-clone runs of commits d5022da and d83ebba, which add the drawn
-core's four mismatch samples, took 293 and 279 CPU-minutes and about 42 minutes on a machine on which every bench
-took 1.8 to 1.9 times as long, and an earlier CI run took 274.5 on a loaded machine (doc/notes/ci-run-time.md;
-ci_budget stays on signoff/pending).
+The channel converts on transistors at every corner and in the mismatch run with at most 0.89 LSB rms of code
+error, the model agrees with the transistor codes within 0.35 LSB rms, the logic is routed with no violation and
+no negative slack, and the power is 1.45 mW. The drawn charge-amplifier core meets its rows at every corner, at
+the crossing ss_cold_lowrc and in its four mismatch samples, so signoff/welcs_chargeamp.toml ends in SIGNOFF
+PASS. Its residue capacitors are 8.0 um squares, large against the 55 fF of wiring that each output carries,
+and the schematic carries that wiring, so that the drawn core stays within its trim range at the crossed corners
+(doc/notes/core-crossed-trim-range.md). The rows still missed belong to the first-cut folded conveyor (noise,
+headroom, the shaping weights at a fixed code at ss_cold, and through its noise the model's trim pick at ff_hot
+and the SNR at tt and ff_hot) and to the memory cells' full scale against the CDAC at the slow corners
+(sar_static_code). The channel configuration still simulates the schematic leaves of the charge amplifier. The
+drawn core's twelve-sample mismatch run (`make core-mismatch`, extracted, tt) misses in sample 9, where the gain
+falls in the drawn core's coarse step from code 3 to code 4, and its carry-over reads 1.09 % at the crossing
+ff_cold (`make crossed-core`). The conveyor without folding has been drawn and run on its block benches
+(doc/notes/conveyor-rework/) but is not in the channel. The clean-clone run of commit 5e0bed4 took 155.6 CPU-minutes
+and 24.2 minutes on 8 cores, within the 200 CPU-minutes and 30 minutes that CI may take; runs on a machine 1.8 to
+1.9 times slower took up to 339 CPU-minutes (doc/notes/ci-run-time.md).
 
 ## Use
 
@@ -101,6 +99,7 @@ whose results are committed under benches/records/, failures too.
 | `make channel-startup` | the channel at tt from zero supply |
 | `make channel-overload` | the channel at ss_hot with a tone at 1.25 times full scale |
 | `make crossed` | each block's short benches at the crossed corners of benches/crossed.toml |
+| `make crossed-core` | the drawn core's charge gain and carry-over at the same crossings, extracted |
 | `make gain-drift` | the charge gain at every trim code over 0, 27 and 85 C at tt and ss |
 | `make trim-drift` | the gain at the code picked at 27 C and 1.8 V, at the temperature and supply extremes |
 | `make model-records` | the trim task at every corner with and without trim mode, and the overload bursts |

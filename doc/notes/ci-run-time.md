@@ -56,6 +56,12 @@ so the machine was that much slower that day. The drawn core's chargegain took 3
 whole run about 155. The clean-clone run of commit d83ebba, with the same benches, took 41.1 minutes and 279
 CPU-minutes on the same machine (exit 0).
 
+The clean-clone run of commit 5e0bed4 (`bash .ci/run` with an empty HOME, shared/ beside the clone, exit 0) took
+24.2 minutes and 155.6 CPU-minutes by `/usr/bin/time`. Its benches took about the times of the run of commit
+a4e5476 (channel 57.9, chargegain 30.4, shaping 16.9 CPU-minutes, from the run folders as above), so the machine
+was as fast as that day's. The drawn core's chargegain took 21.2 CPU-minutes for its five corners (the crossing
+ss_cold_lowrc now among them) and four mismatch samples.
+
 ## 2 Typical-corner costs
 
 One run of each long bench at tt alone, on one thread, took the times below. The chargegain rows on the
@@ -77,15 +83,13 @@ the others earlier on a slower one.
 | channel, 32 conversions (make channel-long, design of commit a4e5476) | 32 conversions | 14.1 |
 | channel from zero supply (make channel-startup, design of commit a4e5476) | 20 conversions | 9.6 |
 
-## 3 Open
+## 3 State
 
-The run of commit a4e5476 stayed within the 200 CPU-minutes and 30 minutes that CI may take, and on a 2-core
-machine it would take about 75 minutes against the 120 allowed. The run of commit d5022da, on a machine 1.8 to
-1.9 times slower, took 293 CPU-minutes and 42 minutes, which would be about 147 minutes on 2 cores of that
-machine. The run of commit 0553f12, on a more loaded
-machine, took 274.5 CPU-minutes, and a chargegain run now costs about twice as much, so the margin depends on
-the machine. The whole-channel transients (channel, shaping, agreement and power) take 83 of the 143
-CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC 95 in its bit cells and drivers,
-residue memory 240, conveyor 172), and device evaluation takes about 80 % of its time. The residue memory's
-interlocked drivers and the memory cells' own drivers are the next place to save devices, and the drawn core's
-extraction would about double the cost of every bench that holds it.
+The run of commit 5e0bed4 stayed within the 200 CPU-minutes and 30 minutes that CI may take, and on a 2-core
+machine it would take about 78 minutes against the 120 allowed. The margin depends on the machine: the runs of
+commits d5022da and a684294, on a machine 1.8 to 1.9 times slower, took 293 and 339 CPU-minutes, which would be
+about 147 and 170 minutes on 2 cores of that machine. The whole-channel transients (channel, shaping, agreement
+and power) take 82 of the 156 CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC 95
+in its bit cells and drivers, residue memory 240, conveyor 172), and device evaluation takes about 80 % of its
+time. The residue memory's interlocked drivers and the memory cells' own drivers are the next place to save
+devices, and the drawn core's extraction would about double the cost of every bench that holds it.
