@@ -193,6 +193,9 @@ output still integrates its static imbalance and the common-mode charge of the t
 which the CMFB does not hold (doc/notes/chargeamp-output-drift.md); the larger capacitors move the outputs less
 under it.
 
+The figure below was made by doc/plots/plot_gain.py from the chargegain logs of that CI run at each corner
+(schematic).
+
 ![Charge gain against trim code](plots/gain_codes.png)
 
 The trim task runs on the model at each corner in trim mode with zero input, captures 1,048,576 conversions a
@@ -206,7 +209,7 @@ commit 5e0bed4 (model) are given below.
 | ss_hot | 3 | -0.922 | 58.95 |
 | ff_hot | 0 | -0.895 | 56.43 |
 
-`make model-records` (benches/records/model_trim.txt, on the design of commit a4e5476) records the picks with and
+`make model-records` (benches/records/model_trim.txt, on the design of commit 5e0bed4) records the picks with and
 without trim mode. Without trim mode the loop idles in tones, and the least in-band power always falls on code 0,
 far from -1. In trim mode the white quantization error alone would put the least in-band power at a gain of
 -0.961, and the first-cut conveyor's loop-filter noise, which enters as the square of the gain, moves it to about
@@ -216,11 +219,11 @@ nearer zero than the trim range reaches (doc/notes/model-trim-corners.md).
 
 The same target runs the model at each corner's pick through a -6 dBFS tone with a 64-conversion burst at +2 or
 +6 dBFS. The codes return within 0.5 LSB of their error before the burst in 0 conversions at every corner
-(benches/records/model_overload.txt, model, made on the design of commit a4e5476).
+(benches/records/model_overload.txt, model, made on the design of commit 5e0bed4).
 
-The gain drifts with temperature and supply at a fixed code (schematic records on the design of commit a4e5476).
-`make gain-drift` gives 1.5 % over 0 to 85 C at tt and 7.0 % at ss (benches/records/gain_drift.txt), and
-`make trim-drift` gives up to -14.2 % at ss, 1.7 V and 0 C for the code picked at 27 C and 1.8 V
+The gain drifts with temperature and supply at a fixed code (schematic records on the design of commit 5e0bed4).
+`make gain-drift` gives 1.2 % over 0 to 85 C at tt and 5.7 % at ss (benches/records/gain_drift.txt), and
+`make trim-drift` gives up to -13.6 % at ss, 1.7 V and 0 C for the code picked at 27 C and 1.8 V
 (benches/records/trim_drift.txt), so a code picked once does not hold over the supply range with this conveyor.
 
 ## 7 Noise
@@ -321,7 +324,8 @@ estimate that says so.
 | Memory cells, CDAC, comparator, bias | about 0.02 mm2 | estimate from the capacitor units (12 x 144 and 255 x 2 units of 1 um with 1 um spacing) and the devices |
 
 The drawn core is 18 times the 0.006 mm2 of the plan's area budget. Its wiring channels and one ring per device
-group take most of it.
+group take most of it. The picture below was made by doc/plots/plot_layout.py from the core's GDS in the CI run
+of commit 5e0bed4.
 
 ![Charge amplifier core layout](plots/chargeamp_layout.png)
 

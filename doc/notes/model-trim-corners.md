@@ -7,7 +7,11 @@ With the block parameters of the first-cut charge amplifier, the model's trim ta
 tt (-0.951) and ss_hot (-0.941) meet the row. The SNR at the picked code is 59.10, 60.71, 59.61 and
 57.05 dB at tt, ss_cold, ss_hot and ff_hot, so the snr row is missed at ff_hot. On the design of commit
 a4e5476 the picks are -0.900 at tt (code 2), -0.910 at ss_cold (code 5), -0.946 at ss_hot (code 4) and -0.910 at
-ff_hot (code 1), with 57.68, 59.74, 58.68 and 56.18 dB (benches/records/model_trim.txt).
+ff_hot (code 1), with 57.68, 59.74, 58.68 and 56.18 dB. With the residue capacitors of 8.0 um and the
+drawn wiring in the schematic (design of commit 5e0bed4) the gain is higher at each code, and the picks are
+-0.945 at tt (code 2), -0.940 at ss_cold (code 5), -0.922 at ss_hot (code 3) and -0.895 at ff_hot (code 0, the
+bottom of the range), with 57.61, 59.59, 58.95 and 56.43 dB (benches/records/model_trim.txt): trim_model now
+misses at ff_hot alone, where no code lies nearer zero than -0.895.
 
 ## Cause
 
