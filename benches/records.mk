@@ -83,33 +83,33 @@ $(RECORDS)/channel_long.txt: $(RECORD_RUNS)/long/channel.txt meas/channel.py mea
 CROSSED_BENCHES := comparator chargegain cmfb_loop lfnoise startup sar_static switch_ron cdac_timing
 CROSSED_CORNERS := ff_hot_1v7,ff_cold,ss_cold_1v9,ss_cold_lowrc,ff_hot_highrc,sf_cold,fs_cold,sf_hot,fs_hot
 
-.PHONY: crossed
+# The record of a crossed run: its table, then each row at each crossing.
+# $(1) run folder, $(2) title, $(3) record
+define crossed_record
+@test -s $(1)/spec/table.md || { echo "$(3): no table was written"; exit 1; }
+@mkdir -p $(RECORDS)
+{ echo "# $(2)"; echo; cat $(1)/spec/table.md; echo; echo "Each row at each crossing:"; echo; echo '```'; \
+  awk -F, 'NR > 1 { line[$$1] = line[$$1] sprintf(" %s=%.4g", $$2, $$3) } \
+           END { for (row in line) print row ":" line[row] }' $(1)/spec/values.csv | sort; \
+  echo '```'; } >$(RECORDS)/$(3)
+endef
+
+CROSSED_TITLE      := Block benches at the crossed corners of benches/crossed.toml, schematic
+CROSSED_CORE_TITLE := Drawn core at the crossed corners of benches/crossings.toml, extracted
+
+.PHONY: crossed crossed-core
 
 crossed: netlists logic
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
 	    --out $(BUILD)/crossed || true
-	@test -s $(BUILD)/crossed/spec/table.md || { echo "crossed: no table was written"; exit 1; }
-	@mkdir -p $(RECORDS)
-	{ echo "# Block benches at the crossed corners of benches/crossed.toml, schematic"; echo; \
-	  cat $(BUILD)/crossed/spec/table.md; echo; echo "Each row at each crossing:"; echo; echo '```'; \
-	  awk -F, 'NR > 1 { line[$$1] = line[$$1] sprintf(" %s=%.4g", $$2, $$3) } \
-	           END { for (row in line) print row ":" line[row] }' $(BUILD)/crossed/spec/values.csv | sort; \
-	  echo '```'; } >$(RECORDS)/crossed.md
+	$(call crossed_record,$(BUILD)/crossed,$(CROSSED_TITLE),crossed.md)
 
 # The drawn core's chargegain bench on its extraction at the same
 # crossings, outside CI.
-.PHONY: crossed-core
-
 crossed-core: netlists layout
 	signoff sim benches/crossed_core.toml chargegain --corner $(CROSSED_CORNERS) --samples 0 \
 	    --out $(BUILD)/crossed_core || true
-	@test -s $(BUILD)/crossed_core/spec/table.md || { echo "crossed-core: no table was written"; exit 1; }
-	@mkdir -p $(RECORDS)
-	{ echo "# Drawn core at the crossed corners of benches/crossings.toml, extracted"; echo; \
-	  cat $(BUILD)/crossed_core/spec/table.md; echo; echo "Each row at each crossing:"; echo; echo '```'; \
-	  awk -F, 'NR > 1 { line[$$1] = line[$$1] sprintf(" %s=%.4g", $$2, $$3) } \
-	           END { for (row in line) print row ":" line[row] }' $(BUILD)/crossed_core/spec/values.csv | sort; \
-	  echo '```'; } >$(RECORDS)/crossed_core.md
+	$(call crossed_record,$(BUILD)/crossed_core,$(CROSSED_CORE_TITLE),crossed_core.md)
 
 # ------------------------------------------------------------------
 # Overload
