@@ -157,9 +157,9 @@ xcdac node_p node_n vrefp vrefn vcm pre nrst sel7 sel6 sel5 sel4 sel3 sel2 sel1 
 + dp dn tmode tbit b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 welcs_cdac
 xcomp node_p node_n clk en dp dn dh vdd 0 welcs_comparator
 
-* Residue capacitors being read, two of 100 fF a side, reset with the node
-xresp node_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1
-xresn node_n 0 sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1
+* Residue capacitors being read, two of 133 fF a side, reset with the node
+xresp node_p 0 sky130_fd_pr__cap_mim_m3_1 W=11.4 L=11.4 MF=1
+xresn node_n 0 sky130_fd_pr__cap_mim_m3_1 W=11.4 L=11.4 MF=1
 
 * Logic input replicas on the code bits
 xlp7 0 b7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
