@@ -71,8 +71,9 @@ drawn core's twelve-sample mismatch run (`make core-mismatch`, extracted, tt) mi
 falls in the drawn core's coarse step from code 3 to code 4, and its carry-over reads 1.09 % at the crossing
 ff_cold (`make crossed-core`). The conveyor without folding has been drawn and run on its block benches
 (doc/notes/conveyor-rework/) but is not in the channel. The clean-clone run of commit 5e0bed4 took 155.6 CPU-minutes
-and 24.2 minutes on 8 cores, within the 200 CPU-minutes and 30 minutes that CI may take; runs on a machine 1.8 to
-1.9 times slower took up to 339 CPU-minutes (doc/notes/ci-run-time.md).
+and 24.2 minutes on 8 cores, and that of commit 8e1cdf3, with the same figures, 194.9 CPU-minutes and 29.8
+minutes on a slower moment of the machine: within the 200 CPU-minutes and 30 minutes that CI may take, by 3 % in
+the slower run. Runs on a machine 1.8 to 1.9 times slower took up to 339 CPU-minutes (doc/notes/ci-run-time.md).
 
 ## Use
 

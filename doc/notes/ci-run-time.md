@@ -60,7 +60,10 @@ The clean-clone run of commit 5e0bed4 (`bash .ci/run` with an empty HOME, shared
 24.2 minutes and 155.6 CPU-minutes by `/usr/bin/time`. Its benches took about the times of the run of commit
 a4e5476 (channel 57.9, chargegain 30.4, shaping 16.9 CPU-minutes, from the run folders as above), so the machine
 was as fast as that day's. The drawn core's chargegain took 21.2 CPU-minutes for its five corners (the crossing
-ss_cold_lowrc now among them) and four mismatch samples.
+ss_cold_lowrc now among them) and four mismatch samples. The clean-clone run of commit 8e1cdf3 (documents,
+records and the static bench's read load after 5e0bed4) gave the same figures and verdicts in 29.8 minutes and
+194.9 CPU-minutes; its benches took 1.2 to 1.3 times those of the run before (channel 70.4, chargegain 36.8,
+shaping 22.9 CPU-minutes).
 
 ## 2 Typical-corner costs
 
@@ -85,8 +88,9 @@ the others earlier on a slower one.
 
 ## 3 State
 
-The run of commit 5e0bed4 stayed within the 200 CPU-minutes and 30 minutes that CI may take, and on a 2-core
-machine it would take about 78 minutes against the 120 allowed. The margin depends on the machine: the runs of
+The runs of commits 5e0bed4 and 8e1cdf3 stayed within the 200 CPU-minutes and 30 minutes that CI may take (155.6
+and 194.9 CPU-minutes), the slower by 3 %, and on a 2-core machine they would take about 78 and 98 minutes
+against the 120 allowed. The margin depends on the machine: the runs of
 commits d5022da and a684294, on a machine 1.8 to 1.9 times slower, took 293 and 339 CPU-minutes, which would be
 about 147 and 170 minutes on 2 cores of that machine. The whole-channel transients (channel, shaping, agreement
 and power) take 82 of the 156 CPU-minutes. The channel is about 1,030 BSIM4 devices (memory cells 312, CDAC 95
