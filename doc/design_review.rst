@@ -64,7 +64,7 @@ stands in signoff/pending.
      - medium
      - The conveyor outputs are shorted to vcm from P11 until P8 falls.
      - chargegain bench, row carryover (exists, met at every corner on the schematic); core_carryover on the
-       drawn core (exists, met: 0.07 to 0.65 %); agreement bench, row model_agreement (exists, met).
+       drawn core (exists, met: 0.04 to 0.97 %); agreement bench, row model_agreement (exists, met).
    * - R7
      - While the code saturates, the stored residue grows without bound.
      - medium
@@ -84,8 +84,8 @@ stands in signoff/pending.
      - A fixed bias current moves the settling loss by 2.2 to 3.1 % over 0 to 85 C at a fixed trim code.
      - medium
      - The conveyor is sized for T/tau of at least 4 at ss_hot.
-     - chargegain at every code over 0, 27 and 85 C at tt and ss, `make gain-drift` (exists, recorded: 1.3 % at
-       tt and 7.3 % at ss, against the 2 % aim).
+     - chargegain at every code over 0, 27 and 85 C at tt and ss, `make gain-drift` (exists, recorded: 1.2 % at
+       tt and 5.7 % at ss, against the 2 % aim).
    * - R10
      - The noise budget left out the reset and floating CDAC terms.
      - low
@@ -119,7 +119,7 @@ stands in signoff/pending.
      - For each process corner the code is to be picked at 27 C and 1.8 V and its gain confirmed at the extremes,
        with at most 1 % drift.
      - chargegain at the code picked at 27 C and 1.8 V, at 0 and 85 C and 1.7 and 1.9 V for each process,
-       `make trim-drift` (exists, recorded: up to 17.5 % at ss, open).
+       `make trim-drift` (exists, recorded: up to 13.6 % at ss, open).
    * - R11
      - The charge gain is set by the conveyor's output conductance (5 to 20 uS on 250 to 320 fF), because dump legs
        hold the output cascodes' sources at low impedance. Trim steps are 5.5 % and geometric, and the untrimmed
