@@ -178,12 +178,9 @@ are 4.2 to 6.8 %, against the 3.5 % of the specification, and on the drawn core 
 bits do not weigh 1 : 2 : 4 in gain there: the step from code 3 to code 4 is 7.4 to 14.9 % in the drawn core's
 mismatch samples, against 2.2 to 7.8 % for the other steps run.
 
-The residue capacitors are 8.0 um squares (133 fF). With the 6.88 um squares of earlier designs the drawn core,
-whose outputs carry 55 fF of wiring each, ran out of its trim range at three crossed corners (-0.921 at
-ss_cold_lowrc, code 7) and lost the order of its codes at a fourth, while the schematic, which estimated 18 fF,
-met them all (doc/notes/core-crossed-trim-range.md). Larger capacitors take a larger part of the written charge
-from the wiring and the outputs' leak and move less under the outputs' common-mode charge, and the schematic now
-carries the drawn wiring, so that it predicts the drawn core.
+The residue capacitors are 8.0 um squares (133 fF), large against the 55 fF of wiring on each drawn output and
+16 fF on each plate, which the schematic carries as estimates, so that the schematic predicts the drawn core and
+the drawn core stays within its trim range at the crossed corners (doc/notes/core-crossed-trim-range.md).
 
 On the drawn core's extraction at tt the mismatch run (`make core-mismatch`, benches/records/core_mismatch.txt,
 twelve fixed-seed samples, on the design of commit 5e0bed4) gives best gains of -0.969 to -1.036 in eleven
